@@ -1,0 +1,47 @@
+# ===========================================================================
+# Makefile  Views, tests and sign-off of the low-swing pad link
+# ===========================================================================
+
+CELLS   := sigpad lsdown link
+PYTHON  ?= python3
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+ROOT    := $(CURDIR)
+
+.PHONY: all netlists layout signoff test check clean
+
+all: netlists layout signoff
+
+# ---------------------------------------------------------------------------
+# Views
+# ---------------------------------------------------------------------------
+
+netlists: build/sizes.tcl
+
+build/sizes.tcl: design/sizes.toml cells/fill.py $(CELLS:%=cells/%.spice)
+	$(PYTHON) cells/fill.py $(CELLS)
+
+layout: $(CELLS:%=build/gds/%.gds)
+
+build/gds/link.gds: build/gds/lsdown.gds build/gds/sigpad.gds
+
+build/gds/%.gds: layout/%.tcl layout/common.tcl build/sizes.tcl
+	mkdir -p build/gds build/layout/$*
+	cd build/layout/$* && ROOT=$(ROOT) magic -dnull -noconsole \
+	    -rcfile $(MAGICRC) $(ROOT)/layout/$*.tcl < /dev/null > magic.log 2>&1 \
+	    || { tail -n 40 magic.log; exit 1; }
+	test -s $@
+
+# ---------------------------------------------------------------------------
+# Tests and sign-off
+# ---------------------------------------------------------------------------
+
+test:
+	$(PYTHON) -m pytest -q tests
+
+signoff: netlists layout
+	signoff run signoff/link.toml
+
+check: test signoff
+
+clean:
+	rm -rf build

@@ -1,0 +1,38 @@
+link bench  swing and droop at the bond node under PRBS7 data
+* ===========================================================================
+* link.sp  Swing and droop of the link under PRBS7
+* ===========================================================================
+
+.include prbs.sp
+
+* ---------------------------------------------------------------------------
+* Supply ramp and data
+* ---------------------------------------------------------------------------
+
+vdd      VDD  0  pwl(0 0 1u {vdd})
+vss      VSS  0  0
+
+* Input held low for 2 us, then 32 bits at 5 ns from a low first bit
+xsource  in  prbs7  start=2u unit=5n high={vdd}
+
+* ---------------------------------------------------------------------------
+* Link under test
+* ---------------------------------------------------------------------------
+
+xdut  in  pad  core  VDD  VSS  link
+
+* ---------------------------------------------------------------------------
+* Run and waveforms for benches/swing.py
+* ---------------------------------------------------------------------------
+
+* Only the last 100 ns of the hold are written, which keeps the file small
+.tran 20p 2.16u 1.9u 20p
+
+.control
+set wr_singlescale
+set wr_vecnames
+run
+wrdata link_waves.txt v(pad) v(in) v(VDD)
+.endc
+
+.end

@@ -1,0 +1,112 @@
+# ===========================================================================
+# common.tcl  Shared procedures of the Magic layout generators
+# ===========================================================================
+
+source $::env(ROOT)/build/sizes.tcl
+
+namespace eval layout {}
+
+# ---------------------------------------------------------------------------
+# Cell setup and sizes
+# ---------------------------------------------------------------------------
+
+proc layout::begin {cell} {
+    file delete -force $::env(ROOT)/build/gds/$cell.gds
+    drc off
+    units microns
+    snap internal
+    # A cell saved by an earlier run would bring back its old instances
+    if {[file exists $cell.mag]} {
+        error "$cell.mag exists in [pwd]; layouts are built from scratch"
+    }
+    load $cell -silent
+    box values 0 0 0 0
+}
+
+proc layout::size {cell key} {
+    if {![info exists ::sizes($cell.$key)]} {
+        error "size $cell.$key is not in sizes.toml"
+    }
+    return $::sizes($cell.$key)
+}
+
+# Round to the 5 nm manufacturing grid
+proc layout::grid {value} {
+    return [expr {round($value / 0.005) * 0.005}]
+}
+
+# ---------------------------------------------------------------------------
+# Drawing
+# ---------------------------------------------------------------------------
+
+proc layout::rect {layer x0 y0 x1 y1} {
+    box values ${x0}um ${y0}um ${x1}um ${y1}um
+    paint $layer
+}
+
+proc layout::stack {layers x0 y0 x1 y1} {
+    foreach layer $layers {
+        layout::rect $layer $x0 $y0 $x1 $y1
+    }
+}
+
+# Place a kit device through the kit's own generator, lower-left at x y.
+# Returns the instance bounding box in um.
+proc layout::device {device name x y args} {
+    box values 0 0 0 0
+    magic::gencell sky130::$device $name {*}$args
+    select cell $name
+    move to ${x}um ${y}um
+    select cell $name
+    set bbox [box values]
+    select clear
+    return $bbox
+}
+
+# Bounding box of one layer inside a placed instance, in um
+proc layout::extent {name layer} {
+    select top cell
+    expand
+    select cell $name
+    set bbox [box values]
+    select clear
+    box values {*}[lmap v $bbox {set v ${v}um}]
+    select area $layer
+    set area [select bbox]
+    select clear
+    if {[llength $area] != 4 || [lindex $area 0] >= [lindex $area 2]} {
+        error "no $layer found in instance $name"
+    }
+    return $area
+}
+
+# Contact of a kit type over a box, with the kit's own enclosures
+proc layout::contact {kind x0 y0 x1 y1} {
+    box values ${x0}um ${y0}um ${x1}um ${y1}um
+    # The kit's contact procedures read the box in internal units
+    units internal
+    sky130::${kind}_draw
+    units microns
+}
+
+# ---------------------------------------------------------------------------
+# Ports
+# ---------------------------------------------------------------------------
+
+proc layout::pin {name index layer x0 y0 x1 y1 {use signal} {class bidirectional}} {
+    box values ${x0}um ${y0}um ${x1}um ${y1}um
+    label $name FreeSans 0.4um 0 0 0 c $layer
+    port make $index
+    port $name use $use
+    port $name class $class
+}
+
+# ---------------------------------------------------------------------------
+# Output
+# ---------------------------------------------------------------------------
+
+proc layout::finish {cell} {
+    select top cell
+    file mkdir $::env(ROOT)/build/gds
+    gds write $::env(ROOT)/build/gds/$cell.gds
+}

@@ -1,0 +1,117 @@
+# ===========================================================================
+# test_prbs.py  PRBS7 source against a Python LFSR
+# ===========================================================================
+
+import pathlib
+import subprocess
+
+import numpy
+import pytest
+
+ROOT  = pathlib.Path(__file__).resolve().parents[1]
+DECK  = ROOT / "tests" / "cases" / "prbs_alone.sp"
+START = 2.0e-6
+UNIT  = 5.0e-9
+BITS  = 32
+HIGH  = 1.2
+
+# Seed from q7 down to q1, as wired in benches/prbs.sp
+SEED = "0010101"
+
+
+def python_lfsr(seed, count):
+    register = [int(bit) for bit in reversed(seed)]
+    bits = []
+    for _ in range(count):
+        bits.append(register[6])
+        feedback = register[5] ^ register[6]
+        register = [feedback] + register[:6]
+    return bits
+
+
+def runs(bits):
+    lengths = {0: 0, 1: 0}
+    length = 1
+    for before, after in zip(bits, bits[1:] + [None]):
+        if after == before:
+            length += 1
+        else:
+            lengths[before] = max(lengths[before], length)
+            length = 1
+    return lengths
+
+
+# ---------------------------------------------------------------------------
+# Simulated source
+# ---------------------------------------------------------------------------
+
+@pytest.fixture(scope="module")
+def waves(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("prbs")
+    (folder / ".spiceinit").write_text("set num_threads=1\n")
+    result = subprocess.run(["ngspice", "-b", str(DECK)], cwd=folder,
+                            capture_output=True, text=True)
+    assert result.returncode == 0, result.stdout + result.stderr
+    assert "error" not in (result.stdout + result.stderr).lower()
+    table = numpy.loadtxt(folder / "prbs_waves.txt", skiprows=1)
+    return table[:, 0], table[:, 1]
+
+
+@pytest.fixture(scope="module")
+def simulated(waves):
+    times, data = waves
+    centres = START + (numpy.arange(BITS) + 0.5) * UNIT
+    levels = numpy.interp(centres, times, data)
+    assert numpy.all((levels < 0.01) | (levels > HIGH - 0.01))
+    return [int(level > HIGH / 2) for level in levels]
+
+
+# ---------------------------------------------------------------------------
+# Sequence
+# ---------------------------------------------------------------------------
+
+def test_sequence_matches_python_lfsr(simulated):
+    assert simulated == python_lfsr(SEED, BITS)
+
+
+def test_python_lfsr_is_maximal():
+    bits = python_lfsr(SEED, 2 * 127)
+    assert bits[:127] == bits[127:]
+    assert all(bits[:127] != bits[shift:shift + 127] for shift in range(1, 127))
+    assert sum(bits[:127]) == 64
+
+
+def test_first_bit_and_runs(simulated):
+    assert simulated[0] == 0
+    lengths = runs(simulated)
+    assert lengths[0] >= 6
+    assert lengths[1] >= 6
+
+
+def test_runs_counts_both_values():
+    assert runs([0, 0, 1, 1, 1, 0]) == {0: 2, 1: 3}
+    assert runs([1, 1, 1, 0, 0, 0, 0]) == {0: 4, 1: 3}
+
+
+# ---------------------------------------------------------------------------
+# Timing
+# ---------------------------------------------------------------------------
+
+def test_input_held_low_before_start(waves):
+    times, data = waves
+    assert times[0] == 0
+    assert numpy.max(numpy.abs(data[times < START + 0.5 * UNIT])) < 1e-6
+
+
+def test_edges_on_bit_grid(waves, simulated):
+    times, data = waves
+    above = data > HIGH / 2
+    crossings = numpy.nonzero(above[1:] != above[:-1])[0]
+    edges = []
+    for i in crossings:
+        share = (HIGH / 2 - data[i]) / (data[i + 1] - data[i])
+        edges.append(times[i] + share * (times[i + 1] - times[i]))
+    expected = [START + k * UNIT for k in range(1, BITS)
+                if simulated[k] != simulated[k - 1]]
+    assert len(edges) == len(expected)
+    assert numpy.max(numpy.abs(numpy.array(edges) - expected)) < 0.02e-9
