@@ -5,7 +5,6 @@
 
 import argparse
 import re
-import string
 import sys
 import tomllib
 from pathlib import Path
@@ -45,7 +44,7 @@ def fill_netlist(text, cell, flat):
         if key not in flat:
             raise FillError(f"{cell}: size {key} is not in sizes.toml")
         values[name] = number(flat[key])
-    return string.Template(text).substitute(values)
+    return NAME.sub(lambda match: values[match.group(1)], text)
 
 
 def tcl_sizes(flat):

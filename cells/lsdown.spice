@@ -19,7 +19,7 @@ xmd2  g17  inb  VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w=${drv_wn}  l=0.35
 
 xml1  en   inb  VDD  VDD  sky130_fd_pr__pfet_01v8_lvt  w=${lat_wp}  l=0.35
 xml2  en   done ls1  VSS  sky130_fd_pr__nfet_01v8_lvt  w=${lat_wn}  l=0.35
-xml3  ls1  inb  VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w=${lat_wn}  l=0.35
+xml3  ls1  b2   VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w=${lat_wn}  l=0.35
 xml4  enb  en   VDD  VDD  sky130_fd_pr__pfet_01v8_lvt  w=${inv_wp}  l=0.35
 xml5  enb  en   VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w=${inv_wn}  l=0.35
 xml6  en   enb  VDD  VDD  sky130_fd_pr__pfet_01v8_lvt  w=0.42  l=${keep_l}
@@ -69,31 +69,19 @@ xrb4  rb3  VSS  VSS  sky130_fd_pr__res_high_po_0p35  l=${ref_bot_l}
 xmrc  VSS  ref  VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w=${refc_w}  l=${refc_l}
 
 * ---------------------------------------------------------------------------
-* Comparator bias
+* Comparator, PMOS-input stage enabled by the pulse
 * ---------------------------------------------------------------------------
 
-xrb5  VDD  nb1  VSS  sky130_fd_pr__res_high_po_0p35  l=${bias_l}
-xrb6  nb1  nb2  VSS  sky130_fd_pr__res_high_po_0p35  l=${bias_l}
-xrb7  nb2  nb3  VSS  sky130_fd_pr__res_high_po_0p35  l=${bias_l}
-xrb8  nb3  nb   VSS  sky130_fd_pr__res_high_po_0p35  l=${bias_l}
-xmb1  nb   nb   VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w=${bias_w}  l=${bias_nl}
+xmc1  cs   b1   VDD  VDD  sky130_fd_pr__pfet_01v8_lvt  w=${tail_w}  l=0.35
+xmc2  ya   out  cs   VDD  sky130_fd_pr__pfet_01v8_lvt  w=${cmp_w}   l=${cmp_l}
+xmc3  done ref  cs   VDD  sky130_fd_pr__pfet_01v8_lvt  w=${cmp_w}   l=${cmp_l}
+xmc4  ya   ya   VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w=${mir_w}   l=${mir_l}
+xmc5  done ya   VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w=${mir_w}   l=${mir_l}
+xmc6  done b1   VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w=0.42  l=0.35
 
-* ---------------------------------------------------------------------------
-* Comparator, native pair and second stage, enabled by the pulse
-* ---------------------------------------------------------------------------
-
-xmc1  ca   out  ct   VSS  sky130_fd_pr__nfet_03v3_nvt  w=${cmp_w}   l=${cmp_l}
-xmc2  cb   ref  ct   VSS  sky130_fd_pr__nfet_03v3_nvt  w=${cmp_w}   l=${cmp_l}
-xmc3  ct   nb   cs   VSS  sky130_fd_pr__nfet_01v8_lvt  w=${tail_w}  l=${bias_nl}
-xmc8  cs   pulse VSS VSS  sky130_fd_pr__nfet_01v8_lvt  w=${tail_w}  l=0.35
-xmc4  ca   cb   VDD  VDD  sky130_fd_pr__pfet_01v8_lvt  w=${load_w}  l=${load_l}
-xmc5  cb   cb   VDD  VDD  sky130_fd_pr__pfet_01v8_lvt  w=${load_w}  l=${load_l}
-xmc6  done ca   VDD  VDD  sky130_fd_pr__pfet_01v8_lvt  w=${st2_w}   l=${load_l}
-xmc7  done nb   VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w=${tail_w}  l=${bias_nl}
-
-* The first stage also pulls the M16 gate up directly, ahead of the latch
-* and buffer chain, to shorten the loop that sets the overshoot
-xmk1  g16  ca   VDD  VDD  sky130_fd_pr__pfet_01v8_lvt  w=${kill_w}  l=0.35
+* The comparator also pulls the last buffer input down directly, ahead of
+* the latch, to shorten the loop that sets the overshoot
+xmk1  b2   done VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w=${kill_w}  l=0.35
 
 * ---------------------------------------------------------------------------
 * Hold divider on the pad while the input is low

@@ -1,0 +1,139 @@
+======================
+Design review table
+======================
+
+1 Findings of the design review
+===============================
+
+Every finding of the Design review of the architecture is answered in the
+following table, with its failing case, its severity as the review gave it,
+the answer of the current design and the run that covers it. A covering run
+is named whether or not it passes yet. The swing rows of the sign-off still
+stand on the pending list.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 24 8 34 28
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - DR-1
+     - The trip point of an inverter that ends the charge pulse moves the
+       pad-referred swing by 56 to 101 mV at the skew corners, and the band
+       is 120 mV wide.
+     - high
+     - ``lsdown`` ends the pulse with a comparator, enabled only while the
+       pulse lasts, that compares the bond node itself with a
+       ``res_high_po`` divider tap of VDD. Its input pair is a matched pair
+       of ``nfet_03v3_nvt`` native devices, followed by a second gain stage.
+       The first stage also pulls the gate of the output PMOS up directly,
+       which shortens the loop. A latch holds the pulse off until the next
+       rising input.
+     - The swing study at all nine corners, and the link bench at every
+       corner in the sign-off run (``swing_min_v`` and ``swing_max_v``).
+   * - DR-2
+     - A plain lvt receiver input at ss_cold levels off near 3 ns of delay
+       at any width, and a native input leaks past the 300 nA row.
+     - high
+     - The input arrangements are to be compared on schematic before the
+       receiver layout.
+     - Later work. The level-up shifters with the ``levelup`` and
+       ``leakage`` benches.
+   * - DR-3
+     - The off M16 leaks about 470 nA per um at ff_hot and lifts the
+       floating pad by about 100 mV over a six-bit run at L = 0.35 um, while
+       a channel long enough to stop this costs so much gate charge that the
+       saving falls near 23 %.
+     - high
+     - M16 is one ``pfet_01v8_lvt`` of W = 14 um and L = 0.6 um. A stacked
+       pair of L = 0.35 um devices was rejected because it leaked about
+       1.0 uA at ff_hot against 0.22 uA for the chosen device in a scratch
+       DC run. The swing study report will carry these figures. The hold
+       divider of DR-6 also holds the pad against M16 leakage while the
+       input is low.
+     - ``droop_mv`` of the link bench at every corner. The power cost is
+       judged later by the power bench.
+   * - DR-4
+     - A replica load made of the MIM alone misses the diode junctions, the
+       plate metal and the receiver gate, which move with other corners or
+       with none. It errs by 38 mV at sf and by 44 mV at fs and 125 C.
+     - high
+     - No replica load is used. The comparator reads the pad itself, so the
+       whole load is measured as it is and no tracking error arises.
+     - The swing study (doc/study/swing.rst, section on the replica
+       comparison) and the link bench at every corner.
+   * - DR-5
+     - Delay rows that pair a rising input with a rising output measure
+       across the next data edge, because both shifters invert.
+     - medium
+     - Each delay is named by its output edge and measured from the input
+       edge that causes it, as the locked row texts state.
+     - Later work. The level-up shifters and their benches.
+   * - DR-6
+     - After power-up with the input low, the pad rises only through M16
+       leakage and needs about 0.8 ms at tt to reach 0.3 V.
+     - medium
+     - A hold divider of ``res_high_po``, switched on only while the input
+       is low, holds the bond node at about 0.495 of VDD. The pad therefore
+       reaches its level after power-up with the input low.
+     - The link bench ramps VDD from 0 V in 1 us with the input low, holds
+       the input low until 2 us and prints ``powerup_v``, the pad level just
+       before the first data edge. This level also counts in
+       ``swing_min_v`` at every corner.
+   * - DR-7
+     - A full sizing per pad load in the crossover bench would take about
+       5 h on 2 cores.
+     - high
+     - In CI the crossover row is judged at tt only, by the equation step
+       with the load stepped inside one ngspice run.
+     - Later work. The sizing tool and the crossover bench. The CI script
+       prints the run time of ``make check``.
+   * - DR-8
+     - A reference that copies the link's long-channel M16 shows a saving
+       near the row, while a reference sized for its own job gave only
+       about 8 % against the same link.
+     - medium
+     - ``fullswing`` is sized for its own job and inherits nothing from the
+       link.
+     - Later work. The full-swing reference and the power bench.
+   * - DR-9
+     - The sizing tool refused pad loads below 0.1 pF, while the crossover
+       aim is below 250 fF.
+     - low
+     - The tool accepts loads from 10 fF to 10 pF.
+     - Later work. The sizing tool and the crossover bench.
+
+2 Second review of the plan
+===========================
+
+The second review of the plan raised four cases. Their status is given in the
+following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 54
+
+   * - Case
+     - Failing case
+     - Status
+   * - 1
+     - One swing budget is shared by supply and mismatch, and mismatch is
+       run at the corners.
+     - Open, and listed on the pending list. The reference is a fraction of
+       VDD, so the supply alone uses plus or minus 30 mV of the band.
+   * - 2
+     - The pad floats without limit while the input stays low.
+     - Handled by the hold divider. A static-low run at every corner in the
+       swing study checks it.
+   * - 3
+     - Bit errors could pass with no power-up charge.
+     - Fixed. The PRBS7 seed makes the first bit 0, and the link bench prints
+       ``powerup_v``.
+   * - 4
+     - Receiver delay, leakage and bit errors are never judged with
+       mismatch.
+     - Not built yet, because the receiver is not built. The level-up
+       shifter work must run mismatch samples at the limiting corners.

@@ -1,0 +1,35 @@
+# dobbin-swing
+
+dobbin-swing is a single-supply low-swing link that carries one data bit off a SKY130 die through a 1 pF bond pad at VDD = 1.2 V. A level-down shifter charges the pad to a 0.6 V swing and a level-up shifter behind the pad restores full rail, so each transition draws about half the charge of a full-swing driver.
+
+## 1 Building and checking
+
+A fresh machine needs two commands, run from the repository root.
+
+| Command | Result |
+|---|---|
+| `make` | builds every view into `build/` and runs the main job, the sign-off |
+| `make check` | runs the unit tests, then the whole sign-off run |
+
+`make check` is the test command of CI. The script `.ci/run` installs the Debian and Python packages it uses, runs `make check` and prints `signoff/pending` at the end.
+
+The sign-off is made by `signoff`, a command that is installed on the machine and is not part of this repository. The design is signed off only when the last line of its output is `SIGNOFF PASS`. A last line of `SIGNOFF OPEN` means that every check that failed stands on `signoff/pending` with its reason.
+
+`make layout` runs the Magic generators in `layout/` with the kit's device generators, so it needs Magic and the SKY130 kit under `$PDK_ROOT`. The benches run in ngspice, and the sign-off also uses netgen and KLayout. The tests need Python 3.11 or later with the packages listed in `pyproject.toml`.
+
+## 2 Repository
+
+The folders of the repository are listed in the following table.
+
+| Path | Contents |
+|---|---|
+| `cells/` | SPICE schematics of every cell with sizes as named parameters, and the script that fills them in |
+| `layout/` | Magic Tcl layout generators |
+| `design/sizes.toml` | device sizes of every cell |
+| `benches/` | ngspice benches, the PRBS7 source and their measurement scripts |
+| `swingsize/` | the sizing tool, which is not written yet |
+| `signoff/` | sign-off configuration, locked limits and the pending list |
+| `tests/` | unit tests, with inputs written here in `cases/`, files taken from elsewhere in `fixtures/` and fault patches in `faults/` |
+| `doc/` | design review table and study reports |
+| `.ci/` | the CI script |
+| `build/` | every built view and report, never committed |
