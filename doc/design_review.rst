@@ -28,12 +28,15 @@ stand on the pending list.
      - ``lsdown`` ends the pulse with a comparator, enabled only while the
        pulse lasts, that compares the bond node itself with a
        ``res_high_po`` divider tap of VDD. Its input pair is a matched pair
-       of ``nfet_03v3_nvt`` native devices, followed by a second gain stage.
-       The first stage also pulls the gate of the output PMOS up directly,
-       which shortens the loop. A latch holds the pulse off until the next
-       rising input.
-     - The swing study at all nine corners, and the link bench at every
-       corner in the sign-off run (``swing_min_v`` and ``swing_max_v``).
+       of ``pfet_01v8_lvt`` devices on an NMOS mirror. The comparator also
+       pulls the input of the last buffer inverter down directly, which
+       shortens the loop, and a latch holds the pulse off until the next
+       rising input. The static shift of the threshold is still -80 mV to
+       +172 mV over the nine corners, so the finding is open.
+     - The DC sweep of the threshold at the nine corners in the swing study
+       (``benches/study/study.sh threshold kit``), and the link bench at
+       every corner in the sign-off run (``swing_min_v`` and
+       ``swing_max_v``).
    * - DR-2
      - A plain lvt receiver input at ss_cold levels off near 3 ns of delay
        at any width, and a native input leaks past the 300 nA row.
@@ -48,12 +51,11 @@ stand on the pending list.
        a channel long enough to stop this costs so much gate charge that the
        saving falls near 23 %.
      - high
-     - M16 is one ``pfet_01v8_lvt`` of W = 14 um and L = 0.6 um. A stacked
-       pair of L = 0.35 um devices was rejected because it leaked about
-       1.0 uA at ff_hot against 0.22 uA for the chosen device in a scratch
-       DC run. The swing study report will carry these figures. The hold
-       divider of DR-6 also holds the pad against M16 leakage while the
-       input is low.
+     - M16 is one ``pfet_01v8_lvt`` of W = 8 um and L = 0.6 um. It leaks
+       336 nA at fs_hot, against 2428 nA for a short device and 1370 nA
+       for a stacked pair of the same on current, at 6.5 uW of gate power
+       by hand estimate (swing study, section 5). The hold divider of DR-6
+       holds the pad against this leakage while the input is low.
      - ``droop_mv`` of the link bench at every corner. The power cost is
        judged later by the power bench.
    * - DR-4
@@ -63,8 +65,7 @@ stand on the pending list.
      - high
      - No replica load is used. The comparator reads the pad itself, so the
        whole load is measured as it is and no tracking error arises.
-     - The swing study (doc/study/swing.rst, section on the replica
-       comparison) and the link bench at every corner.
+     - The swing study (section 3 and 4 of the swing study report) and the link bench at every corner.
    * - DR-5
      - Delay rows that pair a rising input with a rising output measure
        across the next data edge, because both shifters invert.
@@ -126,8 +127,8 @@ following table.
        VDD, so the supply alone uses plus or minus 30 mV of the band.
    * - 2
      - The pad floats without limit while the input stays low.
-     - Handled by the hold divider. A static-low run at every corner in the
-       swing study checks it.
+     - Handled by the hold divider. The ``powerup_v`` figure of the link
+       bench is the level held after 1 us of low input, at every corner.
    * - 3
      - Bit errors could pass with no power-up charge.
      - Fixed. The PRBS7 seed makes the first bit 0, and the link bench prints

@@ -110,3 +110,56 @@ proc layout::finish {cell} {
     file mkdir $::env(ROOT)/build/gds
     gds write $::env(ROOT)/build/gds/$cell.gds
 }
+
+# ---------------------------------------------------------------------------
+# Placement and probing
+# ---------------------------------------------------------------------------
+
+# Move a placed instance so that its lower-left lands at x y
+proc layout::place {name x y} {
+    select cell $name
+    move to ${x}um ${y}um
+    select cell $name
+    set bbox [box values]
+    select clear
+    return $bbox
+}
+
+# Like layout::device, but generated at x y, because Magic refuses to drop
+# a second identical device onto the first at the origin
+proc layout::device_at {device name x y args} {
+    box values ${x}um ${y}um ${x}um ${y}um
+    magic::gencell sky130::$device $name {*}$args
+    return [layout::place $name $x $y]
+}
+
+# Bounding box of one layer inside a box, in um, or an empty list
+proc layout::probe {layer x0 y0 x1 y1} {
+    select top cell
+    expand
+    box values ${x0}um ${y0}um ${x1}um ${y1}um
+    select area $layer
+    set area [select bbox]
+    select clear
+    if {[llength $area] != 4 || [lindex $area 0] >= [lindex $area 2]} {
+        return {}
+    }
+    return $area
+}
+
+# ---------------------------------------------------------------------------
+# Substrate and well taps
+# ---------------------------------------------------------------------------
+
+# Horizontal tap strip over a contact box 0.17 um high, kind p or n
+proc layout::tap {kind x0 y0 x1 y1} {
+    switch $kind {
+        p   {set types {psc psd}}
+        n   {set types {nsc nsd}}
+        default {error "unknown tap kind $kind"}
+    }
+    lassign $types contact diffusion
+    layout::rect $contact $x0 $y0 $x1 $y1
+    layout::rect li [expr {$x0 - 0.08}] $y0 [expr {$x1 + 0.08}] $y1
+    layout::rect $diffusion [expr {$x0 - 0.12}] $y0 [expr {$x1 + 0.12}] $y1
+}
