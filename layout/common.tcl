@@ -55,12 +55,7 @@ proc layout::stack {layers x0 y0 x1 y1} {
 proc layout::device {device name x y args} {
     box values 0 0 0 0
     magic::gencell sky130::$device $name {*}$args
-    select cell $name
-    move to ${x}um ${y}um
-    select cell $name
-    set bbox [box values]
-    select clear
-    return $bbox
+    return [layout::place $name $x $y]
 }
 
 # Bounding box of one layer inside a placed instance, in um
