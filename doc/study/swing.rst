@@ -148,10 +148,14 @@ fs_hot      0.344         0.344         0.687         -35.0
 On the schematic the held level (``powerup_v``) scatters from 0.47 V to
 0.78 V with no pattern that follows process, supply or temperature. On the
 extracted netlists it lies between 0.26 V and 0.39 V at every finished
-corner, far below the 0.495 of VDD that the hold divider sets. The spurious
-diode current of section 4.2 is one cause. Whether the extracted layout adds
-another was not found within this work, so the extracted figures are
-unexplained, and the swing rows stay on the pending list.
+corner, far below the 0.495 of VDD that the hold divider sets. The same
+extracted netlist (``signoff extract signoff/link.toml link``) with the
+diagnostic card of section 4.2 gives a held level of 0.586 V, a least level
+of 0.586 V, a greatest level of 0.693 V and a droop of -93.6 mV at tt, in a
+plain ngspice run of the link bench. The held level then agrees with the
+schematic, so the layout does not cause the low levels, and the kit's diode
+card does. The greatest level is 64 mV above that of the schematic, because
+the extracted wiring slows the comparator loop.
 
 4.2 Diagnostic diode model
 --------------------------
