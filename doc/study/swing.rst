@@ -154,8 +154,9 @@ diagnostic card of section 4.2 gives a held level of 0.586 V, a least level
 of 0.586 V, a greatest level of 0.693 V and a droop of -93.6 mV at tt, in a
 plain ngspice run of the link bench. The held level then agrees with the
 schematic, so the layout does not cause the low levels, and the kit's diode
-card does. The greatest level is 64 mV above that of the schematic, because
-the extracted wiring slows the comparator loop.
+card does. The greatest level is 64 mV above that of the schematic. The wiring
+capacitance of the comparator loop is the likely cause, which was not
+isolated.
 
 4.2 Diagnostic diode model
 --------------------------
