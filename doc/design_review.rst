@@ -107,10 +107,10 @@ stand on the pending list.
      - The tool accepts loads from 10 fF to 10 pF.
      - Later work. The sizing tool and the crossover bench.
 
-2 Second review of the plan
-===========================
+2 Second design review
+======================
 
-The second review of the plan raised four cases. Their status is given in the
+The second design review raised four cases. Their status is given in the
 following table.
 
 .. list-table::

@@ -75,7 +75,8 @@ fs_hot      0.422           0.595       +172.2
 ==========  ==============  ==========  ===========
 
 The shift spans -79.6 mV to +172.2 mV, far outside the plus or minus 12 mV
-that the review of the plan asks of the threshold element. The comparator is
+that the Design review of the architecture (DR-1) asks of the threshold
+element. The comparator is
 a single-ended stage whose output must rise to VDD/2 against its mirror load,
 and its gain at the trip is low, so the shift follows the ratio of PMOS to
 NMOS strength. In the link the pulse ends on the first part of this rise,
@@ -269,7 +270,8 @@ needed. With the diagnostic card the level at tt and ss_cold is 0.587 V and
 0.551 V (section 4.2). With the kit's card it is given in section 4.1.
 
 The same divider holds the pad while the input stays low for any length of
-time, which answers the second review case of an unlimited low input. The
+time, which answers the case of an unlimited low input in the second design
+review. The
 ``powerup_v`` figure is this held level after 1 us, at every corner.
 
 7 Open items
@@ -278,7 +280,7 @@ time, which answers the second review case of an unlimited low input. The
 The swing rows are not met. With the kit's models the settled level carries
 the spurious diode current of section 4.2. With the diagnostic card the rows
 fail at the 1.26 V corners. The threshold element misses its plus or minus
-12 mV. A reference that does not follow VDD, as the second review of the plan
+12 mV. A reference that does not follow VDD, as the second design review
 proposes, would free most of the supply line and is the next step.
 
 The crossings of process against passive corner were not run for this
