@@ -128,9 +128,8 @@ fs_hot      0.469         0.469         0.702         1.6
 ==========  ============  ============  ============  ==========
 
 The same bench on the extracted netlists is listed in the following table.
-The figures come from a ``signoff run signoff/link.toml`` of this design that
-was stopped after the corner runs, so the mismatch samples and the fault run
-are not in it. The ff_cold run had not finished when it was stopped.
+The figures come from the ``signoff run signoff/link.toml`` inside a run of
+``.ci/run`` on a clean clone of this design.
 
 ==========  ============  ============  ============  ==========
 Corner      Power-up (V)  Least (V)     Greatest (V)  Droop (mV)
@@ -138,7 +137,7 @@ Corner      Power-up (V)  Least (V)     Greatest (V)  Droop (mV)
 tt          0.356         0.356         0.645         -69.2
 ss_cold     0.306         0.306         0.550         205.3
 ss_hot      0.266         0.266         0.580         195.8
-ff_cold     not finished
+ff_cold     0.533         0.533         0.715         1.2
 ff_hot      0.394         0.394         0.694         0.2
 sf_cold     0.258         0.152         0.541         183.2
 sf_hot      0.285         0.285         0.587         141.4
@@ -148,8 +147,7 @@ fs_hot      0.344         0.344         0.687         -35.0
 
 On the schematic the held level (``powerup_v``) scatters from 0.47 V to
 0.78 V with no pattern that follows process, supply or temperature. On the
-extracted netlists it lies between 0.26 V and 0.39 V at every finished
-corner, far below the 0.495 of VDD that the hold divider sets. The same
+extracted netlists it lies between 0.26 V and 0.53 V at every corner, far below the 0.495 of VDD that the hold divider sets. The same
 extracted netlist (``signoff extract signoff/link.toml link``) with the
 diagnostic card of section 4.2 gives a held level of 0.586 V, a least level
 of 0.586 V, a greatest level of 0.693 V and a droop of -93.6 mV at tt, in a
@@ -282,6 +280,19 @@ the spurious diode current of section 4.2. With the diagnostic card the rows
 fail at the 1.26 V corners. The threshold element misses its plus or minus
 12 mV. A reference that does not follow VDD, as the second design review
 proposes, would free most of the supply line and is the next step.
+
+In the same sign-off run, 36 of the 40 mismatch samples at tt gave a least
+level of 0.344 V and a greatest level of 0.698 V. The other 4 stopped with a
+time step too small in ngspice, which the sign-off reports as an error under
+the pending mismatch rows. The planted fault could not be judged, because the
+row it must break fails without it.
+
+The run of ``.ci/run`` on a clean clone spent 2420 s in ``make check`` on
+this machine's 8 cores, of which 1698 s went to the specification rows and
+699 s to the fault run. ``make check`` was not timed on 2 cores. With link
+runs of 3 min to 10 min under the kit's diode card, it cannot end within the
+60 minutes that the CI budget allows on 2 cores, so that budget is missed
+until the link runs are fast again.
 
 The crossings of process against passive corner were not run for this
 report, because the study decks read the kit's process sections only, and the
