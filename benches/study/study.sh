@@ -2,11 +2,10 @@
 # ===========================================================================
 # study.sh  Schematic runs of the swing study at the nine corners
 # ===========================================================================
-# Usage: benches/study/study.sh {link|replica|threshold|leakage} {kit|diag} [jobs]
-# Writes build/study/<study>-<models>/<corner>/ and prints one line a corner.
 
 set -euo pipefail
 root="$(cd "$(dirname "$0")/../.." && pwd)"
+[ $# -ge 2 ] || { echo "usage: study.sh {link|replica|threshold|leakage} {kit|diag} [jobs]" >&2; exit 2; }
 study="$1"
 models="$2"
 jobs="${3:-2}"
