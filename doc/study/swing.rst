@@ -38,7 +38,8 @@ Hold divider            four ``res_high_po_0p35`` from a PMOS switch at VDD to
 ======================  ===========================================================
 
 The circuit keeps the AND gate and the buffer chain of the proposed
-level-down shifter of the low-swing TSV signalling paper (section IV-A). It
+level-down shifter of "Low Swing TSV Signaling using Novel Level Shifters
+with Single Supply Voltage" (section IV-A). It
 does not keep the pass transistor M7 and the clamp M8 and M9. In the paper the
 pulse node is driven through M7 and rests near the threshold of M9, which
 leaves the next inverter partly on. Here the pulse node is the output of a
@@ -47,7 +48,8 @@ no work to do.
 
 The comparator output ends the pulse by two paths. It sets the latch, which
 removes the pulse at the AND gate, and it pulls the input of the last buffer
-inverter down directly, which turns M16 off two gate delays earlier. The
+inverter down directly, which turns M16 off without waiting for the latch,
+the AND gate and the first two buffers. The
 latch may only be set while the last buffer input is high, so a glitch of the
 comparator output at the start of the pulse cannot end it.
 
