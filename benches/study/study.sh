@@ -88,7 +88,14 @@ run_corner() {
             || { echo "$name: no figures, see $dir"; return 1; }
     else
         grep -E '^[a-z_0-9]+ += ' run.log | sed 's/ *= */ = /' | awk '{print $1, "=", $3}' > figures.txt
-        [ -s figures.txt ] || { echo "$name: no figures, see $dir/run.log"; return 1; }
+        case "$study" in
+            threshold) expected="trip_v ref_v offset_mv" ;;
+            leakage)   expected="chosen_off_na chosen_on_ua short_off_na short_on_ua stack_off_na stack_on_ua long_off_na long_on_ua" ;;
+        esac
+        for figure in $expected; do
+            grep -Eq "^$figure = [-+0-9.eE]+$" figures.txt \
+                || { echo "$name: no figure $figure, see $dir/run.log"; return 1; }
+        done
     fi
     echo "$name: $(tr '\n' ' ' < figures.txt)"
 }
