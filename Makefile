@@ -7,7 +7,7 @@ PYTHON  ?= python3
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 ROOT    := $(CURDIR)
 
-.PHONY: all netlists layout signoff test check clean
+.PHONY: all netlists layout signoff standin test check clean
 
 all: netlists layout signoff
 
@@ -41,7 +41,12 @@ test:
 signoff: netlists layout
 	signoff run signoff/link.toml
 
+# Reruns the sign-off's own link decks with sound pad clamp cards
+standin:
+	$(PYTHON) benches/standin.py
+
 check: test signoff
+	$(MAKE) standin
 
 clean:
 	rm -rf build

@@ -25,8 +25,10 @@ xdut  in  pad  core  VDD  VSS  link
 * Run and waveforms for benches/swing.py
 * ---------------------------------------------------------------------------
 
-* Only the last 100 ns of the hold are written, which keeps the file small
-.tran 20p 2.16u 1.9u 20p
+* Only the last 100 ns of the hold are written, which keeps the file small.
+* A 100 ps step limit moved the levels by under 1 mV against 20 ps at tt with
+* the stand-in diode cards, in a quarter of the run time.
+.tran 100p 2.16u 1.9u 100p
 
 .control
 set wr_singlescale

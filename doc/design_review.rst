@@ -138,3 +138,85 @@ following table.
        mismatch.
      - Not built yet, because the receiver is not built. The level-up
        shifter work must run mismatch samples at the limiting corners.
+
+3 Review of the first study and the swing-closure plan
+======================================================
+
+The findings DR-10 to DR-15 of the review that followed the first swing
+study, and the diode-card finding of the same study, are answered in the
+following table. The figures name the run that made them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 24 8 34 28
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - Diode cards
+     - A node held at 0.600 V by two 44 kohm resistors, with two 20 um2
+       fingers of each pad clamp and 370 fF, settles at 0.501 V under the
+       sign-off's model set and at 0.600 V under the kit's ngspice
+       library. The sign-off's cards give the clamps a series resistance
+       of picoohms, and ngspice errs by microamperes at the bond node.
+     - high
+     - The pad keeps its clamps at their size, and the sign-off command is
+       not changed. The swing rows carry ``tool:`` rows on the pending
+       list. ``make standin`` reruns the sign-off's own link decks with the
+       two clamp cards copied from the kit's file and their series
+       resistance scaled as in the kit's ngspice library. The ``diodecard``
+       bench holds 0.362 V for a 0.600 V divider at tt under the sign-off's
+       cards (``signoff sim signoff/link.toml diodecard --corner tt``).
+     - The ``diodecard`` stretch row in every sign-off run, and the
+       stand-in table that ``make check`` prints.
+   * - DR-10
+     - A stand-in on the kit's ngspice library disagrees with the
+       sign-off's model set at sf_cold about whether the charge pulse fires
+       after power-up.
+     - high
+     - The stand-in changes the two clamp cards of the sign-off's own decks
+       and nothing else. No second model library is used.
+     - ``make standin``, and its tests on decks without the diode include
+       or with two of them.
+   * - DR-11
+     - Mismatch samples can carry no mismatch, or draws that change between
+       runs of one sample.
+     - high
+     - The stand-in keeps every line of the sign-off's sample decks but the
+       diode include, so ``MC_MM_SWITCH=1`` and the fixed seed stay.
+     - The stand-in test in which samples 1 and 2 give different drain
+       currents and sample 1 run twice gives the same current to the last
+       printed digit.
+   * - DR-12
+     - ``lsdown`` with ``sigpad`` draws 168 uW against 122 uW for a
+       three-stage tapered inverter driver at tt, a saving of -38 %.
+     - high
+     - Open. The swing study gives the power budget and the power of every
+       attempt at swing closure.
+     - The power study deck of the swing study at tt.
+   * - DR-13
+     - Bleeding the overshoot off through the hold divider costs more than
+       the whole power row.
+     - high
+     - No attempt bleeds the overshoot off. The attempts of the swing study
+       act where the overshoot starts, at the end of the charge pulse.
+     - The overshoot and power terms of the swing and power budgets.
+   * - DR-14
+     - A check of the held level from the resistor ratio alone (0.594 V)
+       cannot tell the correct tap (0.588 V) from a swapped one (0.598 V).
+     - medium
+     - The held level of the link bench at tt is compared with an ngspice
+       DC solution of the hold divider with both of its switches, within
+       3 mV.
+     - The stand-in test of the held level against the divider solution.
+   * - DR-15
+     - A stand-in on the kit's ngspice library would add at least 8 minutes
+       on 8 cores.
+     - medium
+     - The stand-in uses the sign-off's model set with two cards changed,
+       and the link bench limits its time step to 100 ps instead of 20 ps,
+       which moved the levels at tt by under 1 mV.
+     - The run time of ``make check`` and of the stand-in, written in the
+       swing study.

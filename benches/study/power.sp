@@ -1,0 +1,65 @@
+power study  link against a three-stage tapered inverter on the same pad
+* ===========================================================================
+* power.sp  Supply power of the link and of a tapered driver
+* ===========================================================================
+
+* Each driver has its own supply source, and each pad its clamps to that
+* supply. Both inputs come from one ideal 100 MHz square wave, so their
+* input charge is drawn from the source and not counted.
+
+.param period = 10n
+.param settle = 400n
+
+* ---------------------------------------------------------------------------
+* Supplies and data
+* ---------------------------------------------------------------------------
+
+vlink    VDD   0  pwl(0 0 200n {vdd})
+vref     VDDR  0  pwl(0 0 200n {vdd})
+vss      VSS   0  0
+vin      in    0  pulse(0 {vdd} {settle + period/2} 100p 100p {period/2 - 100p} {period})
+
+* ---------------------------------------------------------------------------
+* Link and reference driver
+* ---------------------------------------------------------------------------
+
+xdut   in  pad  core  VDD  VSS  link
+
+xr1p   r1    in   VDDR  VDDR  sky130_fd_pr__pfet_01v8_lvt  w=2   l=0.35
+xr1n   r1    in   VSS   VSS   sky130_fd_pr__nfet_01v8_lvt  w=1   l=0.35
+xr2p   r2    r1   VDDR  VDDR  sky130_fd_pr__pfet_01v8_lvt  w=6   l=0.35
+xr2n   r2    r1   VSS   VSS   sky130_fd_pr__nfet_01v8_lvt  w=3   l=0.35
+xr3p   rpad  r2   VDDR  VDDR  sky130_fd_pr__pfet_01v8_lvt  w=24  l=0.35
+xr3n   rpad  r2   VSS   VSS   sky130_fd_pr__nfet_01v8_lvt  w=12  l=0.35
+xrpad  rpad  rcore  VDDR  VSS  sigpad
+
+* ---------------------------------------------------------------------------
+* Average power over ten periods after five
+* ---------------------------------------------------------------------------
+
+.tran 20p 550n 300n 20p
+
+.control
+run
+meas tran i_link avg i(vlink) from=450n to=550n
+meas tran i_ref  avg i(vref)  from=450n to=550n
+meas tran i_cmp avg i(v.xdut.xdrv.vsplit_cmp) from=450n to=550n
+meas tran i_refdiv avg i(v.xdut.xdrv.vsplit_refdiv) from=450n to=550n
+meas tran i_hold avg i(v.xdut.xdrv.vsplit_hold) from=450n to=550n
+meas tran i_m16 avg i(v.xdut.xdrv.vsplit_m16) from=450n to=550n
+meas tran i_buf3 avg i(v.xdut.xdrv.vsplit_buf3) from=450n to=550n
+meas tran i_buf12 avg i(v.xdut.xdrv.vsplit_buf12) from=450n to=550n
+meas tran i_drv17 avg i(v.xdut.xdrv.vsplit_drv17) from=450n to=550n
+meas tran i_logic avg i(v.xdut.xdrv.vsplit_logic) from=450n to=550n
+meas tran v_high max v(pad)   from=450n to=550n
+meas tran supply find v(VDD)  at=500n
+let p_link = -i_link * supply * 1e6
+let p_ref  = -i_ref * supply * 1e6
+let saving = (1 - p_link / p_ref) * 100
+echo "p_link_uw = $&p_link"
+echo "p_ref_uw = $&p_ref"
+echo "saving_pct = $&saving"
+echo "pad_peak_v = $&v_high"
+.endc
+
+.end

@@ -1,0 +1,342 @@
+# ===========================================================================
+# test_standin.py  Stand-in rerun of the link decks with sound clamp cards
+# ===========================================================================
+
+import importlib.util
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT   = Path(__file__).resolve().parents[1]
+CASES  = ROOT / "tests" / "cases"
+PDK    = os.environ.get("PDK_ROOT", "/opt/pdk")
+KIT    = Path(PDK) / "sky130A" / "libs.tech" / "combined" / "continuous"
+LIMITS = CASES / "standin_limits.toml"
+
+sys.path.insert(0, str(ROOT / "benches"))
+import standin  # noqa: E402
+
+spec = importlib.util.spec_from_file_location("swing_cases", ROOT / "tests" / "test_swing.py")
+swing_cases = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(swing_cases)
+
+LIMIT_VALUES = {"low": 0.540, "high": 0.660}
+
+
+# ---------------------------------------------------------------------------
+# Small sign-off folders whose decks replay a synthetic pad waveform
+# ---------------------------------------------------------------------------
+
+def pwl(times, values):
+    points = " ".join(f"{t:.6e} {v:.6e}" for t, v in zip(times, values))
+    return f"pwl({points})"
+
+
+def deck(high=None, waves=True, include=True, extra=""):
+    rows = swing_cases.waves(high=high or {})
+    times, pad, data = rows[:, 0], rows[:, 1], rows[:, 2]
+    lines = ["* run at tt, 1.2 V, 27 C"]
+    if include:
+        lines.append(f".include {KIT}/models_diodes.spice")
+    lines += [
+        ".include cells.spice",
+        f"vpad pad 0 {pwl(times, pad)}",
+        f"vin in 0 {pwl(times, data)}",
+        "vdd VDD 0 1.2",
+        extra,
+        ".tran 1n 2.16u 1.9u 1n",
+        ".control",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "run",
+    ]
+    if waves:
+        lines.append("wrdata link_waves.txt v(pad) v(in) v(VDD)")
+    lines += [".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def folder(tmp_path, decks):
+    signoff = tmp_path / "signoff"
+    (signoff / "spice").mkdir(parents=True)
+    (signoff / "spice" / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\n")
+    for name, text in decks.items():
+        run = signoff / "spec" / "link" / name
+        run.mkdir(parents=True)
+        (run / "run.sp").write_text(text)
+        (run / "cells.spice").write_text("* no cells\n")
+    return signoff
+
+
+def normal_decks(**changes):
+    levels = {"tt": {3: 0.571}, "hot": {23: 0.652},
+              "tt_sample_1": {3: 0.588}, "tt_sample_2": {23: 0.631}}
+    decks = {name: deck(high=high) for name, high in levels.items()}
+    decks.update(changes)
+    return decks
+
+
+def run_main(tmp_path, signoff):
+    out = tmp_path / "out"
+    result = subprocess.run([sys.executable, str(ROOT / "benches" / "standin.py"),
+                             "--signoff", str(signoff), "--limits", str(LIMITS),
+                             "--out", str(out), "--jobs", "2"],
+                            cwd=ROOT, capture_output=True, text=True)
+    return result, out
+
+
+# ---------------------------------------------------------------------------
+# Whole runs
+# ---------------------------------------------------------------------------
+
+def test_replays_every_run(tmp_path):
+    result, out = run_main(tmp_path, folder(tmp_path, normal_decks()))
+    assert result.returncode == 0, result.stderr
+    assert result.stdout.rstrip().endswith("STANDIN DONE")
+    assert re.search(r"corner rows .*\n  least    0\.5710 V at tt .*met\n"
+                     r"  greatest 0\.6520 V at hot .*met", result.stdout)
+    assert re.search(r"sample rows .*\n  least    0\.5880 V at tt_sample_1 .*\n"
+                     r"  greatest 0\.6310 V at tt_sample_2 ", result.stdout)
+    rerun = (out / "tt" / "run.sp").read_text()
+    assert f".include {out / 'models_diodes.spice'}" in rerun
+    assert "continuous/models_diodes.spice" not in rerun
+
+
+def test_band_miss_is_printed_not_failed(tmp_path):
+    decks = normal_decks(hot=deck(high={23: 0.6605}))
+    result, _ = run_main(tmp_path, folder(tmp_path, decks))
+    assert result.returncode == 0, result.stderr
+    assert re.search(r"greatest 0\.6605 V at hot .*MISS", result.stdout)
+
+
+def test_missing_run_folder(tmp_path):
+    decks = normal_decks()
+    del decks["tt_sample_2"]
+    result, _ = run_main(tmp_path, folder(tmp_path, decks))
+    assert result.returncode != 0
+    assert "tt_sample_2: missing" in result.stderr
+
+
+def test_deck_without_diode_include(tmp_path):
+    decks = normal_decks(hot=deck(include=False))
+    result, _ = run_main(tmp_path, folder(tmp_path, decks))
+    assert result.returncode != 0
+    assert "0 includes of models_diodes.spice" in result.stderr
+
+
+def test_error_in_ngspice_log(tmp_path):
+    decks = normal_decks(tt_sample_1=deck(extra="xbad pad in nosuchcell"))
+    result, _ = run_main(tmp_path, folder(tmp_path, decks))
+    assert result.returncode != 0
+    assert "tt_sample_1" in result.stderr and "STANDIN FAILED" in result.stderr
+
+
+def test_missing_waveform_file(tmp_path):
+    decks = normal_decks(tt=deck(waves=False))
+    result, _ = run_main(tmp_path, folder(tmp_path, decks))
+    assert result.returncode != 0
+    assert "no such file" in result.stderr
+
+
+def test_garbled_waveform_file(tmp_path):
+    garbled = deck().replace(
+        "wrdata link_waves.txt v(pad) v(in) v(VDD)",
+        'echo "time v(pad) v(in) v(vdd)" > link_waves.txt\n'
+        'echo "1.9e-6 0.6 x 1.2" >> link_waves.txt\n'
+        'echo "2.2e-6 0.6 0 1.2" >> link_waves.txt')
+    result, _ = run_main(tmp_path, folder(tmp_path, normal_decks(hot=garbled)))
+    assert result.returncode != 0
+    assert "not a number" in result.stderr
+
+
+def test_missing_spiceinit(tmp_path):
+    signoff = folder(tmp_path, normal_decks())
+    (signoff / "spice" / ".spiceinit").unlink()
+    result, _ = run_main(tmp_path, signoff)
+    assert result.returncode != 0 and ".spiceinit: missing" in result.stderr
+
+
+# ---------------------------------------------------------------------------
+# Cards, decks and figures
+# ---------------------------------------------------------------------------
+
+def test_cards_change_two_lines_only():
+    kit = (KIT / "models_diodes.spice").read_text()
+    cards = standin.standin_cards(kit)
+    changed = [(a, b) for a, b in zip(kit.split("\n"), cards.split("\n")) if a != b]
+    assert len(kit.split("\n")) == len(cards.split("\n"))
+    assert sorted(b.split("=")[1].strip() for _, b in changed) == ["{600}", "{981}"]
+
+
+def test_cards_missing_one_card():
+    kit = (KIT / "models_diodes.spice").read_text()
+    broken = kit.replace(".subckt  sky130_fd_pr__diode_pw2nd_05v5 a c", ".subckt  other a c")
+    with pytest.raises(standin.StandinError, match="pw2nd_05v5: 0"):
+        standin.standin_cards(broken)
+
+
+def test_two_diode_includes():
+    text = f".include {KIT}/models_diodes.spice\n.include {KIT}/models_diodes.spice\n"
+    with pytest.raises(standin.StandinError, match="2 includes"):
+        standin.rewrite_deck(text, Path("/x/models_diodes.spice"))
+
+
+@pytest.mark.parametrize("text", ["swing_min_v = 0.6\nswing_max_v = 0.6\ndroop_mv = 1\n",
+                                  "powerup_v = 0.6\nswing_min_v = 0.6x\nswing_max_v = 0.6\ndroop_mv = 1\n",
+                                  "powerup_v = 0.6\nswing_min_v: 0.6\nswing_max_v = 0.6\ndroop_mv = 1\n",
+                                  "powerup_v = 0.6\nswing_min_v = nan\nswing_max_v = 0.6\ndroop_mv = 1\n"])
+def test_bad_figure_lines(text):
+    with pytest.raises(standin.StandinError):
+        standin.read_figures(text, "post.log")
+
+
+# ---------------------------------------------------------------------------
+# Worst pick and limits
+# ---------------------------------------------------------------------------
+
+def results(first, second):
+    return [("a", "corner", {"swing_min_v": first[0], "swing_max_v": first[1]}),
+            ("b", "corner", {"swing_min_v": second[0], "swing_max_v": second[1]}),
+            ("s", "sample", {"swing_min_v": 0.500, "swing_max_v": 0.700})]
+
+
+@pytest.mark.parametrize("first, second, least, greatest",
+                         [((0.571, 0.640), (0.583, 0.652), ("a", 0.571), ("b", 0.652)),
+                          ((0.583, 0.652), (0.571, 0.640), ("b", 0.571), ("a", 0.652))])
+def test_worst_in_both_orders(first, second, least, greatest):
+    assert standin.worst(results(first, second), "corner") == (least, greatest)
+
+
+@pytest.mark.parametrize("least, greatest, expected", [(0.5401, 0.6599, "met"),
+                                                       (0.5399, 0.6000, "MISS"),
+                                                       (0.6000, 0.6601, "MISS")])
+def test_limits_just_inside_and_past(least, greatest, expected):
+    assert standin.verdict(least, greatest, LIMIT_VALUES) == expected
+
+
+def test_margins_as_share_of_band():
+    low, high = standin.margins(0.552, 0.672, LIMIT_VALUES)
+    assert low == pytest.approx(0.1)
+    assert high == pytest.approx(-0.1)
+
+
+def test_limits_from_the_locked_file():
+    limits = standin.read_limits(ROOT / "signoff" / "link.limits.toml")
+    assert (limits["low"], limits["high"], limits["samples"]) == (0.540, 0.660, 40)
+    assert len(limits["corners"]) == 9
+
+
+def test_garbled_limits(tmp_path):
+    broken = tmp_path / "limits.toml"
+    broken.write_text(LIMITS.read_text().replace("samples = 2", "samples = \"two\"", 1))
+    with pytest.raises(standin.StandinError):
+        standin.read_limits(broken)
+    with pytest.raises(standin.StandinError):
+        standin.read_limits(tmp_path / "none.toml")
+
+
+# ---------------------------------------------------------------------------
+# Mismatch survives the rewrite
+# ---------------------------------------------------------------------------
+
+def sample_deck(seed):
+    files = ["parameters_fet_tt.spice", "parameters_res_nom.spice", "parameters_cap_nom.spice",
+             "models_global.spice", "models_fet.spice", "models_diodes.spice"]
+    lines = [f"* run at tt, 1.2 V, 27 C, sample {seed}",
+             ".param MC_MM_SWITCH=1", ".param MC_PR_SWITCH=0", ".param corner_factor=1",
+             ".param process_mc_factor=1", ".param mismatch_factor=1"]
+    lines += [f".include {KIT}/{name}" for name in files]
+    lines += [f".include {KIT.parent}/corners/tt.spice",
+              f".option seed={seed}",
+              "vd d 0 1.2", "vg g 0 0.6",
+              "xm d g 0 0 sky130_fd_pr__nfet_01v8_lvt w=1 l=0.35",
+              ".control", "op", "print i(vd)", ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def drain_current(folder, seed, cards):
+    folder.mkdir()
+    (folder / "run.sp").write_text(standin.rewrite_deck(sample_deck(seed), cards))
+    (folder / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n")
+    run = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True,
+                         env=dict(os.environ, HOME=str(folder)))
+    match = re.search(r"^i\(vd\) = (\S+)", run.stdout, re.MULTILINE)
+    assert run.returncode == 0 and match, run.stdout + run.stderr
+    return match.group(1)
+
+
+def test_samples_differ_and_repeat(tmp_path):
+    cards = tmp_path / "models_diodes.spice"
+    cards.write_text(standin.standin_cards((KIT / "models_diodes.spice").read_text()))
+    first = drain_current(tmp_path / "a", 1, cards)
+    second = drain_current(tmp_path / "b", 2, cards)
+    again = drain_current(tmp_path / "c", 1, cards)
+    assert first != second
+    assert first == again
+
+
+# ---------------------------------------------------------------------------
+# Held level against a DC solution of the hold divider and its switches
+# ---------------------------------------------------------------------------
+
+TT_FILES = ["continuous/parameters_fet_tt.spice", "continuous/parameters_res_nom.spice",
+            "continuous/parameters_cap_nom.spice", "continuous/models_global.spice",
+            "continuous/models_fet.spice", "continuous/models_bjt.spice",
+            "continuous/models_diodes.spice", "continuous/models_resistors.spice",
+            "continuous/models_capacitors.spice", "corners/tt.spice",
+            "corners/tt/specialized_cells.spice", "rescap/res_typical__cap_typical.spice",
+            "rescap/res_typical__cap_typical__lin.spice"]
+
+
+def tt_header(cards):
+    lines = [".param MC_MM_SWITCH=0", ".param MC_PR_SWITCH=0", ".param corner_factor=1",
+             ".param process_mc_factor=1", ".param mismatch_factor=1"]
+    lines += [f".include {KIT.parent}/{name}" for name in TT_FILES]
+    lines += [".temp 27", ".param vdd=1.2", ""]
+    return standin.rewrite_deck("\n".join(lines), cards)
+
+
+def ngspice(folder, deck):
+    (folder / "run.sp").write_text(deck)
+    (folder / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n")
+    run = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True,
+                         env=dict(os.environ, HOME=str(folder)))
+    assert run.returncode == 0 and not standin.LOG_ERRORS.search(run.stdout + run.stderr), \
+        run.stdout[-2000:] + run.stderr[-2000:]
+    return run.stdout
+
+
+def test_held_level_against_divider_solution(tmp_path):
+    cards = tmp_path / "models_diodes.spice"
+    cards.write_text(standin.standin_cards((KIT / "models_diodes.spice").read_text()))
+    fill = subprocess.run([sys.executable, "cells/fill.py", "--out", str(tmp_path),
+                           "lsdown", "sigpad", "link"], cwd=ROOT, capture_output=True, text=True)
+    assert fill.returncode == 0, fill.stderr
+    netlists = [(tmp_path / "netlist" / f"{cell}.spice").read_text()
+                for cell in ("lsdown", "sigpad", "link")]
+
+    # Link bench at tt, the held level before the first data edge
+    bench = tmp_path / "bench"
+    bench.mkdir()
+    body = (ROOT / "benches" / "link.sp").read_text().split("\n", 1)[1]
+    body = body.replace(".include prbs.sp", (ROOT / "benches" / "prbs.sp").read_text())
+    ngspice(bench, "link at tt\n" + tt_header(cards) + "\n".join(netlists) + body)
+    measure = subprocess.run([sys.executable, "benches/swing.py"], cwd=ROOT, capture_output=True,
+                             text=True, env=dict(os.environ, SIGNOFF_DIR=str(bench)))
+    assert measure.returncode == 0, measure.stderr
+    held = float(re.search(r"^powerup_v = (\S+)", measure.stdout, re.MULTILINE).group(1))
+
+    # DC solution of the hold path alone: both switches on, bond node open
+    hold = [line for line in netlists[0].splitlines() if re.match(r"x(mh|rh)\d", line)]
+    assert [line.split()[0] for line in hold] == ["xmh1", "xrh1", "xrh2", "xrh3", "xrh4", "xmh2"]
+    solution = tmp_path / "solution"
+    solution.mkdir()
+    output = ngspice(solution, "hold divider\n" + tt_header(cards) + "\n".join(hold) + "\n"
+                     "vdd VDD 0 1.2\nvss VSS 0 0\nvin in 0 0\nvinb inb 0 1.2\n"
+                     ".control\nop\nprint v(out)\n.endc\n.end\n")
+    divider = float(re.search(r"^v\(out\) = (\S+)", output, re.MULTILINE).group(1))
+    assert abs(held - divider) < 3e-3, (held, divider)
