@@ -43,14 +43,6 @@ xrpad  rpad  rcore  VDDR  VSS  sigpad
 run
 meas tran i_link avg i(vlink) from=450n to=550n
 meas tran i_ref  avg i(vref)  from=450n to=550n
-meas tran i_cmp avg i(v.xdut.xdrv.vsplit_cmp) from=450n to=550n
-meas tran i_refdiv avg i(v.xdut.xdrv.vsplit_refdiv) from=450n to=550n
-meas tran i_hold avg i(v.xdut.xdrv.vsplit_hold) from=450n to=550n
-meas tran i_m16 avg i(v.xdut.xdrv.vsplit_m16) from=450n to=550n
-meas tran i_buf3 avg i(v.xdut.xdrv.vsplit_buf3) from=450n to=550n
-meas tran i_buf12 avg i(v.xdut.xdrv.vsplit_buf12) from=450n to=550n
-meas tran i_drv17 avg i(v.xdut.xdrv.vsplit_drv17) from=450n to=550n
-meas tran i_logic avg i(v.xdut.xdrv.vsplit_logic) from=450n to=550n
 meas tran v_high max v(pad)   from=450n to=550n
 meas tran supply find v(VDD)  at=500n
 let p_link = -i_link * supply * 1e6
