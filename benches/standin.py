@@ -235,7 +235,7 @@ def main(argv=None):
     parser.add_argument("--limits", default="signoff/link.limits.toml")
     parser.add_argument("--out", default="build/standin")
     parser.add_argument("--post", default="python3 benches/swing.py")
-    parser.add_argument("--jobs", type=int, default=os.cpu_count() or 1)
+    parser.add_argument("--jobs", type=int, default=len(os.sched_getaffinity(0)))
     args = parser.parse_args(argv)
 
     started = time.monotonic()
