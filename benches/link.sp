@@ -27,7 +27,10 @@ xdut  in  pad  core  VDD  VSS  link
 
 * Only the last 100 ns of the hold are written, which keeps the file small.
 * A 100 ps step limit moved the levels by under 1 mV against 20 ps at tt with
-* the stand-in diode cards, in a quarter of the run time.
+* the stand-in diode cards, in a quarter of the run time. Gear integration
+* moved them by under 0.3 mV against the trapezoidal rule at tt, ss_hot and
+* ff_cold, and runs about three times faster on the sign-off's diode cards.
+.option method=gear
 .tran 100p 2.16u 1.9u 100p
 
 .control

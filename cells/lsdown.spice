@@ -1,97 +1,158 @@
 * ===========================================================================
-* lsdown.spice  Dynamically enabled level-down shifter
+* lsdown.spice  Level-down shifter with a replica-biased follower
 * ===========================================================================
 
 .subckt lsdown in out VDD VSS
 
 * ---------------------------------------------------------------------------
-* Input inverter and pull-down drive
+* Non-overlapped drive of the header M16 and the pull-down M17
 * ---------------------------------------------------------------------------
 
-xmi1  inb  in   VDD  VDD  sky130_fd_pr__pfet_01v8_lvt  w=${inv_wp}  l=0.35
-xmi2  inb  in   VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w=${inv_wn}  l=0.35
-xmd1  g17  inb  VDD  VDD  sky130_fd_pr__pfet_01v8_lvt  w=${drv_wp}  l=0.35
-xmd2  g17  inb  VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w=${drv_wn}  l=0.35
+* g16 = in OR g17, so M16 turns on only once M17 is off
+xn1   n1    in    VDD  VDD  sky130_fd_pr__pfet_01v8_lvt  w=${nor_wp}  l=0.35
+xn2   nor1  g17   n1   VDD  sky130_fd_pr__pfet_01v8_lvt  w=${nor_wp}  l=0.35
+xn3   nor1  in    VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w=${nor_wn}  l=0.35
+xn4   nor1  g17   VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w=${nor_wn}  l=0.35
+xm14  g16   nor1  VDD  VDD  sky130_fd_pr__pfet_01v8_lvt  w=${buf_wp}  l=0.35
+xm15  g16   nor1  VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w=${buf_wn}  l=0.35
+
+* g17 = in AND g16, so M17 turns on only once M16 is off
+xa1   nand1 in    VDD  VDD  sky130_fd_pr__pfet_01v8_lvt  w=${nand_wp} l=0.35
+xa2   nand1 g16   VDD  VDD  sky130_fd_pr__pfet_01v8_lvt  w=${nand_wp} l=0.35
+xa3   nand1 in    na1  VSS  sky130_fd_pr__nfet_01v8_lvt  w=${nand_wn} l=0.35
+xa4   na1   g16   VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w=${nand_wn} l=0.35
+xmd1  g17   nand1 VDD  VDD  sky130_fd_pr__pfet_01v8_lvt  w=${drv_wp}  l=0.35
+xmd2  g17   nand1 VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w=${drv_wn}  l=0.35
 
 * ---------------------------------------------------------------------------
-* Enable latch, reset while the input is high, set by the comparator
+* Output stage
 * ---------------------------------------------------------------------------
 
-xml1  en   inb  VDD  VDD  sky130_fd_pr__pfet_01v8_lvt  w=${lat_wp}  l=0.35
-xml2  en   done ls1  VSS  sky130_fd_pr__nfet_01v8_lvt  w=${lat_wn}  l=0.35
-xml3  ls1  b2   VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w=${lat_wn}  l=0.35
-xml4  enb  en   VDD  VDD  sky130_fd_pr__pfet_01v8_lvt  w=${inv_wp}  l=0.35
-xml5  enb  en   VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w=${inv_wn}  l=0.35
-xml6  en   enb  VDD  VDD  sky130_fd_pr__pfet_01v8_lvt  w=0.42  l=${keep_l}
-xml7  en   enb  VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w=0.42  l=${keep_l}
+* M16 is a header switch. The native follower units under it stop the bond
+* node where their current density equals that of the replica.
+xm16  hd    g16   VDD  VDD  sky130_fd_pr__pfet_01v8_lvt  w=${m16_w}   l=0.35
+xmf1  hd    vb    out  VSS  sky130_fd_pr__nfet_03v3_nvt  w=${fol_w}   l=${fol_l}
+xmf2  hd    vb    out  VSS  sky130_fd_pr__nfet_03v3_nvt  w=${fol_w}   l=${fol_l}
+xmf3  hd    vb    out  VSS  sky130_fd_pr__nfet_03v3_nvt  w=${fol_w}   l=${fol_l}
+xmf4  hd    vb    out  VSS  sky130_fd_pr__nfet_03v3_nvt  w=${fol_w}   l=${fol_l}
+xmf5  hd    vb    out  VSS  sky130_fd_pr__nfet_03v3_nvt  w=${fol_w}   l=${fol_l}
+xmf6  hd    vb    out  VSS  sky130_fd_pr__nfet_03v3_nvt  w=${fol_w}   l=${fol_l}
+xmf7  hd    vb    out  VSS  sky130_fd_pr__nfet_03v3_nvt  w=${fol_w}   l=${fol_l}
+xmf8  hd    vb    out  VSS  sky130_fd_pr__nfet_03v3_nvt  w=${fol_w}   l=${fol_l}
+xmf9  hd    vb    out  VSS  sky130_fd_pr__nfet_03v3_nvt  w=${fol_w}   l=${fol_l}
+xmf10 hd    vb    out  VSS  sky130_fd_pr__nfet_03v3_nvt  w=${fol_w}   l=${fol_l}
+xmf11 hd    vb    out  VSS  sky130_fd_pr__nfet_03v3_nvt  w=${fol_w}   l=${fol_l}
+xmf12 hd    vb    out  VSS  sky130_fd_pr__nfet_03v3_nvt  w=${fol_w}   l=${fol_l}
+xmf13 hd    vb    out  VSS  sky130_fd_pr__nfet_03v3_nvt  w=${fol_w}   l=${fol_l}
+xmf14 hd    vb    out  VSS  sky130_fd_pr__nfet_03v3_nvt  w=${fol_w}   l=${fol_l}
+xmf15 hd    vb    out  VSS  sky130_fd_pr__nfet_03v3_nvt  w=${fol_w}   l=${fol_l}
+xmf16 hd    vb    out  VSS  sky130_fd_pr__nfet_03v3_nvt  w=${fol_w}   l=${fol_l}
+xm17  out   g17   VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w=${m17_w}   l=0.35
+
+* Pad sink, one unit for every follower unit
+xms1  out   vbn   VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w=${sink_w}  l=${unit_l}
+xms2  out   vbn   VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w=${sink_w}  l=${unit_l}
+xms3  out   vbn   VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w=${sink_w}  l=${unit_l}
+xms4  out   vbn   VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w=${sink_w}  l=${unit_l}
+xms5  out   vbn   VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w=${sink_w}  l=${unit_l}
+xms6  out   vbn   VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w=${sink_w}  l=${unit_l}
+xms7  out   vbn   VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w=${sink_w}  l=${unit_l}
+xms8  out   vbn   VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w=${sink_w}  l=${unit_l}
+xms9  out   vbn   VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w=${sink_w}  l=${unit_l}
+xms10 out   vbn   VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w=${sink_w}  l=${unit_l}
+xms11 out   vbn   VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w=${sink_w}  l=${unit_l}
+xms12 out   vbn   VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w=${sink_w}  l=${unit_l}
+xms13 out   vbn   VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w=${sink_w}  l=${unit_l}
+xms14 out   vbn   VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w=${sink_w}  l=${unit_l}
+xms15 out   vbn   VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w=${sink_w}  l=${unit_l}
+xms16 out   vbn   VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w=${sink_w}  l=${unit_l}
 
 * ---------------------------------------------------------------------------
-* AND gate, M1 to M6
+* Replica of one follower unit and one sink unit
 * ---------------------------------------------------------------------------
 
-xm1   nand inb  VDD  VDD  sky130_fd_pr__pfet_01v8_lvt  w=${and_wp}  l=0.35
-xm2   nand en   VDD  VDD  sky130_fd_pr__pfet_01v8_lvt  w=${and_wp}  l=0.35
-xm3   nand inb  na1  VSS  sky130_fd_pr__nfet_01v8_lvt  w=${and_wn}  l=0.35
-xm4   na1  en   VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w=${and_wn}  l=0.35
-xm5   pulse nand VDD VDD  sky130_fd_pr__pfet_01v8_lvt  w=${and_wp}  l=0.35
-xm6   pulse nand VSS VSS  sky130_fd_pr__nfet_01v8_lvt  w=${and_wn}  l=0.35
+xmrh  rh    VSS   VDD  VDD  sky130_fd_pr__pfet_01v8_lvt  w=${reph_w}  l=0.35
+xmr   rh    vb    rs   VSS  sky130_fd_pr__nfet_03v3_nvt  w=${fol_w}   l=${fol_l}
+xmrs  rs    vbn   VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w=${sink_w}  l=${unit_l}
 
 * ---------------------------------------------------------------------------
-* Buffer chain, M10 to M15
+* Target divider at half of VDD
 * ---------------------------------------------------------------------------
 
-xm10  b1   pulse VDD VDD  sky130_fd_pr__pfet_01v8_lvt  w=${buf1_wp} l=0.35
-xm11  b1   pulse VSS VSS  sky130_fd_pr__nfet_01v8_lvt  w=${buf1_wn} l=0.35
-xm12  b2   b1   VDD  VDD  sky130_fd_pr__pfet_01v8_lvt  w=${buf2_wp} l=0.35
-xm13  b2   b1   VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w=${buf2_wn} l=0.35
-xm14  g16  b2   VDD  VDD  sky130_fd_pr__pfet_01v8_lvt  w=${buf3_wp} l=0.35
-xm15  g16  b2   VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w=${buf3_wn} l=0.35
+xrt1  VDD   dt1    VSS  sky130_fd_pr__res_high_po_0p35  l=${div_top_l}
+xrt2  dt1   dt2    VSS  sky130_fd_pr__res_high_po_0p35  l=${div_top_l}
+xrt3  dt2   dt3    VSS  sky130_fd_pr__res_high_po_0p35  l=${div_top_l}
+xrt4  dt3   dt4    VSS  sky130_fd_pr__res_high_po_0p35  l=${div_top_l}
+xrt5  dt4   dt5    VSS  sky130_fd_pr__res_high_po_0p35  l=${div_top_l}
+xrt6  dt5   dt6    VSS  sky130_fd_pr__res_high_po_0p35  l=${div_top_l}
+xrt7  dt6   dt7    VSS  sky130_fd_pr__res_high_po_0p35  l=${div_top_l}
+xrt8  dt7   dt8    VSS  sky130_fd_pr__res_high_po_0p35  l=${div_top_l}
+xrt9  dt8   dt9    VSS  sky130_fd_pr__res_high_po_0p35  l=${div_top_l}
+xrt10 dt9   dt10   VSS  sky130_fd_pr__res_high_po_0p35  l=${div_top_l}
+xrt11 dt10  dt11   VSS  sky130_fd_pr__res_high_po_0p35  l=${div_top_l}
+xrt12 dt11  tgt    VSS  sky130_fd_pr__res_high_po_0p35  l=${div_top_l}
+xrb1  tgt   db1    VSS  sky130_fd_pr__res_high_po_0p35  l=${div_bot_l}
+xrb2  db1   db2    VSS  sky130_fd_pr__res_high_po_0p35  l=${div_bot_l}
+xrb3  db2   db3    VSS  sky130_fd_pr__res_high_po_0p35  l=${div_bot_l}
+xrb4  db3   db4    VSS  sky130_fd_pr__res_high_po_0p35  l=${div_bot_l}
+xrb5  db4   db5    VSS  sky130_fd_pr__res_high_po_0p35  l=${div_bot_l}
+xrb6  db5   db6    VSS  sky130_fd_pr__res_high_po_0p35  l=${div_bot_l}
+xrb7  db6   db7    VSS  sky130_fd_pr__res_high_po_0p35  l=${div_bot_l}
+xrb8  db7   db8    VSS  sky130_fd_pr__res_high_po_0p35  l=${div_bot_l}
+xrb9  db8   db9    VSS  sky130_fd_pr__res_high_po_0p35  l=${div_bot_l}
+xrb10 db9   db10   VSS  sky130_fd_pr__res_high_po_0p35  l=${div_bot_l}
+xrb11 db10  db11   VSS  sky130_fd_pr__res_high_po_0p35  l=${div_bot_l}
+xrb12 db11  VSS    VSS  sky130_fd_pr__res_high_po_0p35  l=${div_bot_l}
+xmtc  VSS   tgt   VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w=${tgtc_w}  l=${tgtc_l}
 
 * ---------------------------------------------------------------------------
-* Output devices
+* Amplifier holding the replica source at the target
 * ---------------------------------------------------------------------------
 
-xm16  out  g16  VDD  VDD  sky130_fd_pr__pfet_01v8_lvt  w=${m16_w}   l=${m16_l}
-xm17  out  g17  VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w=${m17_w}   l=0.35
+* Symmetrical OTA with an NMOS pair, whose tail keeps its headroom at 1.14 V
+* and -40 C. Every inner node is a diode, so the follower gate is the one
+* slow node of the loop.
+xma1  d1    tgt   ta   VSS  sky130_fd_pr__nfet_01v8_lvt  w=${amp_w}   l=${amp_l}
+xma2  d2    rs    ta   VSS  sky130_fd_pr__nfet_01v8_lvt  w=${amp_w}   l=${amp_l}
+xmt1  ta    vbn   VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w=${unit_w}  l=${unit_l}
+xmp1  d1    d1    VDD  VDD  sky130_fd_pr__pfet_01v8_lvt  w=${load_w}  l=${load_l}
+xmp2  d2    d2    VDD  VDD  sky130_fd_pr__pfet_01v8_lvt  w=${load_w}  l=${load_l}
+xmo1  vb    d1    VDD  VDD  sky130_fd_pr__pfet_01v8_lvt  w=${load_w}  l=${load_l}
+xmo2  vb    d1    VDD  VDD  sky130_fd_pr__pfet_01v8_lvt  w=${load_w}  l=${load_l}
+xmo3  dn    d2    VDD  VDD  sky130_fd_pr__pfet_01v8_lvt  w=${load_w}  l=${load_l}
+xmo4  dn    d2    VDD  VDD  sky130_fd_pr__pfet_01v8_lvt  w=${load_w}  l=${load_l}
+xmo5  dn    dn    VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w=${out_w}   l=${out_l}
+xmo6  vb    dn    VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w=${out_w}   l=${out_l}
+xmbc  VDD   vb    VDD  VDD  sky130_fd_pr__pfet_01v8_lvt  w=${vbc_w}   l=${vbc_l}
 
 * ---------------------------------------------------------------------------
-* Reference divider
+* Bias current, weak-inversion beta multiplier
 * ---------------------------------------------------------------------------
 
-xrt1  VDD  rt1  VSS  sky130_fd_pr__res_high_po_0p35  l=${ref_top_l}
-xrt2  rt1  rt2  VSS  sky130_fd_pr__res_high_po_0p35  l=${ref_top_l}
-xrt3  rt2  rt3  VSS  sky130_fd_pr__res_high_po_0p35  l=${ref_top_l}
-xrt4  rt3  ref  VSS  sky130_fd_pr__res_high_po_0p35  l=${ref_top_l}
-xrb1  ref  rb1  VSS  sky130_fd_pr__res_high_po_0p35  l=${ref_bot_l}
-xrb2  rb1  rb2  VSS  sky130_fd_pr__res_high_po_0p35  l=${ref_bot_l}
-xrb3  rb2  rb3  VSS  sky130_fd_pr__res_high_po_0p35  l=${ref_bot_l}
-xrb4  rb3  VSS  VSS  sky130_fd_pr__res_high_po_0p35  l=${ref_bot_l}
-xmrc  VSS  ref  VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w=${refc_w}  l=${refc_l}
+xmb1  vbn   vbn   VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w=${unit_w}  l=${unit_l}
+xmk1  vbp   vbn   br   VSS  sky130_fd_pr__nfet_01v8_lvt  w=${unit_w}  l=${unit_l}
+xmk2  vbp   vbn   br   VSS  sky130_fd_pr__nfet_01v8_lvt  w=${unit_w}  l=${unit_l}
+xmk3  vbp   vbn   br   VSS  sky130_fd_pr__nfet_01v8_lvt  w=${unit_w}  l=${unit_l}
+xmk4  vbp   vbn   br   VSS  sky130_fd_pr__nfet_01v8_lvt  w=${unit_w}  l=${unit_l}
+xmk5  vbp   vbn   br   VSS  sky130_fd_pr__nfet_01v8_lvt  w=${unit_w}  l=${unit_l}
+xmk6  vbp   vbn   br   VSS  sky130_fd_pr__nfet_01v8_lvt  w=${unit_w}  l=${unit_l}
+xmk7  vbp   vbn   br   VSS  sky130_fd_pr__nfet_01v8_lvt  w=${unit_w}  l=${unit_l}
+xmk8  vbp   vbn   br   VSS  sky130_fd_pr__nfet_01v8_lvt  w=${unit_w}  l=${unit_l}
+xmb3  vbn   vbp   VDD  VDD  sky130_fd_pr__pfet_01v8_lvt  w=${bias_wp} l=${bias_lp}
+xmb4  vbp   vbp   VDD  VDD  sky130_fd_pr__pfet_01v8_lvt  w=${bias_wp} l=${bias_lp}
+xrr1  br    rr1    VSS  sky130_fd_pr__res_high_po_0p35  l=${bias_r_l}
+xrr2  rr1   rr2    VSS  sky130_fd_pr__res_high_po_0p35  l=${bias_r_l}
+xrr3  rr2   rr3    VSS  sky130_fd_pr__res_high_po_0p35  l=${bias_r_l}
+xrr4  rr3   VSS    VSS  sky130_fd_pr__res_high_po_0p35  l=${bias_r_l}
 
-* ---------------------------------------------------------------------------
-* Comparator, PMOS-input stage enabled by the pulse
-* ---------------------------------------------------------------------------
+* Start-up: while vbn is low, sense is high and pulls vbp down, which
+* starts the mirror. Once vbn is up, sense is held low.
+xmsa  sense VSS   VDD  VDD  sky130_fd_pr__pfet_01v8_lvt  w=0.42  l=${start_l}
+xmsb  sense vbn   VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w=1.0   l=0.35
+xmsu  vbp   sense VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w=0.42  l=0.35
 
-xmc1  cs   b1   VDD  VDD  sky130_fd_pr__pfet_01v8_lvt  w=${tail_w}  l=0.35
-xmc2  ya   out  cs   VDD  sky130_fd_pr__pfet_01v8_lvt  w=${cmp_w}   l=${cmp_l}
-xmc3  done ref  cs   VDD  sky130_fd_pr__pfet_01v8_lvt  w=${cmp_w}   l=${cmp_l}
-xmc4  ya   ya   VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w=${mir_w}   l=${mir_l}
-xmc5  done ya   VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w=${mir_w}   l=${mir_l}
-xmc6  done b1   VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w=0.42  l=0.35
-
-* The comparator also pulls the last buffer input down directly, ahead of
-* the latch, to shorten the loop that sets the overshoot
-xmk1  b2   done VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w=${kill_w}  l=0.35
-
-* ---------------------------------------------------------------------------
-* Hold divider on the pad while the input is low
-* ---------------------------------------------------------------------------
-
-xmh1  ht   in   VDD  VDD  sky130_fd_pr__pfet_01v8_lvt  w=${hold_wp} l=0.35
-xrh1  ht   hm1  VSS  sky130_fd_pr__res_high_po_0p35  l=${hold_top_l}
-xrh2  hm1  out  VSS  sky130_fd_pr__res_high_po_0p35  l=${hold_top_l}
-xrh3  out  hm2  VSS  sky130_fd_pr__res_high_po_0p35  l=${hold_bot_l}
-xrh4  hm2  hb   VSS  sky130_fd_pr__res_high_po_0p35  l=${hold_bot_l}
-xmh2  hb   inb  VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w=${hold_wn} l=0.35
+* The same signal holds the follower gate low until the bias runs, because
+* its decoupling to VDD lifts it with the supply ramp
+xmsc  vb    sense VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w=0.42  l=0.35
 
 .ends lsdown

@@ -25,18 +25,17 @@ stand on the pending list.
        pad-referred swing by 56 to 101 mV at the skew corners, and the band
        is 120 mV wide.
      - high
-     - ``lsdown`` ends the pulse with a comparator, enabled only while the
-       pulse lasts, that compares the bond node itself with a
-       ``res_high_po`` divider tap of VDD. Its input pair is a matched pair
-       of ``pfet_01v8_lvt`` devices on an NMOS mirror. The comparator also
-       pulls the input of the last buffer inverter down directly, which
-       shortens the loop, and a latch holds the pulse off until the next
-       rising input. The static shift of the threshold is still -80 mV to
-       +172 mV over the nine corners, so the finding is open.
-     - The DC sweep of the threshold at the nine corners in the swing study
-       (``benches/study/study.sh threshold kit``), and the link bench at
-       every corner in the sign-off run (``swing_min_v`` and
-       ``swing_max_v``).
+     - No threshold element ends a pulse any more. The bond node stops where
+       native followers reach the current density of a replica, whose source
+       an OTA holds at a ``res_high_po`` divider tap. The held level stands
+       0 mV to +11 mV above the tap over the nine corners on the extracted
+       link (swing study, section 4.1), within the plus or minus 12 mV that
+       the finding asks. The first design's comparator shifted by -80 mV to
+       +172 mV.
+     - ``benches/study/budget.py`` on the extracted link at the nine
+       corners (held level against the tap), the stand-in test of the held
+       level against a DC solution of the divider, and the link bench in
+       every sign-off run.
    * - DR-2
      - A plain lvt receiver input at ss_cold levels off near 3 ns of delay
        at any width, and a native input leaks past the 300 nA row.
@@ -51,20 +50,21 @@ stand on the pending list.
        a channel long enough to stop this costs so much gate charge that the
        saving falls near 23 %.
      - high
-     - M16 is one ``pfet_01v8_lvt`` of W = 8 um and L = 0.6 um. It leaks
-       336 nA at fs_hot, against 2428 nA for a short device and 1370 nA
-       for a stacked pair of the same on current, at 6.5 uW of gate power
-       by hand estimate (swing study, section 5). The hold divider of DR-6
-       holds the pad against this leakage while the input is low.
-     - ``droop_mv`` of the link bench at every corner. The power cost is
-       judged later by the power bench.
+     - The bond node no longer floats while the input is low. The followers
+       and the pad sink hold it at the replica level against any leakage, so
+       M16 is a short header of L = 0.35 um. The level still creeps up by
+       8 mV to 40 mV over the longest run, because the followers settle in
+       weak inversion (swing study, section 4.1).
+     - ``droop_mv`` of the link bench at every corner, printed by the
+       stand-in. The power cost is judged later by the power bench.
    * - DR-4
      - A replica load made of the MIM alone misses the diode junctions, the
        plate metal and the receiver gate, which move with other corners or
        with none. It errs by 38 mV at sf and by 44 mV at fs and 125 C.
      - high
-     - No replica load is used. The comparator reads the pad itself, so the
-       whole load is measured as it is and no tracking error arises.
+     - No replica load is used. The replica copies one follower unit and one
+       sink unit at their current density, which sets a level and not a
+       charge, so the pad load enters only the settling time.
      - The swing study (section 3 and 4 of the swing study report) and the link bench at every corner.
    * - DR-5
      - Delay rows that pair a rising input with a rising output measure
@@ -77,9 +77,9 @@ stand on the pending list.
      - After power-up with the input low, the pad rises only through M16
        leakage and needs about 0.8 ms at tt to reach 0.3 V.
      - medium
-     - A hold divider of ``res_high_po``, switched on only while the input
-       is low, holds the bond node at about 0.495 of VDD. The pad therefore
-       reaches its level after power-up with the input low.
+     - The followers charge the bond node as soon as the bias runs. A clamp
+       holds the follower gate low until then, because its decoupling to VDD
+       lifts it with the supply ramp.
      - The link bench ramps VDD from 0 V in 1 us with the input low, holds
        the input low until 2 us and prints ``powerup_v``, the pad level just
        before the first data edge. This level also counts in
@@ -193,16 +193,18 @@ following table. The figures name the run that made them.
      - ``lsdown`` with ``sigpad`` draws 168 uW against 122 uW for a
        three-stage tapered inverter driver at tt, a saving of -38 %.
      - high
-     - Open. The swing study gives the power budget and the power of every
-       attempt at swing closure.
-     - The power study deck of the swing study at tt.
+     - Open. The follower design draws 132.5 uW on the extracted link
+       against 162.0 uW for the tapered driver on the extracted pad, a
+       saving of 18.2 % (swing study, section 4.3).
+     - The power study of the swing study at tt, until the power bench and
+       the full-swing reference exist.
    * - DR-13
      - Bleeding the overshoot off through the hold divider costs more than
        the whole power row.
      - high
-     - No attempt bleeds the overshoot off. The attempts of the swing study
-       act where the overshoot starts, at the end of the charge pulse.
-     - The overshoot and power terms of the swing and power budgets.
+     - The follower design has no overshoot to bleed, because the followers
+       stop the bond node at the replica level. The hold divider is gone.
+     - The swing of the link bench at every corner, and the power study.
    * - DR-14
      - A check of the held level from the resistor ratio alone (0.594 V)
        cannot tell the correct tap (0.588 V) from a swapped one (0.598 V).
@@ -220,3 +222,94 @@ following table. The figures name the run that made them.
        which moved the levels at tt by under 1 mV.
      - The run time of ``make check`` and of the stand-in, written in the
        swing study.
+
+4 Review of the follower design
+===============================
+
+The replica-biased follower design was reviewed on schematic, with the
+stand-in diode cards and short decks of the reviewer's own. The review read
+the version with M16 of 10 um, sink units of 1 um and the tap at 0.51 of VDD,
+and its figures are of that version. The layout was drawn while the review
+ran, and the sizes moved afterwards to M16 of 14 um, sink units of 1.75 um,
+M17 of 3 um and the tap at 0.515 of VDD. Its findings are answered in the
+following table, and no finding has been mended yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 28 24
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - F-1
+     - After the bond node has been low for 1 us, the first high bits peak
+       at 0.666 V (ff_cold), 0.667 V (fs_cold), 0.662 V (ff_hot) and
+       0.661 V (fs_hot), and at 0.719 V at ss, -40 C, 1.26 V with low
+       resistors and capacitors. The follower gate is kicked up while the
+       node is low and the OTA needs about 400 ns to pull it back. The
+       32-bit pattern holds no run long enough to show it.
+     - high
+     - Open. More output current or a slew boost in the OTA, then a bench
+       with a long low run.
+     - Not covered by a bench yet. Listed as a miss.
+   * - F-2
+     - At ff_hot with high resistors and capacitors, a crossing, the
+       power-up is not settled at 2 us (0.667 V), because the decoupling to
+       VDD lifts the follower gate and the OTA lowers it at about
+       0.5 V/us.
+     - high
+     - Open. The same OTA change, or a clamp held until the bias has
+       settled.
+     - ``make crossings``, which does not exist yet.
+   * - F-3
+     - With 12 seeds each, ss_hot seed 11 gives a least level of 0.538 V
+       and fs_hot seed 5 a greatest level of 0.668 V. At tt the OTA offset
+       has a sigma of 6.5 mV and the replica to pad match 5.7 mV.
+     - medium
+     - Open. The mismatch rows are judged at tt only, where the 40 samples
+       stay inside the band. Larger pair, loads and replica units would
+       widen the margin.
+     - The mismatch rows of the sign-off and the stand-in.
+   * - F-4
+     - The static current is 16.4 uA at tt with the bond node high, of
+       which the pad sink takes 10.7 uA, against a guide of about 4 uA.
+     - medium
+     - Not changed. The sink sets the settling of the followers, and a
+       smaller one moves the least level at ss_hot below the band (swing
+       study, section 4.3).
+     - The power study.
+   * - F-5
+     - The PMOS decoupling of the follower gate falls to 0.65 pF at ss_cold
+       and 0.74 pF at sf_cold, against about 2 pF elsewhere, because its
+       gate-source voltage falls below the threshold.
+     - medium
+     - Open. A MIM capacitor would hold its value at every corner.
+     - The link bench at ss_cold and sf_cold.
+   * - F-6
+     - At fs_cold the start-up stays partly on (sense at 0.525 V), and
+       draws about 20 nA from ``vb`` and ``vbp``.
+     - low
+     - Open. A longer start-up PMOS or a wider sense NMOS.
+     - None yet.
+   * - F-7
+     - At sf_hot the OTA output mirror has 0.17 V across it against a
+       saturation voltage of 0.13 V, and the loop gain falls to 24 dB. The
+       loop is stable with 81 to 90 degrees of phase margin.
+     - low
+     - Not changed. The held level still lies within 11 mV of the tap.
+     - ``benches/study/budget.py`` at the nine corners.
+   * - F-8
+     - The native units sit on the lower edge of their length bin
+       (L = 0.5 um), where the current changes steeply with L.
+     - low
+     - Not changed. Replica and followers are identical units, so a common
+       shift of L cancels. Local L mismatch is not in the model.
+     - The mismatch rows.
+   * - F-9
+     - The locked power row names no corners, and at ff_hot the saving on
+       schematic is 23.5 %.
+     - low
+     - Open together with the power row.
+     - The power bench, once it exists.

@@ -24,60 +24,121 @@ proc value {item} {
 
 # Transistors by row, left to right: name, drain, gate, source, w, l
 set row_n {
-    mrc  VSS   ref   VSS   refc_w   refc_l
-    mc4  ya    ya    VSS   mir_w    mir_l
-    mc5  done  ya    VSS   mir_w    mir_l
-    mc6  done  b1    VSS   0.42     0.35
-    mk1  b2    done  VSS   kill_w   0.35
-    mi2  inb   in    VSS   inv_wn   0.35
-    mh2  hb    inb   VSS   hold_wn  0.35
-    md2  g17   inb   VSS   drv_wn   0.35
-    ml3  ls1   b2    VSS   lat_wn   0.35
-    ml2  en    done  ls1   lat_wn   0.35
-    ml5  enb   en    VSS   inv_wn   0.35
-    ml7  en    enb   VSS   0.42     keep_l
-    m4   na1   en    VSS   and_wn   0.35
-    m3   nand  inb   na1   and_wn   0.35
-    m6   pulse nand  VSS   and_wn   0.35
-    m11  b1    pulse VSS   buf1_wn  0.35
-    m13  b2    b1    VSS   buf2_wn  0.35
-    m15  g16   b2    VSS   buf3_wn  0.35
-    m17  out   g17   VSS   m17_w    0.35
+    mtc    VSS    tgt    VSS    tgtc_w tgtc_l
+    msb    sense  vbn    VSS    1.0    0.35
+    msu    vbp    sense  VSS    0.42   0.35
+    msc    vb     sense  VSS    0.42   0.35
+    mb1    vbn    vbn    VSS    unit_w unit_l
+    mk1    vbp    vbn    br     unit_w unit_l
+    mk2    vbp    vbn    br     unit_w unit_l
+    mk3    vbp    vbn    br     unit_w unit_l
+    mk4    vbp    vbn    br     unit_w unit_l
+    mk5    vbp    vbn    br     unit_w unit_l
+    mk6    vbp    vbn    br     unit_w unit_l
+    mk7    vbp    vbn    br     unit_w unit_l
+    mk8    vbp    vbn    br     unit_w unit_l
+    mt1    ta     vbn    VSS    unit_w unit_l
+    ma1    d1     tgt    ta     amp_w  amp_l
+    ma2    d2     rs     ta     amp_w  amp_l
+    mo5    dn     dn     VSS    out_w  out_l
+    mo6    vb     dn     VSS    out_w  out_l
+    mrs    rs     vbn    VSS    sink_w unit_l
+    mr     rh     vb     rs     fol_w  fol_l
+    ms1    out    vbn    VSS    sink_w unit_l
+    ms2    out    vbn    VSS    sink_w unit_l
+    ms3    out    vbn    VSS    sink_w unit_l
+    ms4    out    vbn    VSS    sink_w unit_l
+    ms5    out    vbn    VSS    sink_w unit_l
+    ms6    out    vbn    VSS    sink_w unit_l
+    ms7    out    vbn    VSS    sink_w unit_l
+    ms8    out    vbn    VSS    sink_w unit_l
+    ms9    out    vbn    VSS    sink_w unit_l
+    ms10   out    vbn    VSS    sink_w unit_l
+    ms11   out    vbn    VSS    sink_w unit_l
+    ms12   out    vbn    VSS    sink_w unit_l
+    ms13   out    vbn    VSS    sink_w unit_l
+    ms14   out    vbn    VSS    sink_w unit_l
+    ms15   out    vbn    VSS    sink_w unit_l
+    ms16   out    vbn    VSS    sink_w unit_l
+    mf1    hd     vb     out    fol_w  fol_l
+    mf2    hd     vb     out    fol_w  fol_l
+    mf3    hd     vb     out    fol_w  fol_l
+    mf4    hd     vb     out    fol_w  fol_l
+    mf5    hd     vb     out    fol_w  fol_l
+    mf6    hd     vb     out    fol_w  fol_l
+    mf7    hd     vb     out    fol_w  fol_l
+    mf8    hd     vb     out    fol_w  fol_l
+    mf9    hd     vb     out    fol_w  fol_l
+    mf10   hd     vb     out    fol_w  fol_l
+    mf11   hd     vb     out    fol_w  fol_l
+    mf12   hd     vb     out    fol_w  fol_l
+    mf13   hd     vb     out    fol_w  fol_l
+    mf14   hd     vb     out    fol_w  fol_l
+    mf15   hd     vb     out    fol_w  fol_l
+    mf16   hd     vb     out    fol_w  fol_l
+    m17    out    g17    VSS    m17_w  0.35
+    md2    g17    nand1  VSS    drv_wn 0.35
+    a4     na1    g16    VSS    nand_wn 0.35
+    a3     nand1  in     na1    nand_wn 0.35
+    m15    g16    nor1   VSS    buf_wn 0.35
+    n4     nor1   g17    VSS    nor_wn 0.35
+    n3     nor1   in     VSS    nor_wn 0.35
 }
 
 set row_p {
-    mc1  cs    b1    VDD   tail_w   0.35
-    mc2  ya    out   cs    cmp_w    cmp_l
-    mc3  done  ref   cs    cmp_w    cmp_l
-    mi1  inb   in    VDD   inv_wp   0.35
-    mh1  ht    in    VDD   hold_wp  0.35
-    md1  g17   inb   VDD   drv_wp   0.35
-    ml1  en    inb   VDD   lat_wp   0.35
-    ml4  enb   en    VDD   inv_wp   0.35
-    ml6  en    enb   VDD   0.42     keep_l
-    m1   nand  inb   VDD   and_wp   0.35
-    m2   nand  en    VDD   and_wp   0.35
-    m5   pulse nand  VDD   and_wp   0.35
-    m10  b1    pulse VDD   buf1_wp  0.35
-    m12  b2    b1    VDD   buf2_wp  0.35
-    m14  g16   b2    VDD   buf3_wp  0.35
-    m16  out   g16   VDD   m16_w    m16_l
+    mbc    VDD    vb     VDD    vbc_w  vbc_l
+    msa    sense  VSS    VDD    0.42   start_l
+    mb3    vbn    vbp    VDD    bias_wp bias_lp
+    mb4    vbp    vbp    VDD    bias_wp bias_lp
+    mp1    d1     d1     VDD    load_w load_l
+    mp2    d2     d2     VDD    load_w load_l
+    mo1    vb     d1     VDD    load_w load_l
+    mo2    vb     d1     VDD    load_w load_l
+    mo3    dn     d2     VDD    load_w load_l
+    mo4    dn     d2     VDD    load_w load_l
+    mrh    rh     VSS    VDD    reph_w 0.35
+    m16    hd     g16    VDD    m16_w  0.35
+    md1    g17    nand1  VDD    drv_wp 0.35
+    a2     nand1  g16    VDD    nand_wp 0.35
+    a1     nand1  in     VDD    nand_wp 0.35
+    m14    g16    nor1   VDD    buf_wp 0.35
+    n2     nor1   g17    n1     nor_wp 0.35
+    n1     n1     in     VDD    nor_wp 0.35
 }
+
+# Native follower units and their replica, drawn as nfet_03v3_nvt
+set native {mf1 mf2 mf3 mf4 mf5 mf6 mf7 mf8 mf9 mf10 mf11 mf12 mf13 mf14 mf15 mf16 mr}
 
 # Resistor chains, each resistor a kit device: name, upper node, lower node, l
 set resistors {
-    rh1  ht    hm1   hold_top_l
-    rh2  out   hm1   hold_top_l
-    rh3  out   hm2   hold_bot_l
-    rh4  hb    hm2   hold_bot_l
-    rt1  VDD   rt1   ref_top_l
-    rt2  rt2   rt1   ref_top_l
-    rt3  rt2   rt3   ref_top_l
-    rt4  ref   rt3   ref_top_l
-    rb1  ref   rb1   ref_bot_l
-    rb2  rb2   rb1   ref_bot_l
-    rb3  rb2   rb3   ref_bot_l
-    rb4  VSS   rb3   ref_bot_l
+    rt1    VDD    dt1    div_top_l
+    rt2    dt2    dt1    div_top_l
+    rt3    dt2    dt3    div_top_l
+    rt4    dt4    dt3    div_top_l
+    rt5    dt4    dt5    div_top_l
+    rt6    dt6    dt5    div_top_l
+    rt7    dt6    dt7    div_top_l
+    rt8    dt8    dt7    div_top_l
+    rt9    dt8    dt9    div_top_l
+    rt10   dt10   dt9    div_top_l
+    rt11   dt10   dt11   div_top_l
+    rt12   tgt    dt11   div_top_l
+    rb1    tgt    db1    div_bot_l
+    rb2    db2    db1    div_bot_l
+    rb3    db2    db3    div_bot_l
+    rb4    db4    db3    div_bot_l
+    rb5    db4    db5    div_bot_l
+    rb6    db6    db5    div_bot_l
+    rb7    db6    db7    div_bot_l
+    rb8    db8    db7    div_bot_l
+    rb9    db8    db9    div_bot_l
+    rb10   db10   db9    div_bot_l
+    rb11   db10   db11   div_bot_l
+    rb12   VSS    db11   div_bot_l
+    rr1    br     rr1    bias_r_l
+    rr2    rr2    rr1    bias_r_l
+    rr3    rr2    rr3    bias_r_l
+    rr4    VSS    rr3    bias_r_l
 }
 
 # ---------------------------------------------------------------------------
@@ -153,7 +214,11 @@ proc transistor {device name drain gate source w l x y gates} {
 proc place_row {table device x y gates} {
     set records {}
     foreach {name drain gate source w l} $table {
-        set record [transistor $device $name $drain $gate $source [value $w] [value $l] $x $y $gates]
+        set kind $device
+        if {$name in $::native} {
+            set kind sky130_fd_pr__nfet_03v3_nvt
+        }
+        set record [transistor $kind $name $drain $gate $source [value $w] [value $l] $x $y $gates]
         lappend records $record
         set x [expr {[lindex $record 1 2] + $::device_gap}]
     }

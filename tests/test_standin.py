@@ -121,25 +121,16 @@ def test_missing_run_folder(tmp_path):
     assert "tt_sample_2: missing" in result.stderr
 
 
-def test_deck_without_diode_include(tmp_path):
-    decks = normal_decks(hot=deck(include=False))
+@pytest.mark.parametrize("run, changed, message", [
+    ("hot", dict(include=False), "0 includes of models_diodes.spice"),
+    ("tt_sample_1", dict(extra="xbad pad in nosuchcell"), "tt_sample_1: "),
+    ("tt", dict(waves=False), "no such file"),
+])
+def test_bad_run_fails(tmp_path, run, changed, message):
+    decks = normal_decks(**{run: deck(**changed)})
     result, _ = run_main(tmp_path, folder(tmp_path, decks))
     assert result.returncode != 0
-    assert "0 includes of models_diodes.spice" in result.stderr
-
-
-def test_error_in_ngspice_log(tmp_path):
-    decks = normal_decks(tt_sample_1=deck(extra="xbad pad in nosuchcell"))
-    result, _ = run_main(tmp_path, folder(tmp_path, decks))
-    assert result.returncode != 0
-    assert "tt_sample_1" in result.stderr and "STANDIN FAILED" in result.stderr
-
-
-def test_missing_waveform_file(tmp_path):
-    decks = normal_decks(tt=deck(waves=False))
-    result, _ = run_main(tmp_path, folder(tmp_path, decks))
-    assert result.returncode != 0
-    assert "no such file" in result.stderr
+    assert message in result.stderr and "STANDIN FAILED" in result.stderr
 
 
 def test_garbled_waveform_file(tmp_path):
@@ -280,7 +271,7 @@ def test_samples_differ_and_repeat(tmp_path):
 
 
 # ---------------------------------------------------------------------------
-# Held level against a DC solution of the hold divider and its switches
+# Held level against a DC solution of the target divider
 # ---------------------------------------------------------------------------
 
 TT_FILES = ["continuous/parameters_fet_tt.spice", "continuous/parameters_res_nom.spice",
@@ -330,13 +321,13 @@ def test_held_level_against_divider_solution(tmp_path):
     assert measure.returncode == 0, measure.stderr
     held = float(re.search(r"^powerup_v = (\S+)", measure.stdout, re.MULTILINE).group(1))
 
-    # DC solution of the hold path alone: both switches on, bond node open
-    hold = [line for line in netlists[0].splitlines() if re.match(r"x(mh|rh)\d", line)]
-    assert [line.split()[0] for line in hold] == ["xmh1", "xrh1", "xrh2", "xrh3", "xrh4", "xmh2"]
+    # DC solution of the target divider alone, whose tap the replica loop
+    # copies onto the bond node
+    chain = [line for line in netlists[0].splitlines() if re.match(r"xr[tb]\d+ ", line)]
+    assert len(chain) == 24 and chain[0].split()[1] == "VDD" and chain[-1].split()[2] == "VSS"
     solution = tmp_path / "solution"
     solution.mkdir()
-    output = ngspice(solution, "hold divider\n" + tt_header(cards) + "\n".join(hold) + "\n"
-                     "vdd VDD 0 1.2\nvss VSS 0 0\nvin in 0 0\nvinb inb 0 1.2\n"
-                     ".control\nop\nprint v(out)\n.endc\n.end\n")
-    divider = float(re.search(r"^v\(out\) = (\S+)", output, re.MULTILINE).group(1))
+    output = ngspice(solution, "target divider\n" + tt_header(cards) + "\n".join(chain) + "\n"
+                     "vdd VDD 0 1.2\nvss VSS 0 0\n.control\nop\nprint v(tgt)\n.endc\n.end\n")
+    divider = float(re.search(r"^v\(tgt\) = (\S+)", output, re.MULTILINE).group(1))
     assert abs(held - divider) < 3e-3, (held, divider)

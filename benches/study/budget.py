@@ -138,7 +138,7 @@ def main():
     parser.add_argument("--cells", default="build/budget/cells.spice", type=Path,
                         help="netlists of link and its subcells, schematic or extracted")
     parser.add_argument("--out", default="build/budget", type=Path)
-    parser.add_argument("--probes", default="xdut.xdrv.ref,xdut.xdrv.g16")
+    parser.add_argument("--probes", default="xdut.xdrv.tgt,xdut.xdrv.g16")
     parser.add_argument("--corners", default=",".join(CORNERS))
     parser.add_argument("--jobs", type=int, default=os.cpu_count() or 1)
     args = parser.parse_args()

@@ -8,14 +8,14 @@ power study  link against a three-stage tapered inverter on the same pad
 * input charge is drawn from the source and not counted.
 
 .param period = 10n
-.param settle = 400n
+.param settle = 1.8u
 
 * ---------------------------------------------------------------------------
 * Supplies and data
 * ---------------------------------------------------------------------------
 
-vlink    VDD   0  pwl(0 0 200n {vdd})
-vref     VDDR  0  pwl(0 0 200n {vdd})
+vlink    VDD   0  pwl(0 0 1u {vdd})
+vref     VDDR  0  pwl(0 0 1u {vdd})
 vss      VSS   0  0
 vin      in    0  pulse(0 {vdd} {settle + period/2} 100p 100p {period/2 - 100p} {period})
 
@@ -34,17 +34,17 @@ xr3n   rpad  r2   VSS   VSS   sky130_fd_pr__nfet_01v8_lvt  w=12  l=0.35
 xrpad  rpad  rcore  VDDR  VSS  sigpad
 
 * ---------------------------------------------------------------------------
-* Average power over ten periods after five
+* Average power over ten periods after five, once the bias has settled
 * ---------------------------------------------------------------------------
 
-.tran 20p 550n 300n 20p
+.tran 20p 1.95u 1.8u 20p
 
 .control
 run
-meas tran i_link avg i(vlink) from=450n to=550n
-meas tran i_ref  avg i(vref)  from=450n to=550n
-meas tran v_high max v(pad)   from=450n to=550n
-meas tran supply find v(VDD)  at=500n
+meas tran i_link avg i(vlink) from=1.85u to=1.95u
+meas tran i_ref  avg i(vref)  from=1.85u to=1.95u
+meas tran v_high max v(pad)   from=1.85u to=1.95u
+meas tran supply find v(VDD)  at=1.9u
 let p_link = -i_link * supply * 1e6
 let p_ref  = -i_ref * supply * 1e6
 let saving = (1 - p_link / p_ref) * 100

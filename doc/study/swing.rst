@@ -5,13 +5,15 @@ Level-down shifter swing
 1 Design
 ========
 
-``lsdown`` charges the bond node for the length of a pulse on every falling
-input edge and discharges it fully through M17 on every rising edge. The
-pulse is started by an AND gate of the inverted input and an enable latch,
-passed through a chain of three inverters to the gate of the output PMOS
-M16, and ended by a comparator that watches the bond node itself. A resistive
-hold divider takes over once the pulse has ended and holds the bond node at a
-fixed fraction of VDD for as long as the input stays low.
+``lsdown`` drives the bond node through a header switch M16 and sixteen
+native follower units. While the input is low, M16 connects the drains of
+the followers to VDD, and the bond node rises until the current density of
+the followers equals that of a replica unit. A symmetrical OTA sets the common
+follower gate ``vb`` so that the replica source sits at a ``res_high_po``
+divider tap at 0.515 of VDD. Sixteen sink units hold the bond node at the
+same current density as the one sink unit of the replica, so the bond node
+stops at the tap without a comparator and without overshoot. On a rising
+input M16 turns off and M17 discharges the bond node fully.
 
 The blocks of the cell are listed in the following table. Sizes come from the
 ``[lsdown]`` table of the design sizes.
@@ -19,284 +21,316 @@ The blocks of the cell are listed in the following table. Sizes come from the
 ======================  ===========================================================
 Block                   Devices and function
 ======================  ===========================================================
-Input inverter, driver  ``inb`` from ``in``, and the M17 gate drive from ``inb``
-Enable latch            reset high while the input is high, set low by the
-                        comparator once the last buffer input is high
-AND gate, M1 to M6      ``pulse`` is ``inb`` and the latch output
-Buffer chain, M10-M15   three inverters from ``pulse`` to the M16 gate
-M16                     ``pfet_01v8_lvt``, W = 8 um, L = 0.6 um
-M17                     ``nfet_01v8_lvt``, W = 8 um, L = 0.35 um
-Reference divider       eight ``res_high_po_0p35`` in series, tap at 0.32 of
-                        VDD, with a MOS capacitor on the tap
-Comparator              PMOS input pair of W = 4 um, L = 0.35 um on a tail
-                        switch enabled by the pulse, NMOS mirror load, an
-                        idle pull-down, and a direct pull-down of the last
-                        buffer input
-Hold divider            four ``res_high_po_0p35`` from a PMOS switch at VDD to
-                        an NMOS switch at VSS, with the bond node at 0.495 of
-                        the chain, switched on only while the input is low
+Non-overlapped drive    a NOR and a NAND of the input with the other gate, so
+                        that M16 turns on only after M17 is off and M17 only
+                        after M16 is off, each with an inverter to its gate
+M16                     ``pfet_01v8_lvt`` header, W = 14 um, L = 0.35 um
+Followers               16 units of ``nfet_03v3_nvt``, W = 4 um, L = 0.5 um,
+                        drains on M16, sources on the bond node
+M17                     ``nfet_01v8_lvt``, W = 3 um, L = 0.35 um
+Pad sink                16 units of ``nfet_01v8_lvt``, W = 1.75 um, L = 2 um,
+                        on the bias ``vbn``
+Replica                 a header of a sixteenth of M16, always on, one follower
+                        unit and one sink unit
+Target divider          24 ``res_high_po_0p35`` in series, tap at 0.515 of VDD,
+                        with a MOS capacitor on the tap
+OTA                     NMOS pair of W = 4 um, L = 1 um, diode loads, output
+                        mirrors of gain 2, output on ``vb`` with a 2.5 pF PMOS
+                        capacitor to VDD
+Bias                    weak-inversion beta multiplier (K = 8, 150 kohm), a
+                        start-up that pulls ``vbp`` down while ``vbn`` is low,
+                        and a clamp that holds ``vb`` low until the bias runs
 ======================  ===========================================================
 
-The circuit keeps the AND gate and the buffer chain of the proposed
-level-down shifter of "Low Swing TSV Signaling using Novel Level Shifters
-with Single Supply Voltage" (section IV-A). It
-does not keep the pass transistor M7 and the clamp M8 and M9. In the paper the
-pulse node is driven through M7 and rests near the threshold of M9, which
-leaves the next inverter partly on. Here the pulse node is the output of a
-static CMOS gate and rests at VSS, so leakage cannot lift it and the clamp has
-no work to do.
+The native follower was chosen because a follower gate of an lvt device would
+need about 1.12 V at ss_cold, which leaves no headroom at VDD = 1.14 V. The
+native units need ``vb`` between 0.16 V and 0.50 V over the nine corners. The
+kit's ``nfet_03v3_nvt`` models are binned for L = 0.5, 0.6 and 0.8 um only.
 
-The comparator output ends the pulse by two paths. It sets the latch, which
-removes the pulse at the AND gate, and it pulls the input of the last buffer
-inverter down directly, which turns M16 off without waiting for the latch,
-the AND gate and the first two buffers. The
-latch may only be set while the last buffer input is high, so a glitch of the
-comparator output at the start of the pulse cannot end it.
+The header sits on the drain side because an NMOS switch between the
+followers and the bond node would need a gate above VDD. With the gate at VDD,
+a scratch variant with such a switch held the bond node at 0.475 V at
+ss_cold, where the switch itself becomes a follower. A native switch cannot be
+turned off with its gate at VSS.
 
-2 Threshold element
-===================
+2 First design and its study
+============================
 
-The pulse-ending threshold was swept in DC at the nine corners with
-``benches/study/study.sh threshold kit``. The bond node is swept from 0.3 V
-to 0.8 V with the input low and the latch reset, and the trip is the bond node
-voltage at which the comparator output crosses VDD/2. The results are listed
-in the following table as the trip against the reference tap.
+The first design charged the bond node through a PMOS M16 for a pulse started
+by an AND gate and a buffer chain and ended by a PMOS-input comparator on the
+bond node against a divider tap at 0.32 of VDD. A resistive hold divider held
+the node at 0.495 of VDD while the input was low. The study of that design
+(threshold sweep, replica timing against direct comparison, M16 candidates
+and power-up) was run with ``benches/study/study.sh`` and its decks on the
+design of commit 5589d4a. Its results stand in the history of this report. The
+threshold element shifted by -80 mV to +172 mV over the nine corners, and the
+replica-timed variant spread its greatest level over 173 mV against 113 mV for
+the direct comparison. These decks probe nodes of the first design and do not
+run on the present one.
 
-==========  ==============  ==========  ===========
-Corner      Reference (V)   Trip (V)    Shift (mV)
-==========  ==============  ==========  ===========
-tt          0.403           0.366       -37.0
-ss_cold     0.383           0.369       -14.9
-ss_hot      0.382           0.315       -67.2
-ff_cold     0.423           0.392       -31.4
-ff_hot      0.422           0.541       +118.4
-sf_cold     0.383           0.378       -5.2
-sf_hot      0.382           0.414       +31.5
-fs_cold     0.424           0.344       -79.6
-fs_hot      0.422           0.595       +172.2
-==========  ==============  ==========  ===========
+2.1 Swing budget of the first design
+------------------------------------
 
-The shift spans -79.6 mV to +172.2 mV, far outside the plus or minus 12 mV
-that the Design review of the architecture (DR-1) asks of the threshold
-element. The comparator is
-a single-ended stage whose output must rise to VDD/2 against its mirror load,
-and its gain at the trip is low, so the shift follows the ratio of PMOS to
-NMOS strength. In the link the pulse ends on the first part of this rise,
-through the direct pull-down of the last buffer input, and the reference tap
-was moved down to centre the swing at tt. The static shift therefore does not
-map one to one onto the swing, but it is the main cause of the spread in
-section 4. A comparator with a second gain stage and a symmetric output was
-tried in scratch runs that are not part of the repository. Its static
-shift stayed within -7 mV to +12 mV at the nine corners, but its
-mirror nodes made the loop about 1 ns slower, which cost more than it gained.
+The terms that set the level of the first design are listed in the following
+table, on schematic with the stand-in diode cards, from
+``python3 benches/study/budget.py`` at commit 50ae36f (the corner headers of
+the sign-off's own decks, the link bench with two more waves). The trip is
+the time from the falling input to the bond node crossing the tap, the loop
+is the time from that crossing to the M16 gate passing VDD/2, and the
+overshoot is the peak above the tap.
 
-3 Replica timing against direct comparison
-==========================================
+==========  ========  =========  ============  ========  =========  ==========  ==========
+Corner      Held (V)  Least (V)  Greatest (V)  Tap (V)   Trip (ns)  Loop (ns)   Over (mV)
+==========  ========  =========  ============  ========  =========  ==========  ==========
+tt          0.587     0.587      0.628         0.403     2.10       0.75        238
+ss_cold     0.553     0.553      0.577         0.383     3.03       1.14        196
+ss_hot      0.559     0.559      0.594         0.382     2.92       1.06        216
+ff_cold     0.616     0.616      0.669         0.428     1.45       0.52        275
+ff_hot      0.621     0.621      0.688         0.422     1.75       0.67        297
+sf_cold     0.547     0.547      0.590         0.383     2.90       1.27        212
+sf_hot      0.555     0.555      0.589         0.382     2.63       0.94        213
+fs_cold     0.619     0.619      0.680         0.424     1.62       0.60        281
+fs_hot      0.627     0.627      0.700         0.422     2.03       0.83        297
+==========  ========  =========  ============  ========  =========  ==========  ==========
 
-The replica-timed variant is the same cell with the comparator input moved
-from the bond node to a replica node. The replica is a one-tenth copy of M16
-and M17 charging a one-tenth copy of the extracted pad load mix at tt, made of
-a MIM for the MIM and metal share and both diodes at the pad's area to
-perimeter ratio. It is generated by ``benches/study/study.sh replica`` from
-the built netlist. The swing of both variants at the nine corners is listed
-in section 4.
+The budget of the greatest level against the band is given in the following
+table. The supply term is the part that follows VDD, the overshoot term the
+spread of the overshoot at one supply, and the mismatch term the spread of
+the greatest level over the 40 samples of the stand-in run of the sign-off of
+commit 50ae36f on the extracted link.
 
-The direct comparison was chosen. It measures the load that the swing rows
-judge, so no tracking error between pad and replica enters the budget, and it
-costs no replica charge. The replica variant was not drawn.
+=================================================  ===============  ==========================================
+Term                                               Spread (mV)      Source
+=================================================  ===============  ==========================================
+Supply, tap at 0.336 V/V and overshoot at 0.68 V/V  +-61             rows tt, ss and ff of the table above
+Overshoot over process and temperature             +-11             same supply, table above
+Settling within one bit                            2 to 33          peak minus settled level
+Hold and droop over the longest run                -30 to -95       ``droop_mv``, first stand-in run
+Mismatch at tt, extracted                          +-21             0.664 V to 0.707 V, stand-in
+Sum against the band of +-60                       about +-105      
+=================================================  ===============  ==========================================
 
-4 Swing at the nine corners
-===========================
+The level is the tap plus an overshoot of 200 mV to 300 mV. The overshoot is
+the slew of the bond node times the loop delay, and the loop was held back by
+the comparator, whose output needs 0.2 ns to 0.4 ns after the crossing, and
+by the pull-down of the last buffer input, which fought the PMOS of the
+second buffer for another 0.4 ns. The product of slew and delay stays near
+250 mV over process, so the overshoot follows the supply together with the
+tap, and the level moves by about 1 V per volt of VDD.
 
-4.1 Kit models
---------------
+2.2 Power budget of the first design
+------------------------------------
 
-The swing of the schematic with the kit's models is listed in the following
-table, from ``benches/study/study.sh link kit``. Each run took 3 min to
-10 min, against about 20 s with the diagnostic card of section 4.2.
+The supply power at tt under a 100 MHz square wave, split by the devices that
+connect to VDD, is listed in the following table, from
+``python3 benches/study/power.py`` with one ``--group`` per row on the
+schematic of commit 50ae36f and the schematic pad. The three-stage tapered
+inverter driver draws 121.4 uW on the same pad.
 
-==========  ============  ============  ============  ==========
-Corner      Power-up (V)  Least (V)     Greatest (V)  Droop (mV)
-==========  ============  ============  ============  ==========
-tt          0.744         0.593         0.744         -0.3
-ss_cold     0.664         0.589         0.664         -0.0
-ss_hot      0.594         0.594         0.594         0.0
-ff_cold     0.657         0.656         0.657         0.1
-ff_hot      0.546         0.546         0.651         0.9
-sf_cold     0.560         0.560         0.578         -5.7
-sf_hot      0.510         0.510         0.551         -17.1
-fs_cold     0.781         0.691         0.781         -0.1
-fs_hot      0.469         0.469         0.702         1.6
-==========  ============  ============  ============  ==========
+==============================  ============
+Part                            Power (uW)
+==============================  ============
+M16, pad charge                 46.3
+Comparator tail                 27.6
+First two buffers               39.7
+Hold divider                    20.1
+Reference divider               16.5
+Logic, last buffer, M17 drive   16.5
+Total                           166.8
+==============================  ============
 
-The same bench on the extracted netlists is listed in the following table.
-The figures come from the ``signoff run signoff/link.toml`` inside a run of
-``.ci/run`` on a clean clone of this design.
+The saving is -37 %. The buffer figure holds the crowbar current of the
+fight named above, and the two dividers draw 37 uA between them. With the
+extracted pad the same schematic draws 181.7 uW against 162.0 uW for the
+tapered driver, a saving of -12 %.
 
-==========  ============  ============  ============  ==========
-Corner      Power-up (V)  Least (V)     Greatest (V)  Droop (mV)
-==========  ============  ============  ============  ==========
-tt          0.356         0.356         0.645         -69.2
-ss_cold     0.306         0.306         0.550         205.3
-ss_hot      0.266         0.266         0.580         195.8
-ff_cold     0.533         0.533         0.715         1.2
-ff_hot      0.394         0.394         0.694         0.2
-sf_cold     0.258         0.152         0.541         183.2
-sf_hot      0.285         0.285         0.587         141.4
-fs_cold     0.342         0.342         0.700         -32.1
-fs_hot      0.344         0.344         0.687         -35.0
-==========  ============  ============  ============  ==========
+3 Attempts
+==========
 
-On the schematic the held level (``powerup_v``) scatters from 0.47 V to
-0.78 V with no pattern that follows process, supply or temperature. On the
-extracted netlists it lies between 0.26 V and 0.53 V at every corner, far below the 0.495 of VDD that the hold divider sets. The same
-extracted netlist (``signoff extract signoff/link.toml link``) with the
-diagnostic card of section 4.2 gives a held level of 0.586 V, a least level
-of 0.586 V, a greatest level of 0.693 V and a droop of -93.6 mV at tt, in a
-plain ngspice run of the link bench. The held level then agrees with the
-schematic, so the layout does not cause the low levels, and the kit's diode
-card does. The greatest level is 64 mV above that of the schematic. The wiring
-capacitance of the comparator loop is the likely cause, which was not
-isolated.
+Every attempt below was run on schematic at the nine corners with
+``benches/study/budget.py`` and the stand-in diode cards, and its power at tt
+with ``benches/study/power.py`` on the schematic pad. Only attempt 4 was laid
+out, so the extracted and sign-off figures that the swing closure asks for
+exist for attempt 4 alone. The patches of attempts 1 to 3 against commit
+50ae36f are kept in ``doc/study/attempts/``.
 
-4.2 Diagnostic diode model
---------------------------
+========  =============================  ==================================================  =========  ============  ============
+Attempt   Term                           Change                                              Least (V)  Greatest (V)  Saving (%)
+========  =============================  ==================================================  =========  ============  ============
+1         loop delay                     comparator output taken from the pad side, M16      0.547      0.760         -25.5
+                                         ended by a NAND of the last buffer input and that
+                                         output
+2         loop delay and crowbar         second buffer turned into a NOR of its input and    0.453      0.688         -12.6
+                                         the comparator output, latch set during the pulse
+2b        hold and static current        attempt 2 with both dividers at one eighth of       0.417      0.706         +4.3
+                                         their current
+3         overshoot                      strong and weak part of M16, the strong part        0.313      0.834         not run
+                                         ended by a skewed pad detector at about 0.45 V
+4         overshoot, hold, supply        replica-biased native follower, section 1           0.569      0.652         +20.5
+========  =============================  ==================================================  =========  ============  ============
 
-The kit's ``diode_pd2nw_05v5`` card sets a series resistance of
-600e-12 ohm per um2 of junction. At the 160 um2 of the pad clamp this is a
-few picoohms, and ngspice then computes the current through it with rounding
-errors of microamperes. A scratch run of the bare diode at a fixed 0.3 V with
-VDD ramped showed a current that jumps in steps of 7.6 uA, which is 2^-17 A,
-while the same card with the series resistance removed gave the expected
-capacitive current of 0.12 uA. On the pad, whose only DC path while the
-input is low is the hold divider, this error acts as a spurious current that
-lifts the settled level. It also slows each link run from about 20 s to about
-3 min.
+Attempt 1 made the loop slower (1.09 ns at tt against 0.75 ns), because the
+comparator output now drove the NAND devices. Attempt 2 removed the fight but
+not the comparator delay (loop 0.77 ns at tt), and at fs_hot the comparator
+output rose for a moment when its tail turned on, which ended the pulse at
+0.46 V. Attempt 3 failed because a detector with a low threshold is slow at
+that threshold: its output fell only when the bond node had passed 0.75 V at
+tt. A comparator fast enough to hold the overshoot to 80 mV needs about
+2 mS of transconductance on 15 fF, some 200 uA per side during the pulse,
+which is more than the whole power row allows. This is why the kept design
+ends the charge with a follower rather than with a faster comparator.
 
-The runs below use a copy of that one card, made at run time in the run
-folder, with the series resistance removed. Every other model is the kit's.
-These figures serve only to judge the circuit. They are not sign-off
-figures, and the sign-off runs use the kit's card.
+4 Kept design
+=============
 
-The swing with the diagnostic card is listed in the following table, from
-``benches/study/study.sh link diag``.
+4.1 Swing at the nine corners
+-----------------------------
 
-==========  ============  ============  ============  ==========
-Corner      Power-up (V)  Least (V)     Greatest (V)  Droop (mV)
-==========  ============  ============  ============  ==========
-tt          0.587         0.587         0.629         -40.5
-ss_cold     0.551         0.551         0.587         -34.4
-ss_hot      0.559         0.559         0.602         -40.5
-ff_cold     0.617         0.617         0.666         -46.8
-ff_hot      0.622         0.622         0.684         -58.9
-sf_cold     0.547         0.547         0.591         -42.4
-sf_hot      0.555         0.555         0.590         -32.8
-fs_cold     0.619         0.619         0.681         -59.5
-fs_hot      0.627         0.627         0.700         -68.3
-==========  ============  ============  ============  ==========
+The swing of attempt 4 on schematic and on the extracted link is listed in
+the following table, both with the stand-in diode cards, from
+``python3 benches/study/budget.py`` on the filled schematics and on
+``build/extracted/link.spice`` from ``signoff extract signoff/link.toml link``.
 
-With the diagnostic card the swing stays above 0.540 V at every corner. It
-passes 0.660 V at the four corners at 1.26 V, by up to 40 mV at fs_hot. The
-settled level follows VDD because both the reference tap and the hold divider
-are fractions of VDD, and the overshoot of the pulse grows with the supply.
-This is the supply line of the swing budget, plus or minus 30 mV, and it
-leaves too little of the band for the overshoot spread.
+==========  ========================  ========================
+Corner      Schematic (V)             Extracted (V)
+==========  ========================  ========================
+tt          0.607 to 0.619            0.598 to 0.619
+ss_cold     0.582 to 0.600            0.564 to 0.599
+ss_hot      0.569 to 0.592            0.543 to 0.592
+ff_cold     0.613 to 0.651            0.639 to 0.650
+ff_hot      0.635 to 0.652            0.629 to 0.652
+sf_cold     0.584 to 0.599            0.567 to 0.599
+sf_hot      0.574 to 0.594            0.556 to 0.596
+fs_cold     0.603 to 0.648            0.607 to 0.647
+fs_hot      0.633 to 0.652            0.624 to 0.651
+==========  ========================  ========================
 
-The replica-timed variant with the diagnostic card is listed in the
-following table, from ``benches/study/study.sh replica diag``. It uses the
-same reference tap as the direct comparison, which was not tuned again for
-the replica.
+The held level is the tap at every corner, within 5 mV on the extracted link.
+The least level comes from the first bits of a run. After M16 has charged the
+bond node, the followers approach their final level in weak inversion with a
+time constant of C nVt / I, which is about 5 ns at ss_hot, so the level
+creeps up over a run by 40 mV there. A larger sink current shortens this,
+and section 4.3 gives its cost.
 
-==========  ============  ============  ============  ==========
-Corner      Power-up (V)  Least (V)     Greatest (V)  Droop (mV)
-==========  ============  ============  ============  ==========
-tt          0.587         0.587         0.840         -241.2
-ss_cold     0.551         0.551         0.742         -176.0
-ss_hot      0.559         0.559         0.811         -232.9
-ff_cold     0.617         0.617         0.849         -223.2
-ff_hot      0.622         0.622         0.859         -224.4
-sf_cold     0.547         0.547         0.725         -141.9
-sf_hot      0.555         0.555         0.817         -246.8
-fs_cold     0.619         0.619         0.879         -248.3
-fs_hot      0.627         0.627         0.898         -253.6
-==========  ============  ============  ============  ==========
+4.2 Sign-off and stand-in
+-------------------------
 
-At the same tap the replica variant lands 100 mV to 230 mV higher than the
-direct comparison. Because the tap was not tuned for it, the level says
-little, but the spread of the greatest level across the corners does. It is
-173 mV for the replica (0.725 V to 0.898 V) against 113 mV for the direct
-comparison (0.587 V to 0.700 V), which is a second reason for the direct
-comparison.
+The sign-off run of this design (``signoff run signoff/link.toml`` on this
+machine's 8 cores, 556 s) gives, on its own diode cards, a least level of
+0.534 V at ss_hot and a greatest level of 0.826 V at tt, and 25 of the 40
+mismatch samples stop with a time step too small. Its ``diodecard`` row holds
+0.361 V for a 0.600 V divider at tt, so the defect is still there. The
+stand-in that follows it (``make standin``, 110 s on 8 workers) reran all 49
+decks with the two clamp cards scaled. Its figures are listed in the following
+table.
 
-5 Droop and the choice of M16
-=============================
+==========  ============  =========  ============  ==========
+Corner      Power-up (V)  Least (V)  Greatest (V)  Droop (mV)
+==========  ============  =========  ============  ==========
+tt          0.619         0.599      0.619         16.9
+ss_cold     0.587         0.565      0.599         27.8
+ss_hot      0.592         0.543      0.592         42.8
+ff_cold     0.649         0.639      0.650         8.9
+ff_hot      0.652         0.629      0.652         17.0
+sf_cold     0.588         0.568      0.599         24.7
+sf_hot      0.596         0.556      0.596         32.1
+fs_cold     0.647         0.607      0.647         10.3
+fs_hot      0.651         0.624      0.651         21.6
+==========  ============  =========  ============  ==========
 
-The candidates for M16 were compared for off current with the pad at 0.6 V
-and for on current with the pad at 0.3 V with
-``benches/study/study.sh leakage kit``. The gate capacitance is a hand
-estimate of W L Cox with Cox = 8.4 fF/um2 plus 0.3 fF/um of overlap on each
-side, and the gate power is that capacitance switched over 1.2 V at 100 MHz.
+Over the 40 mismatch samples at tt the least level is 0.577 V (sample 37) and
+the greatest 0.641 V (sample 25). The margins as a share of the 120 mV band
+are given in the following table.
 
-=======================  ========  =========  =========  ========  ===========
-M16 candidate            On tt     Off        Off        Gate C    Gate power
-                         (uA)      ff_hot     fs_hot     (fF)      (uW)
-                                   (nA)       (nA)
-=======================  ========  =========  =========  ========  ===========
-W 8, L 0.6 (chosen)      245       127        336        45        6.5
-W 4.5, L 0.35            274       1302       2428       16        2.3
-Stacked 2 x W 9, L 0.35  264       656        1370       59        8.5
-W 16, L 1                278       63         178        144       20.7
-=======================  ========  =========  =========  ========  ===========
+=====================================  ============  ===============
+Rows                                   Least level   Greatest level
+=====================================  ============  ===============
+swing_min, swing_max (nine corners)    +2.4 %        +6.8 %
+swing_min_mismatch, swing_max_mismatch +31.0 %       +15.7 %
+=====================================  ============  ===============
 
-The chosen device leaks 336 nA at fs_hot. The hold divider has a Thevenin
-resistance of about 22 kohm, so this current lifts the held level by about
-7 mV. The short device would lift it by 53 mV and the stacked pair by 30 mV.
-The long device gains 5 mV over the chosen one for three times its gate
-power.
+The swing rows hold by the stand-in at the nine corners and in the 40
+samples. The corner rows keep 3 mV and 8 mV, short of the 20 mV that the swing
+closure aims at. The sign-off cannot judge them on its diode cards, so they
+stay on the pending list with ``tool:`` rows.
 
-The ``droop_mv`` figure of the link bench is negative at every corner in
-section 4. The pad lands above the hold level at the end of the pulse and the
-hold divider pulls it back down over the run, so the droop is the decay of the
-overshoot and not a leakage drift.
+The planted fault gives the inverter that drives the gate of M16 an NMOS ten
+times too narrow. With the patch applied in a copy of the project, the
+extracted link gives a least level of 0.473 V at ss_hot and 0.530 V at
+ss_cold and sf_hot (``benches/study/budget.py`` on that copy's
+``build/extracted/link.spice``), so the stand-in would catch it. The sign-off
+reports that ``spec:swing_min`` fails without the fault on its own cards, so
+its fault row stays pending.
 
-6 Power-up and a held low input
+The link bench integrates with Gear's method. Under the stand-in cards it
+moved the levels by under 0.3 mV against the trapezoidal rule. Under the
+sign-off's cards the trapezoidal runs of this design took 150 s to more than
+18 minutes each. With Gear's method 25 of the 40 samples stop with a time
+step too small there, against 3 for the first design with the trapezoidal
+rule. Neither set of sign-off figures says anything about the design.
+
+4.3 Power at tt
+---------------
+
+The power of the kept design at tt under a 100 MHz square wave is listed in
+the following table, from ``python3 benches/study/power.py`` on the extracted
+``link`` and ``sigpad`` (first row) and on the schematic link with the
+extracted ``lsdown`` and ``sigpad``, split by the nets of the extracted cell
+(the other rows). The tapered driver draws 162.0 uW on the extracted pad.
+
+================================================  ============
+Part                                              Power (uW)
+================================================  ============
+Whole extracted link                              132.5
+Header, pad charge and the pad sink               101.8
+Non-overlapped drive and the gates of M16, M17    22.6
+OTA                                               2.1
+Bias and start-up                                 1.9
+Divider                                           2.0
+Replica                                           1.4
+================================================  ============
+
+The saving is 18.2 %, short of the 25 % that the specification asks. The
+ideal charge of the extracted bond node (1.09 pF, 0.62 V, from 1.2 V at
+100 MHz) is 81 uW, the pad sink of 18 uA at tt draws 11 uW while the bond node
+is high, and the drive logic 23 uW, of which the wiring of the long cell
+carries about a third. A variant with a sink of 10 uA saved 23.7 % but left
+the least level at 0.506 V at ss_hot, so sink current buys swing at the cost
+of power one for one. The power row stays on the pending list until the power
+bench and the full-swing reference exist.
+
+5 Power-up and a held low input
 ===============================
 
 The link bench ramps VDD from 0 to the corner's supply in 1 us with the input
-low and keeps the input low until 2 us. ``powerup_v`` is the bond node 0.1 ns
-before the first data edge, and it is counted in ``swing_min_v``. The hold
-divider charges the pad during the ramp, so no separate power-up pulse is
-needed. With the diagnostic card the level at tt and ss_cold is 0.587 V and
-0.551 V (section 4.2). With the kit's card it is given in section 4.1.
+low and keeps the input low until 2 us. The bias starts once VDD passes about
+1.0 V, the clamp holds ``vb`` low until then, and the OTA then raises ``vb`` at
+about 1 V/us. ``powerup_v`` lies within 5 mV of the tap at the nine corners
+(section 4.1). The followers hold the bond node for as long as the input stays
+low, against any leakage, because the OTA loop holds the replica.
 
-The same divider holds the pad while the input stays low for any length of
-time, which answers the case of an unlimited low input in the second design
-review. The
-``powerup_v`` figure is this held level after 1 us, at every corner.
-
-7 Open items
+6 Open items
 ============
 
-The swing rows are not met. With the kit's models the settled level carries
-the spurious diode current of section 4.2. With the diagnostic card the rows
-fail at the 1.26 V corners. The threshold element misses its plus or minus
-12 mV. A reference that does not follow VDD, as the second design review
-proposes, would free most of the supply line and is the next step.
+The design review of this change (design review table, section 4) found two
+failing cases of high severity that the 32-bit bench does not show. After the
+bond node has been low for a microsecond, the first high bits peak above
+0.660 V at four corners, because the follower gate was kicked up while the
+node was low and the OTA takes about 400 ns to pull it back. At ff_hot with
+high resistors and capacitors, a crossing, the power-up is not settled at
+2 us. Neither is mended yet.
 
-In the same sign-off run, 36 of the 40 mismatch samples at tt gave a least
-level of 0.344 V and a greatest level of 0.698 V. The other 4 stopped with a
-time step too small in ngspice, which the sign-off reports as an error under
-the pending mismatch rows. The planted fault could not be judged, because the
-row it must break fails without it.
+The crossings of section 1.2 of the architecture were not run with
+``make crossings``, which does not exist yet. The review ran a few of them on
+schematic and found the cases listed in its table.
 
-The run of ``.ci/run`` on a clean clone spent 2420 s in ``make check`` on
-this machine's 8 cores, of which 1698 s went to the specification rows and
-699 s to the fault run. ``make check`` was not timed on 2 cores. With link
-runs of 3 min to 10 min under the kit's diode card, it cannot end within the
-60 minutes that the CI budget allows on 2 cores, so that budget is missed
-until the link runs are fast again.
+7 Run times
+===========
 
-The crossings of process against passive corner were not run for this
-report, because the study decks read the kit's process sections only, and the
-replica ratio of charge over swing against the pad was not measured because
-the replica was not chosen. Mismatch samples are run only by the sign-off.
+A run of ``.ci/run`` on a clean clone of commit 50ae36f (the first design with
+the stand-in and the 100 ps bench step), limited to two cores with
+``taskset -c 0,1`` and an empty HOME, spent 1617 s in ``make check``: 1283 s
+in the specification rows, 163 s in the fault run, 138 s in the stand-in (8.5 %
+of the whole) and 29 s in the unit tests. Before the bench step was raised, a
+clean-clone run of the first design took 2924 s on 8 cores.
+

@@ -9,11 +9,13 @@ A fresh machine needs two commands, run from the repository root.
 | Command | Result |
 |---|---|
 | `make` | builds every view into `build/` and runs the main job, the sign-off |
-| `make check` | runs the unit tests, then the whole sign-off run |
+| `make check` | runs the unit tests, the whole sign-off run and the stand-in run of the link decks |
 
 `make check` is the test command of CI. The script `.ci/run` installs the Debian and Python packages it uses, runs `make check` and prints `signoff/pending` at the end.
 
 The sign-off is made by `signoff`, a command that is installed on the machine and is not part of this repository. The design is signed off only when the last line of its output is `SIGNOFF PASS`. A last line of `SIGNOFF OPEN` means that every check that failed stands on `signoff/pending` with its reason.
+
+The sign-off's model set gives the two pad clamp diodes a series resistance of picoohms, and ngspice then errs by microamperes at the bond node. `make standin` therefore reruns the sign-off's own decks of the link bench with those two cards copied from the kit's file and their series resistance scaled as in the kit's ngspice library, and prints the least and greatest level at every corner and sample. The swing rows carry `tool:` rows on the pending list that name it.
 
 `make layout` runs the Magic generators in `layout/` with the kit's device generators, so it needs Magic and the SKY130 kit under `$PDK_ROOT`. The benches run in ngspice, and the sign-off also uses netgen and KLayout. The tests need Python 3.11 or later with the packages listed in `pyproject.toml`.
 
