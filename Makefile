@@ -7,7 +7,7 @@ PYTHON  ?= python3
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 ROOT    := $(CURDIR)
 
-.PHONY: all netlists layout signoff standin test check clean
+.PHONY: all netlists layout signoff standin crossings test check clean
 
 all: netlists layout signoff
 
@@ -47,6 +47,12 @@ standin:
 
 check: test signoff
 	$(MAKE) standin
+
+# Outside CI: the link bench at the crossings of the specification's ranges,
+# on the extracted link with the stand-in diode cards, after a sign-off run
+crossings: netlists layout
+	signoff extract signoff/link.toml link
+	$(PYTHON) benches/study/crossings.py build/extracted/link.spice
 
 clean:
 	rm -rf build

@@ -309,22 +309,90 @@ about 1 V/us. ``powerup_v`` lies within 5 mV of the tap at the nine corners
 (section 4.1). The followers hold the bond node for as long as the input stays
 low, against any leakage, because the OTA loop holds the replica.
 
-6 Open items
+6 Crossings
+===========
+
+The link bench was run once on the extracted link at 22 crossings of the
+specification's ranges, with the stand-in diode cards, by ``make crossings``
+(``benches/study/crossings.py``). The first ten are the crossings that the
+swing closure names, the other twelve those of section 1.2 of the
+architecture. The crossings are listed in the following table.
+
+=================  ============  =========  ============  ========
+Crossing           Power-up (V)  Least (V)  Greatest (V)  Verdict
+=================  ============  =========  ============  ========
+ss_cold_rc_low     0.587         0.573      0.603         met
+ff_hot_1v14        0.592         0.566      0.592         met
+sf_cold_rc_high    0.588         0.563      0.597         met
+sf_cold_rc_low     0.588         0.572      0.602         met
+sf_hot_rc_high     0.604         0.555      0.604         met
+sf_hot_rc_low      0.592         0.560      0.592         met
+fs_cold_rc_high    0.644         0.594      0.644         met
+fs_cold_rc_low     0.648         0.639      0.651         met
+fs_hot_rc_high     0.654         0.621      0.654         met
+fs_hot_rc_low      0.650         0.628      0.650         met
+ss_hot_rc_low      0.589         0.554      0.589         met
+ff_cold_rc_high    0.649         0.635      0.649         met
+ff_hot_rc_high     0.666         0.630      0.666         MISS
+tt_1v14            0.588         0.566      0.588         met
+tt_1v26            0.649         0.631      0.649         met
+ss_cold_1v26       0.648         0.634      0.659         met
+ss_hot_1v26        0.652         0.613      0.652         met
+ff_cold_1v14       0.588         0.577      0.589         met
+sf_cold_1v26       0.649         0.637      0.658         met
+sf_hot_1v26        0.655         0.623      0.655         met
+fs_cold_1v14       0.587         0.574      0.589         met
+fs_hot_1v14        0.591         0.559      0.591         met
+=================  ============  =========  ============  ========
+
+The one miss is ff_hot with high resistors and capacitors, where the bond node
+is still at 0.666 V at 2 us because the follower gate has not come down from
+the supply ramp (finding F-2 of the review). It is not mended, and it stands
+on the pending list under the crossings row with its figure.
+
+7 Open items
 ============
 
 The design review of this change (design review table, section 4) found two
-failing cases of high severity that the 32-bit bench does not show. After the
-bond node has been low for a microsecond, the first high bits peak above
-0.660 V at four corners, because the follower gate was kicked up while the
-node was low and the OTA takes about 400 ns to pull it back. At ff_hot with
-high resistors and capacitors, a crossing, the power-up is not settled at
-2 us. Neither is mended yet.
+failing cases of high severity that the 32-bit bench does not show. The first
+is reproduced on the extracted link by ``benches/study/longlow.py`` with
+``benches/study/longlow.sp``, which holds the bond node low for 1 us and then
+high for 100 ns. The level 50 ns into the high run is listed in the following
+table.
 
-The crossings of section 1.2 of the architecture were not run with
-``make crossings``, which does not exist yet. The review ran a few of them on
-schematic and found the cases listed in its table.
+==========  ============  ============
+Corner      At 50 ns (V)  Peak (V)
+==========  ============  ============
+tt          0.637         0.637
+ss_cold     0.638         0.654
+ss_hot      0.599         0.604
+ff_cold     0.672         0.672
+ff_hot      0.665         0.667
+sf_cold     0.630         0.651
+sf_hot      0.601         0.606
+fs_cold     0.673         0.674
+fs_hot      0.663         0.666
+==========  ============  ============
 
-7 Run times
+The level passes 0.660 V at the four corners at 1.26 V. The follower gate is
+kicked while the bond node is low and the OTA takes about 400 ns to restore
+it, so the first high bits after a long low run come out high. This case is
+kept as a study deck and is listed as a miss, because no locked row reads it.
+The second case is the unsettled power-up of section 6. Neither is mended.
+A faster OTA output or a larger decoupling capacitor on the follower gate is
+the next step for both.
+
+The power row is out of reach for this design as it stands. The ideal charge
+of the extracted bond node takes 81 uW of the 121.5 uW that a 25 % saving
+allows, the drive logic 23 uW, the pad sink 11 uW and the bias 7 uW. A pad
+sink that settles the followers at ss_hot must carry about C nVt / (2.5 ns),
+which is 18 uA, and a smaller sink leaves the least level below the band
+(section 4.3). A coarse charge by M16 ended near the target, with the
+followers finishing only the last 30 mV, would let a much smaller sink settle
+in time, and a compact drive stage would halve the wiring of the drive logic.
+Neither was tried.
+
+8 Run times
 ===========
 
 A run of ``.ci/run`` on a clean clone of commit 50ae36f (the first design with

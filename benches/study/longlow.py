@@ -1,0 +1,71 @@
+#!/usr/bin/env python3
+# ===========================================================================
+# longlow.py  High level after a long low run, nine corners
+# ===========================================================================
+
+import argparse
+import concurrent.futures
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[2]
+sys.path.insert(0, str(ROOT / "benches"))
+sys.path.insert(0, str(ROOT / "benches" / "study"))
+import budget   # noqa: E402
+import standin  # noqa: E402
+
+FIGURES = ("held_v", "peak_v", "first_bit_v", "after_50ns_v", "after_100ns_v")
+
+
+def run_corner(corner, signoff, cells, folder, cards):
+    folder.mkdir(parents=True, exist_ok=True)
+    body = (ROOT / "benches" / "study" / "longlow.sp").read_text().split("\n", 1)[1]
+    deck = f"longlow {corner}\n" + budget.header(signoff, corner, cards) + cells + "\n" + body
+    (folder / "run.sp").write_text(deck)
+    (folder / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n")
+    run = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True,
+                         stdin=subprocess.DEVNULL, env=dict(os.environ, HOME=str(folder)))
+    (folder / "run.log").write_text(run.stdout + run.stderr)
+    if run.returncode != 0 or standin.LOG_ERRORS.search(run.stdout + run.stderr):
+        raise budget.BudgetError(f"{corner}: ngspice failed, see {folder}/run.log")
+    figures = dict(re.findall(r"^([a-z_0-9]+) = (\S+)$", run.stdout, re.MULTILINE))
+    missing = [name for name in FIGURES if name not in figures]
+    if missing:
+        raise budget.BudgetError(f"{corner}: no figure {missing[0]}, see {folder}/run.log")
+    return {name: float(figures[name]) for name in FIGURES}
+
+
+def main():
+    parser = argparse.ArgumentParser(description="high level after a long low run at the nine corners")
+    parser.add_argument("cells", type=Path, help="netlist of link and its subcells")
+    parser.add_argument("--signoff", default="build/signoff/link", type=Path)
+    parser.add_argument("--out", default="build/longlow", type=Path)
+    parser.add_argument("--jobs", type=int, default=len(os.sched_getaffinity(0)))
+    args = parser.parse_args()
+
+    try:
+        out = args.out.resolve()
+        out.mkdir(parents=True, exist_ok=True)
+        first = (args.signoff / "spec" / "link" / "tt" / "run.sp").read_text()
+        cards = out / standin.DIODE_FILE
+        cards.write_text(standin.standin_cards(Path(standin.diode_include(first).group(1)).read_text()))
+        cells = args.cells.read_text()
+        with concurrent.futures.ThreadPoolExecutor(max_workers=max(1, args.jobs)) as pool:
+            jobs = {corner: pool.submit(run_corner, corner, args.signoff, cells, out / corner, cards)
+                    for corner in budget.CORNERS}
+            results = {corner: job.result() for corner, job in jobs.items()}
+    except (budget.BudgetError, standin.StandinError, OSError) as error:
+        print(f"longlow.py: {error}", file=sys.stderr)
+        return 1
+
+    print(f"{'corner':<8} " + " ".join(f"{name:>13}" for name in FIGURES))
+    for corner in budget.CORNERS:
+        print(f"{corner:<8} " + " ".join(f"{results[corner][name]:13.4f}" for name in FIGURES))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
