@@ -205,7 +205,8 @@ fs_cold     0.603 to 0.648            0.607 to 0.647
 fs_hot      0.633 to 0.652            0.624 to 0.651
 ==========  ========================  ========================
 
-The held level is the tap at every corner, within 5 mV on the extracted link.
+The held level stands 0 mV to 11 mV above the tap at the nine corners on the
+extracted link, most at sf_hot.
 The least level comes from the first bits of a run. After M16 has charged the
 bond node, the followers approach their final level in weak inversion with a
 time constant of C nVt / I, which is about 5 ns at ss_hot, so the level
@@ -305,7 +306,7 @@ bench and the full-swing reference exist.
 The link bench ramps VDD from 0 to the corner's supply in 1 us with the input
 low and keeps the input low until 2 us. The bias starts once VDD passes about
 1.0 V, the clamp holds ``vb`` low until then, and the OTA then raises ``vb`` at
-about 1 V/us. ``powerup_v`` lies within 5 mV of the tap at the nine corners
+about 1 V/us. ``powerup_v`` lies 0 mV to 11 mV above the tap at the nine corners
 (section 4.1). The followers hold the bond node for as long as the input stays
 low, against any leakage, because the OTA loop holds the replica.
 
