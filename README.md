@@ -15,6 +15,8 @@ A fresh machine needs two commands, run from the repository root.
 
 The sign-off is made by `signoff`, a command that is installed on the machine and is not part of this repository. The design is signed off only when the last line of its output is `SIGNOFF PASS`. A last line of `SIGNOFF OPEN` means that every check that failed stands on `signoff/pending` with its reason.
 
+Two studies run outside CI after a sign-off run: `make crossings` runs the link bench on the extracted link at the crossings of the specification's ranges, and the scripts in `benches/study/` measure the swing budget, the power against a tapered driver and the level after a long low run. The swing study in `doc/study/` names the command behind each of its figures.
+
 The sign-off's model set gives the two pad clamp diodes a series resistance of picoohms, and ngspice then errs by microamperes at the bond node. `make standin` therefore reruns the sign-off's own decks of the link bench with those two cards copied from the kit's file and their series resistance scaled as in the kit's ngspice library, and prints the least and greatest level at every corner and sample. The swing rows carry `tool:` rows on the pending list that name it.
 
 `make layout` runs the Magic generators in `layout/` with the kit's device generators, so it needs Magic and the SKY130 kit under `$PDK_ROOT`. The benches run in ngspice, and the sign-off also uses netgen and KLayout. The tests need Python 3.11 or later with the packages listed in `pyproject.toml`.
