@@ -76,7 +76,7 @@ xmr   rh    vb    rs   VSS  sky130_fd_pr__nfet_03v3_nvt  w=${fol_w}   l=${fol_l}
 xmrs  rs    vbn   VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w=${sink_w}  l=${unit_l}
 
 * ---------------------------------------------------------------------------
-* Target divider at half of VDD
+* Target divider, tap at 0.515 of VDD
 * ---------------------------------------------------------------------------
 
 xrt1  VDD   dt1    VSS  sky130_fd_pr__res_high_po_0p35  l=${div_top_l}
