@@ -403,3 +403,12 @@ in the specification rows, 163 s in the fault run, 138 s in the stand-in (8.5 %
 of the whole) and 29 s in the unit tests. Before the bench step was raised, a
 clean-clone run of the first design took 2924 s on 8 cores.
 
+A run of ``.ci/run`` on a clean clone of commit a2cc211 (the follower design
+and the Gear bench), limited to two cores the same way, ended with status 0
+after 2027 s in ``make check``: 1352 s in the specification rows, 325 s in the
+fault run, 309 s in the stand-in (15 % of the whole) and 35 s in the unit
+tests. On this machine's 8 cores the sign-off run of the same design took
+556 s and the stand-in 110 s. The stand-in therefore stays under 5 minutes on
+8 cores and takes 5.2 minutes on 2, and ``make check`` stays under 45 minutes
+on 2 cores.
+
