@@ -380,8 +380,20 @@ kicked while the bond node is low and the OTA takes about 400 ns to restore
 it, so the first high bits after a long low run come out high. This case is
 kept as a study deck and is listed as a miss, because no locked row reads it.
 The second case is the unsettled power-up of section 6. Neither is mended.
-A faster OTA output or a larger decoupling capacitor on the follower gate is
-the next step for both.
+
+A fifth attempt aimed at both cases on the extracted link, with the same
+study scripts in a copy of the project. A second output pair in the OTA,
+which doubles its slew, settles ff_hot with high passives at 0.651 V and
+passes DRC, LVS and extraction, but it leaves the long low run at 0.666 V
+50 ns into the high run (fs_cold), moves three cold crossings above the band
+(ss_cold and sf_cold at 1.26 V, fs_cold with high passives, up to 0.666 V) and
+the least level at ss_hot to 0.541 V, at 133.4 uW. A switch that connects the
+OTA output to the follower gate only while the bond node is high made the hot
+corners worse. Probes of these runs show a second kick besides that of the
+follower gate: the sink units lift ``vbn`` by 47 mV to 66 mV as the bond node
+rises, and the OTA sees it through the replica sink. The attempt was not
+kept. Decoupling ``vbn``, and moving part of the follower gate decoupling to
+VSS, were not tried.
 
 The power row is out of reach for this design as it stands. The ideal charge
 of the extracted bond node takes 81 uW of the 121.5 uW that a 25 % saving
