@@ -12,7 +12,7 @@ the followers equals that of a replica unit. A symmetrical OTA sets the common
 follower gate ``vb`` so that the replica source sits at a ``res_high_po``
 divider tap at 0.515 of VDD. Sixteen sink units hold the bond node at the
 same current density as the one sink unit of the replica, so the bond node
-stops at the tap without a comparator and without overshoot. On a rising
+stops at the tap with no comparator ending a pulse. On a rising
 input M16 turns off and M17 discharges the bond node fully.
 
 The blocks of the cell are listed in the following table. Sizes come from the
