@@ -167,8 +167,10 @@ following table. The figures name the run that made them.
        list. ``make standin`` reruns the sign-off's own link decks with the
        two clamp cards copied from the kit's file and their series
        resistance scaled as in the kit's ngspice library. The ``diodecard``
-       bench holds 0.362 V for a 0.600 V divider at tt under the sign-off's
-       cards (``signoff sim signoff/link.toml diodecard --corner tt``).
+       bench holds 0.361 V for a 0.600 V divider at tt under the sign-off's
+       cards (the ``diodecard_held`` row of ``signoff run``), and 0.600 V
+       when the sign-off's own deck of that bench is rerun with the two
+       cards scaled as the stand-in scales them.
      - The ``diodecard`` stretch row in every sign-off run, and the
        stand-in table that ``make check`` prints.
    * - DR-10
