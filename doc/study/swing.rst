@@ -424,3 +424,8 @@ tests. On this machine's 8 cores the sign-off run of the same design took
 8 cores and takes 5.2 minutes on 2, and ``make check`` stays under 45 minutes
 on 2 cores.
 
+A run of ``.ci/run`` on a clean clone of commit 2689003 on this machine's
+8 cores ended with status 0 after 625 s in ``make check``: 371 s in the
+specification rows, 121 s in the fault run, 86 s in the stand-in and 40 s in
+the unit tests.
+
