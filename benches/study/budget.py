@@ -40,7 +40,7 @@ def header(signoff, corner, cards):
     return standin.rewrite_deck("\n".join(lines) + "\n", cards)
 
 
-def bench_body(probes, period=None):
+def bench_body(probes):
     """The link bench after its title, with more waves written."""
     body = (ROOT / "benches" / "link.sp").read_text().split("\n", 1)[1]
     body = body.replace(".include prbs.sp", (ROOT / "benches" / "prbs.sp").read_text())
@@ -51,10 +51,18 @@ def bench_body(probes, period=None):
     return body
 
 
-def run_corner(corner, signoff, cells, folder, cards, probes):
+def stand_in_cards(signoff, out):
+    """The stand-in diode file, made from the kit file that the tt deck names."""
+    first = (signoff / "spec" / "link" / "tt" / "run.sp").read_text()
+    kit = Path(standin.diode_include(first).group(1))
+    cards = out / standin.DIODE_FILE
+    cards.write_text(standin.standin_cards(kit.read_text()))
+    return cards
+
+
+def run_deck(folder, deck):
+    """One ngspice run in a folder of its own; the log text, or an error."""
     folder.mkdir(parents=True, exist_ok=True)
-    deck = "budget " + corner + "\n" + header(signoff, corner, cards)
-    deck += cells.read_text() + "\n" + bench_body(probes)
     (folder / "run.sp").write_text(deck)
     (folder / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n")
     with open(folder / "run.log", "w") as log:
@@ -63,7 +71,25 @@ def run_corner(corner, signoff, cells, folder, cards, probes):
                                 env=dict(os.environ, HOME=str(folder))).returncode
     text = (folder / "run.log").read_text(errors="replace")
     if status != 0 or standin.LOG_ERRORS.search(text):
-        raise BudgetError(f"{corner}: ngspice failed, see {folder}/run.log")
+        raise BudgetError(f"ngspice failed, see {folder}/run.log")
+    return text
+
+
+def printed(text, names, where):
+    """Figures printed as name = number, each of names required."""
+    figures = dict(re.findall(r"^([a-z_0-9]+) = (\S+)$", text, re.MULTILINE))
+    for name in names:
+        if name not in figures:
+            raise BudgetError(f"no figure {name}, see {where}")
+    try:
+        return {name: float(figures[name]) for name in names}
+    except ValueError as error:
+        raise BudgetError(f"{where}: {error}") from error
+
+
+def run_corner(corner, signoff, cells, folder, cards, probes):
+    deck = "budget " + corner + "\n" + header(signoff, corner, cards)
+    run_deck(folder, deck + cells.read_text() + "\n" + bench_body(probes))
     return measure(folder, probes)
 
 
@@ -146,10 +172,7 @@ def main():
     probes = args.probes.split(",")
     out = args.out.resolve()
     out.mkdir(parents=True, exist_ok=True)
-    first = (args.signoff / "spec" / "link" / "tt" / "run.sp").read_text()
-    kit = Path(standin.diode_include(first).group(1))
-    cards = out / standin.DIODE_FILE
-    cards.write_text(standin.standin_cards(kit.read_text()))
+    cards = stand_in_cards(args.signoff, out)
 
     corners = args.corners.split(",")
     with concurrent.futures.ThreadPoolExecutor(max_workers=args.jobs) as pool:

@@ -7,7 +7,6 @@ import argparse
 import concurrent.futures
 import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
@@ -69,19 +68,11 @@ def crossing_header(text, passives, vdd, temp):
 def run_crossing(item, signoff, cells, out, cards):
     name, corner, passives, vdd, temp = item
     folder = out / name
-    folder.mkdir(parents=True, exist_ok=True)
     head = crossing_header(budget.header(signoff, corner, cards), passives, vdd, temp)
     for path in re.findall(r"^\.include (\S+)$", head, re.MULTILINE):
         if not Path(path).is_file():
             raise budget.BudgetError(f"{name}: no model file {path}")
-    deck = f"crossing {name}\n" + head + cells + "\n" + budget.bench_body(["pad"])
-    (folder / "run.sp").write_text(deck)
-    (folder / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n")
-    run = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True,
-                         stdin=subprocess.DEVNULL, env=dict(os.environ, HOME=str(folder)))
-    (folder / "run.log").write_text(run.stdout + run.stderr)
-    if run.returncode != 0 or standin.LOG_ERRORS.search(run.stdout + run.stderr):
-        raise budget.BudgetError(f"{name}: ngspice failed, see {folder}/run.log")
+    budget.run_deck(folder, f"crossing {name}\n" + head + cells + "\n" + budget.bench_body(["pad"]))
     return swing.measure(*swing.read_waves(folder / "link_waves.txt"))
 
 
@@ -98,9 +89,7 @@ def main():
         limits = standin.read_limits(args.limits)
         out = args.out.resolve()
         out.mkdir(parents=True, exist_ok=True)
-        first = (args.signoff / "spec" / "link" / "tt" / "run.sp").read_text()
-        cards = out / standin.DIODE_FILE
-        cards.write_text(standin.standin_cards(Path(standin.diode_include(first).group(1)).read_text()))
+        cards = budget.stand_in_cards(args.signoff, out)
         cells = args.cells.read_text()
         with concurrent.futures.ThreadPoolExecutor(max_workers=max(1, args.jobs)) as pool:
             jobs = [(item[0], pool.submit(run_crossing, item, args.signoff, cells, out, cards))

@@ -6,8 +6,6 @@
 import argparse
 import concurrent.futures
 import os
-import re
-import subprocess
 import sys
 from pathlib import Path
 
@@ -21,21 +19,9 @@ FIGURES = ("held_v", "peak_v", "first_bit_v", "after_50ns_v", "after_100ns_v")
 
 
 def run_corner(corner, signoff, cells, folder, cards):
-    folder.mkdir(parents=True, exist_ok=True)
     body = (ROOT / "benches" / "study" / "longlow.sp").read_text().split("\n", 1)[1]
     deck = f"longlow {corner}\n" + budget.header(signoff, corner, cards) + cells + "\n" + body
-    (folder / "run.sp").write_text(deck)
-    (folder / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n")
-    run = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True,
-                         stdin=subprocess.DEVNULL, env=dict(os.environ, HOME=str(folder)))
-    (folder / "run.log").write_text(run.stdout + run.stderr)
-    if run.returncode != 0 or standin.LOG_ERRORS.search(run.stdout + run.stderr):
-        raise budget.BudgetError(f"{corner}: ngspice failed, see {folder}/run.log")
-    figures = dict(re.findall(r"^([a-z_0-9]+) = (\S+)$", run.stdout, re.MULTILINE))
-    missing = [name for name in FIGURES if name not in figures]
-    if missing:
-        raise budget.BudgetError(f"{corner}: no figure {missing[0]}, see {folder}/run.log")
-    return {name: float(figures[name]) for name in FIGURES}
+    return budget.printed(budget.run_deck(folder, deck), FIGURES, folder / "run.log")
 
 
 def main():
@@ -49,9 +35,7 @@ def main():
     try:
         out = args.out.resolve()
         out.mkdir(parents=True, exist_ok=True)
-        first = (args.signoff / "spec" / "link" / "tt" / "run.sp").read_text()
-        cards = out / standin.DIODE_FILE
-        cards.write_text(standin.standin_cards(Path(standin.diode_include(first).group(1)).read_text()))
+        cards = budget.stand_in_cards(args.signoff, out)
         cells = args.cells.read_text()
         with concurrent.futures.ThreadPoolExecutor(max_workers=max(1, args.jobs)) as pool:
             jobs = {corner: pool.submit(run_corner, corner, args.signoff, cells, out / corner, cards)

@@ -4,9 +4,7 @@
 # ===========================================================================
 
 import argparse
-import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
@@ -77,10 +75,7 @@ def main():
     try:
         out = args.out.resolve()
         out.mkdir(parents=True, exist_ok=True)
-        first = (args.signoff / "spec" / "link" / args.corner / "run.sp").read_text()
-        kit = Path(standin.diode_include(first).group(1))
-        cards = out / standin.DIODE_FILE
-        cards.write_text(standin.standin_cards(kit.read_text()))
+        cards = budget.stand_in_cards(args.signoff, out)
 
         cells, groups = split_supply(args.cells.read_text(), args.group)
         deck = (ROOT / "benches" / "study" / "power.sp").read_text().split("\n", 1)[1]
@@ -93,18 +88,10 @@ def main():
         deck = deck.replace('echo "pad_peak_v = $&v_high"',
                             'echo "pad_peak_v = $&v_high"\n' + scaled + "\n" + echoes)
         text = f"power {args.corner}\n" + budget.header(args.signoff, args.corner, cards) + cells + "\n" + deck
-        (out / "run.sp").write_text(text)
-        (out / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n")
-        run = subprocess.run(["ngspice", "-b", "run.sp"], cwd=out, capture_output=True, text=True,
-                             stdin=subprocess.DEVNULL, env=dict(os.environ, HOME=str(out)))
-        (out / "run.log").write_text(run.stdout + run.stderr)
-        if run.returncode != 0 or standin.LOG_ERRORS.search(run.stdout + run.stderr):
-            raise budget.BudgetError(f"ngspice failed, see {out}/run.log")
-        figures = dict(re.findall(r"^([a-z_0-9]+) = (\S+)$", run.stdout, re.MULTILINE))
-        for name in list(FIGURES) + [f"{g}_uw" for g in groups]:
-            if name not in figures:
-                raise budget.BudgetError(f"no figure {name}, see {out}/run.log")
-            print(f"{name} = {float(figures[name]):.2f}")
+        log = budget.run_deck(out, text)
+        names = list(FIGURES) + [f"{group}_uw" for group in groups]
+        for name, value in budget.printed(log, names, out / "run.log").items():
+            print(f"{name} = {value:.2f}")
     except (budget.BudgetError, standin.StandinError, OSError) as error:
         print(f"power.py: {error}", file=sys.stderr)
         return 1

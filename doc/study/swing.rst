@@ -189,19 +189,20 @@ ends the charge with a follower rather than with a faster comparator.
 The swing of attempt 4 on schematic and on the extracted link is listed in
 the following table, both with the stand-in diode cards, from
 ``python3 benches/study/budget.py`` on the filled schematics and on
-``build/extracted/link.spice`` from ``signoff extract signoff/link.toml link``.
+``build/extracted/link.spice`` from ``signoff extract signoff/link.toml link``,
+with the Gear bench of commit d463e46.
 
 ==========  ========================  ========================
 Corner      Schematic (V)             Extracted (V)
 ==========  ========================  ========================
-tt          0.607 to 0.619            0.598 to 0.619
-ss_cold     0.582 to 0.600            0.564 to 0.599
+tt          0.607 to 0.619            0.599 to 0.619
+ss_cold     0.582 to 0.600            0.565 to 0.598
 ss_hot      0.569 to 0.592            0.543 to 0.592
 ff_cold     0.613 to 0.651            0.639 to 0.650
 ff_hot      0.635 to 0.652            0.629 to 0.652
-sf_cold     0.584 to 0.599            0.567 to 0.599
+sf_cold     0.584 to 0.599            0.568 to 0.599
 sf_hot      0.574 to 0.594            0.556 to 0.596
-fs_cold     0.603 to 0.648            0.607 to 0.647
+fs_cold     0.604 to 0.648            0.607 to 0.647
 fs_hot      0.633 to 0.652            0.624 to 0.651
 ==========  ========================  ========================
 
