@@ -8,21 +8,24 @@
 * Non-overlapped drive of the header M16 and the pull-down M17
 * ---------------------------------------------------------------------------
 
+* The NMOS devices take the shortest length (logic_ln), the PMOS devices
+* the shortest length of pfet_01v8_lvt
+
 * g16 = in OR g17, so M16 turns on only once M17 is off
 xn1   n1    in    VDD  VDD  sky130_fd_pr__pfet_01v8_lvt  w=${nor_wp}  l=0.35
 xn2   nor1  g17   n1   VDD  sky130_fd_pr__pfet_01v8_lvt  w=${nor_wp}  l=0.35
-xn3   nor1  in    VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w=${nor_wn}  l=0.35
-xn4   nor1  g17   VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w=${nor_wn}  l=0.35
+xn3   nor1  in    VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w=${nor_wn}  l=${logic_ln}
+xn4   nor1  g17   VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w=${nor_wn}  l=${logic_ln}
 xm14  g16   nor1  VDD  VDD  sky130_fd_pr__pfet_01v8_lvt  w=${buf_wp}  l=0.35
-xm15  g16   nor1  VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w=${buf_wn}  l=0.35
+xm15  g16   nor1  VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w=${buf_wn}  l=${logic_ln}
 
 * g17 = in AND g16, so M17 turns on only once M16 is off
 xa1   nand1 in    VDD  VDD  sky130_fd_pr__pfet_01v8_lvt  w=${nand_wp} l=0.35
 xa2   nand1 g16   VDD  VDD  sky130_fd_pr__pfet_01v8_lvt  w=${nand_wp} l=0.35
-xa3   nand1 in    na1  VSS  sky130_fd_pr__nfet_01v8_lvt  w=${nand_wn} l=0.35
-xa4   na1   g16   VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w=${nand_wn} l=0.35
+xa3   nand1 in    na1  VSS  sky130_fd_pr__nfet_01v8_lvt  w=${nand_wn} l=${logic_ln}
+xa4   na1   g16   VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w=${nand_wn} l=${logic_ln}
 xmd1  g17   nand1 VDD  VDD  sky130_fd_pr__pfet_01v8_lvt  w=${drv_wp}  l=0.35
-xmd2  g17   nand1 VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w=${drv_wn}  l=0.35
+xmd2  g17   nand1 VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w=${drv_wn}  l=${logic_ln}
 
 * ---------------------------------------------------------------------------
 * Output stage
@@ -47,7 +50,7 @@ xmf13 hd    vb    out  VSS  sky130_fd_pr__nfet_03v3_nvt  w=${fol_w}   l=${fol_l}
 xmf14 hd    vb    out  VSS  sky130_fd_pr__nfet_03v3_nvt  w=${fol_w}   l=${fol_l}
 xmf15 hd    vb    out  VSS  sky130_fd_pr__nfet_03v3_nvt  w=${fol_w}   l=${fol_l}
 xmf16 hd    vb    out  VSS  sky130_fd_pr__nfet_03v3_nvt  w=${fol_w}   l=${fol_l}
-xm17  out   g17   VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w=${m17_w}   l=0.35
+xm17  out   g17   VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w=${m17_w}   l=${logic_ln}
 
 * Pad sink, one unit for every follower unit
 xms1  out   vbn   VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w=${sink_w}  l=${unit_l}
@@ -79,30 +82,57 @@ xmrs  rs    vbn   VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w=${sink_w}  l=${unit_l
 * Target divider, tap at 0.515 of VDD
 * ---------------------------------------------------------------------------
 
-xrt1  VDD   dt1    VSS  sky130_fd_pr__res_high_po_0p35  l=${div_top_l}
-xrt2  dt1   dt2    VSS  sky130_fd_pr__res_high_po_0p35  l=${div_top_l}
-xrt3  dt2   dt3    VSS  sky130_fd_pr__res_high_po_0p35  l=${div_top_l}
-xrt4  dt3   dt4    VSS  sky130_fd_pr__res_high_po_0p35  l=${div_top_l}
-xrt5  dt4   dt5    VSS  sky130_fd_pr__res_high_po_0p35  l=${div_top_l}
-xrt6  dt5   dt6    VSS  sky130_fd_pr__res_high_po_0p35  l=${div_top_l}
-xrt7  dt6   dt7    VSS  sky130_fd_pr__res_high_po_0p35  l=${div_top_l}
-xrt8  dt7   dt8    VSS  sky130_fd_pr__res_high_po_0p35  l=${div_top_l}
-xrt9  dt8   dt9    VSS  sky130_fd_pr__res_high_po_0p35  l=${div_top_l}
-xrt10 dt9   dt10   VSS  sky130_fd_pr__res_high_po_0p35  l=${div_top_l}
-xrt11 dt10  dt11   VSS  sky130_fd_pr__res_high_po_0p35  l=${div_top_l}
-xrt12 dt11  tgt    VSS  sky130_fd_pr__res_high_po_0p35  l=${div_top_l}
-xrb1  tgt   db1    VSS  sky130_fd_pr__res_high_po_0p35  l=${div_bot_l}
-xrb2  db1   db2    VSS  sky130_fd_pr__res_high_po_0p35  l=${div_bot_l}
-xrb3  db2   db3    VSS  sky130_fd_pr__res_high_po_0p35  l=${div_bot_l}
-xrb4  db3   db4    VSS  sky130_fd_pr__res_high_po_0p35  l=${div_bot_l}
-xrb5  db4   db5    VSS  sky130_fd_pr__res_high_po_0p35  l=${div_bot_l}
-xrb6  db5   db6    VSS  sky130_fd_pr__res_high_po_0p35  l=${div_bot_l}
-xrb7  db6   db7    VSS  sky130_fd_pr__res_high_po_0p35  l=${div_bot_l}
-xrb8  db7   db8    VSS  sky130_fd_pr__res_high_po_0p35  l=${div_bot_l}
-xrb9  db8   db9    VSS  sky130_fd_pr__res_high_po_0p35  l=${div_bot_l}
-xrb10 db9   db10   VSS  sky130_fd_pr__res_high_po_0p35  l=${div_bot_l}
-xrb11 db10  db11   VSS  sky130_fd_pr__res_high_po_0p35  l=${div_bot_l}
-xrb12 db11  VSS    VSS  sky130_fd_pr__res_high_po_0p35  l=${div_bot_l}
+* Drawn in res_xhigh_po, whose ratio alone sets the tap, for about a sixth of
+* the current that res_high_po of the same area draws
+
+xrt1   VDD   dt1    VSS  sky130_fd_pr__res_xhigh_po_0p35 l=${div_top_l}
+xrt2   dt1   dt2    VSS  sky130_fd_pr__res_xhigh_po_0p35 l=${div_top_l}
+xrt3   dt2   dt3    VSS  sky130_fd_pr__res_xhigh_po_0p35 l=${div_top_l}
+xrt4   dt3   dt4    VSS  sky130_fd_pr__res_xhigh_po_0p35 l=${div_top_l}
+xrt5   dt4   dt5    VSS  sky130_fd_pr__res_xhigh_po_0p35 l=${div_top_l}
+xrt6   dt5   dt6    VSS  sky130_fd_pr__res_xhigh_po_0p35 l=${div_top_l}
+xrt7   dt6   dt7    VSS  sky130_fd_pr__res_xhigh_po_0p35 l=${div_top_l}
+xrt8   dt7   dt8    VSS  sky130_fd_pr__res_xhigh_po_0p35 l=${div_top_l}
+xrt9   dt8   dt9    VSS  sky130_fd_pr__res_xhigh_po_0p35 l=${div_top_l}
+xrt10  dt9   dt10   VSS  sky130_fd_pr__res_xhigh_po_0p35 l=${div_top_l}
+xrt11  dt10  dt11   VSS  sky130_fd_pr__res_xhigh_po_0p35 l=${div_top_l}
+xrt12  dt11  dt12   VSS  sky130_fd_pr__res_xhigh_po_0p35 l=${div_top_l}
+xrt13  dt12  dt13   VSS  sky130_fd_pr__res_xhigh_po_0p35 l=${div_top_l}
+xrt14  dt13  dt14   VSS  sky130_fd_pr__res_xhigh_po_0p35 l=${div_top_l}
+xrt15  dt14  dt15   VSS  sky130_fd_pr__res_xhigh_po_0p35 l=${div_top_l}
+xrt16  dt15  dt16   VSS  sky130_fd_pr__res_xhigh_po_0p35 l=${div_top_l}
+xrt17  dt16  dt17   VSS  sky130_fd_pr__res_xhigh_po_0p35 l=${div_top_l}
+xrt18  dt17  dt18   VSS  sky130_fd_pr__res_xhigh_po_0p35 l=${div_top_l}
+xrt19  dt18  dt19   VSS  sky130_fd_pr__res_xhigh_po_0p35 l=${div_top_l}
+xrt20  dt19  dt20   VSS  sky130_fd_pr__res_xhigh_po_0p35 l=${div_top_l}
+xrt21  dt20  dt21   VSS  sky130_fd_pr__res_xhigh_po_0p35 l=${div_top_l}
+xrt22  dt21  dt22   VSS  sky130_fd_pr__res_xhigh_po_0p35 l=${div_top_l}
+xrt23  dt22  dt23   VSS  sky130_fd_pr__res_xhigh_po_0p35 l=${div_top_l}
+xrt24  dt23  tgt    VSS  sky130_fd_pr__res_xhigh_po_0p35 l=${div_top_l}
+xrb1   tgt   db1    VSS  sky130_fd_pr__res_xhigh_po_0p35 l=${div_bot_l}
+xrb2   db1   db2    VSS  sky130_fd_pr__res_xhigh_po_0p35 l=${div_bot_l}
+xrb3   db2   db3    VSS  sky130_fd_pr__res_xhigh_po_0p35 l=${div_bot_l}
+xrb4   db3   db4    VSS  sky130_fd_pr__res_xhigh_po_0p35 l=${div_bot_l}
+xrb5   db4   db5    VSS  sky130_fd_pr__res_xhigh_po_0p35 l=${div_bot_l}
+xrb6   db5   db6    VSS  sky130_fd_pr__res_xhigh_po_0p35 l=${div_bot_l}
+xrb7   db6   db7    VSS  sky130_fd_pr__res_xhigh_po_0p35 l=${div_bot_l}
+xrb8   db7   db8    VSS  sky130_fd_pr__res_xhigh_po_0p35 l=${div_bot_l}
+xrb9   db8   db9    VSS  sky130_fd_pr__res_xhigh_po_0p35 l=${div_bot_l}
+xrb10  db9   db10   VSS  sky130_fd_pr__res_xhigh_po_0p35 l=${div_bot_l}
+xrb11  db10  db11   VSS  sky130_fd_pr__res_xhigh_po_0p35 l=${div_bot_l}
+xrb12  db11  db12   VSS  sky130_fd_pr__res_xhigh_po_0p35 l=${div_bot_l}
+xrb13  db12  db13   VSS  sky130_fd_pr__res_xhigh_po_0p35 l=${div_bot_l}
+xrb14  db13  db14   VSS  sky130_fd_pr__res_xhigh_po_0p35 l=${div_bot_l}
+xrb15  db14  db15   VSS  sky130_fd_pr__res_xhigh_po_0p35 l=${div_bot_l}
+xrb16  db15  db16   VSS  sky130_fd_pr__res_xhigh_po_0p35 l=${div_bot_l}
+xrb17  db16  db17   VSS  sky130_fd_pr__res_xhigh_po_0p35 l=${div_bot_l}
+xrb18  db17  db18   VSS  sky130_fd_pr__res_xhigh_po_0p35 l=${div_bot_l}
+xrb19  db18  db19   VSS  sky130_fd_pr__res_xhigh_po_0p35 l=${div_bot_l}
+xrb20  db19  db20   VSS  sky130_fd_pr__res_xhigh_po_0p35 l=${div_bot_l}
+xrb21  db20  db21   VSS  sky130_fd_pr__res_xhigh_po_0p35 l=${div_bot_l}
+xrb22  db21  db22   VSS  sky130_fd_pr__res_xhigh_po_0p35 l=${div_bot_l}
+xrb23  db22  db23   VSS  sky130_fd_pr__res_xhigh_po_0p35 l=${div_bot_l}
+xrb24  db23  VSS    VSS  sky130_fd_pr__res_xhigh_po_0p35 l=${div_bot_l}
 xmtc  VSS   tgt   VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w=${tgtc_w}  l=${tgtc_l}
 
 * ---------------------------------------------------------------------------
@@ -140,10 +170,14 @@ xmk7  vbp   vbn   br   VSS  sky130_fd_pr__nfet_01v8_lvt  w=${unit_w}  l=${unit_l
 xmk8  vbp   vbn   br   VSS  sky130_fd_pr__nfet_01v8_lvt  w=${unit_w}  l=${unit_l}
 xmb3  vbn   vbp   VDD  VDD  sky130_fd_pr__pfet_01v8_lvt  w=${bias_wp} l=${bias_lp}
 xmb4  vbp   vbp   VDD  VDD  sky130_fd_pr__pfet_01v8_lvt  w=${bias_wp} l=${bias_lp}
-xrr1  br    rr1    VSS  sky130_fd_pr__res_high_po_0p35  l=${bias_r_l}
-xrr2  rr1   rr2    VSS  sky130_fd_pr__res_high_po_0p35  l=${bias_r_l}
-xrr3  rr2   rr3    VSS  sky130_fd_pr__res_high_po_0p35  l=${bias_r_l}
-xrr4  rr3   VSS    VSS  sky130_fd_pr__res_high_po_0p35  l=${bias_r_l}
+xrr1   br    rr1    VSS  sky130_fd_pr__res_high_po_0p35  l=${bias_r_l}
+xrr2   rr1   rr2    VSS  sky130_fd_pr__res_high_po_0p35  l=${bias_r_l}
+xrr3   rr2   rr3    VSS  sky130_fd_pr__res_high_po_0p35  l=${bias_r_l}
+xrr4   rr3   rr4    VSS  sky130_fd_pr__res_high_po_0p35  l=${bias_r_l}
+xrr5   rr4   rr5    VSS  sky130_fd_pr__res_high_po_0p35  l=${bias_r_l}
+xrr6   rr5   rr6    VSS  sky130_fd_pr__res_high_po_0p35  l=${bias_r_l}
+xrr7   rr6   rr7    VSS  sky130_fd_pr__res_high_po_0p35  l=${bias_r_l}
+xrr8   rr7   VSS    VSS  sky130_fd_pr__res_high_po_0p35  l=${bias_r_l}
 
 * Start-up: while vbn is low, sense is high and pulls vbp down, which
 * starts the mirror. Once vbn is up, sense is held low.

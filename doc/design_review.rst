@@ -27,10 +27,10 @@ stand on the pending list.
      - high
      - No threshold element ends a pulse any more. The bond node stops where
        native followers reach the current density of a replica, whose source
-       an OTA holds at a ``res_high_po`` divider tap. The held level stands
-       0 mV to +11 mV above the tap over the nine corners on the extracted
-       link (swing study, section 4.1), within the plus or minus 12 mV that
-       the finding asks. The first design's comparator shifted by -80 mV to
+       an OTA holds at a ``res_xhigh_po`` divider tap. The held level stands
+       2 mV below to 8 mV above the tap over the nine corners on the
+       extracted link (swing study, section 4.1), within the plus or minus
+       12 mV that the finding asks. The first design's comparator shifted by -80 mV to
        +172 mV.
      - ``benches/study/budget.py`` on the extracted link at the nine
        corners (held level against the tap), the stand-in test of the held
@@ -53,7 +53,7 @@ stand on the pending list.
      - The bond node no longer floats while the input is low. The followers
        and the pad sink hold it at the replica level against any leakage, so
        M16 is a short header of L = 0.35 um. The level still creeps up by
-       8 mV to 40 mV over the longest run, because the followers settle in
+       10 mV to 38 mV over the longest run, because the followers settle in
        weak inversion (swing study, section 4.1).
      - ``droop_mv`` of the link bench at every corner, printed by the
        stand-in. The power cost is judged later by the power bench.
@@ -195,9 +195,10 @@ following table. The figures name the run that made them.
      - ``lsdown`` with ``sigpad`` draws 168 uW against 122 uW for a
        three-stage tapered inverter driver at tt, a saving of -38 %.
      - high
-     - Open. The follower design draws 132.5 uW on the extracted link
-       against 162.0 uW for the tapered driver on the extracted pad, a
-       saving of 18.2 % (swing study, section 4.3).
+     - Met by the power study, not yet by a locked bench. The follower
+       design of attempt 6 draws 120.2 uW on the extracted link against
+       162.0 uW for the tapered driver on the extracted pad, a saving of
+       25.8 % (swing study, section 4.3). Attempt 4 saved 18.2 %.
      - The power study of the swing study at tt, until the power bench and
        the full-swing reference exist.
    * - DR-13
@@ -212,8 +213,7 @@ following table. The figures name the run that made them.
        cannot tell the correct tap (0.588 V) from a swapped one (0.598 V).
      - medium
      - The held level of the link bench at tt is compared with an ngspice
-       DC solution of the hold divider with both of its switches, within
-       3 mV.
+       DC solution of the target divider, within 3 mV.
      - The stand-in test of the held level against the divider solution.
    * - DR-15
      - A stand-in on the kit's ngspice library would add at least 8 minutes
@@ -232,9 +232,12 @@ The replica-biased follower design was reviewed on schematic, with the
 stand-in diode cards and short decks of the reviewer's own. The review read
 the version with M16 of 10 um, sink units of 1 um and the tap at 0.51 of VDD,
 and its figures are of that version. The layout was drawn while the review
-ran, and the sizes moved afterwards to M16 of 14 um, sink units of 1.75 um,
-M17 of 3 um and the tap at 0.515 of VDD. Its findings are answered in the
-following table, and no finding has been mended yet.
+ran, and the sizes moved afterwards to M16 of 14 um and the tap at 0.515 of
+VDD. Attempt 6 of the swing study then changed sizes and device lengths, the
+divider material and the floor plan, but no connection (sink units of
+1.45 um, M17 of 1.5 um at L = 0.15 um). Its findings are answered in the
+following table, and no finding has been mended yet. The figures in the
+answers are of attempt 6.
 
 .. list-table::
    :header-rows: 1
@@ -253,9 +256,12 @@ following table, and no finding has been mended yet.
        node is low and the OTA needs about 400 ns to pull it back. The
        32-bit pattern holds no run long enough to show it.
      - high
-     - Open. More output current or a slew boost in the OTA, then a bench
-       with a long low run.
-     - Not covered by a bench yet. Listed as a miss.
+     - Open. More output current or a slew boost in the OTA (attempt 5,
+       not kept). With attempt 6, 50 ns into the high run the level is
+       0.674 V (ff_cold), 0.667 V (ff_hot), 0.677 V (fs_cold) and 0.666 V
+       (fs_hot).
+     - ``benches/study/longlow.py``, outside CI, because no locked row reads
+       it. Listed as a miss.
    * - F-2
      - At ff_hot with high resistors and capacitors, a crossing, the
        power-up is not settled at 2 us (0.667 V), because the decoupling to
@@ -263,8 +269,9 @@ following table, and no finding has been mended yet.
        0.5 V/us.
      - high
      - Open. The same OTA change, or a clamp held until the bias has
-       settled.
-     - ``make crossings``, which does not exist yet.
+       settled. With attempt 6 the crossing holds 0.662 V at 2 us.
+     - ``make crossings``, outside CI. Listed on the pending list under the
+       crossings row.
    * - F-3
      - With 12 seeds each, ss_hot seed 11 gives a least level of 0.538 V
        and fs_hot seed 5 a greatest level of 0.668 V. At tt the OTA offset
@@ -278,9 +285,11 @@ following table, and no finding has been mended yet.
      - The static current is 16.4 uA at tt with the bond node high, of
        which the pad sink takes 10.7 uA, against a guide of about 4 uA.
      - medium
-     - Not changed. The sink sets the settling of the followers, and a
-       smaller one moves the least level at ss_hot below the band (swing
-       study, section 4.3).
+     - Not mended. With attempt 6 the static current at tt is 20.4 uA with
+       the bond node high, of which the pad sink takes 15.8 uA, and 4.6 uA
+       with the bond node low (a DC operating point of the extracted link).
+       The sink sets the settling of the followers, and a smaller one moves
+       the least level at ss_hot below the band (swing study, section 4.4).
      - The power study.
    * - F-5
      - The PMOS decoupling of the follower gate falls to 0.65 pF at ss_cold
@@ -300,7 +309,7 @@ following table, and no finding has been mended yet.
        saturation voltage of 0.13 V, and the loop gain falls to 24 dB. The
        loop is stable with 81 to 90 degrees of phase margin.
      - low
-     - Not changed. The held level still lies within 11 mV of the tap.
+     - Not changed. The held level still lies within 8 mV of the tap.
      - ``benches/study/budget.py`` at the nine corners.
    * - F-8
      - The native units sit on the lower edge of their length bin

@@ -76,13 +76,13 @@ set row_n {
     mf14   hd     vb     out    fol_w  fol_l
     mf15   hd     vb     out    fol_w  fol_l
     mf16   hd     vb     out    fol_w  fol_l
-    m17    out    g17    VSS    m17_w  0.35
-    md2    g17    nand1  VSS    drv_wn 0.35
-    a4     na1    g16    VSS    nand_wn 0.35
-    a3     nand1  in     na1    nand_wn 0.35
-    m15    g16    nor1   VSS    buf_wn 0.35
-    n4     nor1   g17    VSS    nor_wn 0.35
-    n3     nor1   in     VSS    nor_wn 0.35
+    m17    out    g17    VSS    m17_w  logic_ln
+    md2    g17    nand1  VSS    drv_wn logic_ln
+    a4     na1    g16    VSS    nand_wn logic_ln
+    a3     nand1  in     na1    nand_wn logic_ln
+    m15    g16    nor1   VSS    buf_wn logic_ln
+    n4     nor1   g17    VSS    nor_wn logic_ln
+    n3     nor1   in     VSS    nor_wn logic_ln
 }
 
 set row_p {
@@ -106,39 +106,80 @@ set row_p {
     n1     n1     in     VDD    nor_wp 0.35
 }
 
+# Devices of the N row that start under a device of the P row, so that the
+# nets of the drive logic stay short
+set facing {
+    m17    m16
+    md2    md1
+    a4     a2
+    a3     a1
+    m15    m14
+    n4     n2
+    n3     n1
+}
+
 # Native follower units and their replica, drawn as nfet_03v3_nvt
 set native {mf1 mf2 mf3 mf4 mf5 mf6 mf7 mf8 mf9 mf10 mf11 mf12 mf13 mf14 mf15 mf16 mr}
 
-# Resistor chains, each resistor a kit device: name, upper node, lower node, l
+# Resistor chains, each resistor a kit device: name, upper node, lower node, l.
+# The target divider (rt, rb) is res_xhigh_po, the bias resistor res_high_po.
 set resistors {
-    rt1    VDD    dt1    div_top_l
-    rt2    dt2    dt1    div_top_l
-    rt3    dt2    dt3    div_top_l
-    rt4    dt4    dt3    div_top_l
-    rt5    dt4    dt5    div_top_l
-    rt6    dt6    dt5    div_top_l
-    rt7    dt6    dt7    div_top_l
-    rt8    dt8    dt7    div_top_l
-    rt9    dt8    dt9    div_top_l
-    rt10   dt10   dt9    div_top_l
-    rt11   dt10   dt11   div_top_l
-    rt12   tgt    dt11   div_top_l
-    rb1    tgt    db1    div_bot_l
-    rb2    db2    db1    div_bot_l
-    rb3    db2    db3    div_bot_l
-    rb4    db4    db3    div_bot_l
-    rb5    db4    db5    div_bot_l
-    rb6    db6    db5    div_bot_l
-    rb7    db6    db7    div_bot_l
-    rb8    db8    db7    div_bot_l
-    rb9    db8    db9    div_bot_l
-    rb10   db10   db9    div_bot_l
-    rb11   db10   db11   div_bot_l
-    rb12   VSS    db11   div_bot_l
-    rr1    br     rr1    bias_r_l
-    rr2    rr2    rr1    bias_r_l
-    rr3    rr2    rr3    bias_r_l
-    rr4    VSS    rr3    bias_r_l
+    rt1     VDD    dt1    div_top_l
+    rt2     dt2    dt1    div_top_l
+    rt3     dt2    dt3    div_top_l
+    rt4     dt4    dt3    div_top_l
+    rt5     dt4    dt5    div_top_l
+    rt6     dt6    dt5    div_top_l
+    rt7     dt6    dt7    div_top_l
+    rt8     dt8    dt7    div_top_l
+    rt9     dt8    dt9    div_top_l
+    rt10    dt10   dt9    div_top_l
+    rt11    dt10   dt11   div_top_l
+    rt12    dt12   dt11   div_top_l
+    rt13    dt12   dt13   div_top_l
+    rt14    dt14   dt13   div_top_l
+    rt15    dt14   dt15   div_top_l
+    rt16    dt16   dt15   div_top_l
+    rt17    dt16   dt17   div_top_l
+    rt18    dt18   dt17   div_top_l
+    rt19    dt18   dt19   div_top_l
+    rt20    dt20   dt19   div_top_l
+    rt21    dt20   dt21   div_top_l
+    rt22    dt22   dt21   div_top_l
+    rt23    dt22   dt23   div_top_l
+    rt24    tgt    dt23   div_top_l
+    rb1     tgt    db1    div_bot_l
+    rb2     db2    db1    div_bot_l
+    rb3     db2    db3    div_bot_l
+    rb4     db4    db3    div_bot_l
+    rb5     db4    db5    div_bot_l
+    rb6     db6    db5    div_bot_l
+    rb7     db6    db7    div_bot_l
+    rb8     db8    db7    div_bot_l
+    rb9     db8    db9    div_bot_l
+    rb10    db10   db9    div_bot_l
+    rb11    db10   db11   div_bot_l
+    rb12    db12   db11   div_bot_l
+    rb13    db12   db13   div_bot_l
+    rb14    db14   db13   div_bot_l
+    rb15    db14   db15   div_bot_l
+    rb16    db16   db15   div_bot_l
+    rb17    db16   db17   div_bot_l
+    rb18    db18   db17   div_bot_l
+    rb19    db18   db19   div_bot_l
+    rb20    db20   db19   div_bot_l
+    rb21    db20   db21   div_bot_l
+    rb22    db22   db21   div_bot_l
+    rb23    db22   db23   div_bot_l
+    rb24    VSS    db23   div_bot_l
+    rr1     br     rr1    bias_r_l
+    rr2     rr2    rr1    bias_r_l
+    rr3     rr2    rr3    bias_r_l
+    rr4     rr4    rr3    bias_r_l
+    rr5     rr4    rr5    bias_r_l
+    rr6     rr6    rr5    bias_r_l
+    rr7     rr6    rr7    bias_r_l
+    rr8     VSS    rr7    bias_r_l
 }
 
 # ---------------------------------------------------------------------------
@@ -211,9 +252,14 @@ proc transistor {device name drain gate source w l x y gates} {
     return [list $name $bbox $strips $bar]
 }
 
-proc place_row {table device x y gates} {
+proc place_row {table device x y gates {above {}}} {
     set records {}
     foreach {name drain gate source w l} $table {
+        # A device named in the alignment table starts no further left
+        # than the device of the other row that it faces
+        if {[dict exists $::facing $name] && [dict exists $above [dict get $::facing $name]]} {
+            set x [expr {max($x, [dict get $above [dict get $::facing $name]])}]
+        }
         set kind $device
         if {$name in $::native} {
             set kind sky130_fd_pr__nfet_03v3_nvt
@@ -227,7 +273,11 @@ proc place_row {table device x y gates} {
 
 # Record of a resistor: name, bbox, upper pin {net x y0 y1}, lower pin
 proc resistor {name upper lower l x} {
-    set bbox [layout::device_at sky130_fd_pr__res_high_po_0p35 $name $x 0 l $l guard 0]
+    set kind sky130_fd_pr__res_high_po_0p35
+    if {[string match {r[tb]*} $name]} {
+        set kind sky130_fd_pr__res_xhigh_po_0p35
+    }
+    set bbox [layout::device_at $kind $name $x 0 l $l guard 0]
     lassign $bbox x0 y0 x1 y1
     set metal [layout::probe m1 $x0 $y0 $x1 $y1]
     set cx [layout::grid [expr {([lindex $metal 0] + [lindex $metal 2]) / 2.0}]]
@@ -252,10 +302,14 @@ foreach {name upper lower l} $resistors {
 set res_x1 [lindex $records_r end 1 2]
 
 set x_block [expr {$res_x1 + $block_gap}]
-set records_n [place_row $row_n sky130_fd_pr__nfet_01v8_lvt $x_block 0 top]
-
 # The P row waits well below the N row, so that probes see one device only
 set records_p [place_row $row_p sky130_fd_pr__pfet_01v8_lvt $x_block -200 bottom]
+
+set p_left {}
+foreach record $records_p {
+    dict set p_left [lindex $record 0] [lindex $record 1 0]
+}
+set records_n [place_row $row_n sky130_fd_pr__nfet_01v8_lvt $x_block 0 top $p_left]
 
 proc span {records} {
     set x0 1e9

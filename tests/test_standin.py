@@ -324,7 +324,7 @@ def test_held_level_against_divider_solution(tmp_path):
     # DC solution of the target divider alone, whose tap the replica loop
     # copies onto the bond node
     chain = [line for line in netlists[0].splitlines() if re.match(r"xr[tb]\d+ ", line)]
-    assert len(chain) == 24 and chain[0].split()[1] == "VDD" and chain[-1].split()[2] == "VSS"
+    assert len(chain) == 48 and chain[0].split()[1] == "VDD" and chain[-1].split()[2] == "VSS"
     solution = tmp_path / "solution"
     solution.mkdir()
     output = ngspice(solution, "target divider\n" + tt_header(cards) + "\n".join(chain) + "\n"

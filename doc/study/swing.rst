@@ -23,21 +23,23 @@ Block                   Devices and function
 ======================  ===========================================================
 Non-overlapped drive    a NOR and a NAND of the input with the other gate, so
                         that M16 turns on only after M17 is off and M17 only
-                        after M16 is off, each with an inverter to its gate
+                        after M16 is off, each with an inverter to its gate;
+                        NMOS devices of L = 0.15 um, PMOS of L = 0.35 um
 M16                     ``pfet_01v8_lvt`` header, W = 14 um, L = 0.35 um
 Followers               16 units of ``nfet_03v3_nvt``, W = 4 um, L = 0.5 um,
                         drains on M16, sources on the bond node
-M17                     ``nfet_01v8_lvt``, W = 3 um, L = 0.35 um
-Pad sink                16 units of ``nfet_01v8_lvt``, W = 1.75 um, L = 2 um,
+M17                     ``nfet_01v8_lvt``, W = 1.5 um, L = 0.15 um
+Pad sink                16 units of ``nfet_01v8_lvt``, W = 1.45 um, L = 2 um,
                         on the bias ``vbn``
 Replica                 a header of a sixteenth of M16, always on, one follower
                         unit and one sink unit
-Target divider          24 ``res_high_po_0p35`` in series, tap at 0.515 of VDD,
-                        with a MOS capacitor on the tap
+Target divider          48 ``res_xhigh_po_0p35`` in series, tap at 0.515 of
+                        VDD, with a MOS capacitor on the tap
 OTA                     NMOS pair of W = 4 um, L = 1 um, diode loads, output
                         mirrors of gain 2, output on ``vb`` with a 2.5 pF PMOS
                         capacitor to VDD
-Bias                    weak-inversion beta multiplier (K = 8, 150 kohm), a
+Bias                    weak-inversion beta multiplier (K = 8, eight
+                        ``res_high_po_0p35`` in series), a
                         start-up that pulls ``vbp`` down while ``vbn`` is low,
                         and a clamp that holds ``vb`` low until the bias runs
 ======================  ===========================================================
@@ -147,12 +149,13 @@ tapered driver, a saving of -12 %.
 3 Attempts
 ==========
 
-Every attempt below was run on schematic at the nine corners with
-``benches/study/budget.py`` and the stand-in diode cards, and its power at tt
-with ``benches/study/power.py`` on the schematic pad. Only attempt 4 was laid
-out, so the extracted and sign-off figures that the swing closure asks for
-exist for attempt 4 alone. The patches of attempts 1 to 3 against commit
-50ae36f are kept in ``doc/study/attempts/``.
+Attempts 1 to 4 were run on schematic at the nine corners with
+``benches/study/budget.py`` and the stand-in diode cards, and their power at
+tt with ``benches/study/power.py`` on the schematic pad. Attempts 4 and 6 were
+laid out, so the extracted and sign-off figures that the swing closure asks
+for exist for those two. The row of attempt 6 gives its extracted figures.
+The patches of attempts 1 to 3 against commit 50ae36f are kept in
+``doc/study/attempts/``. Attempt 6 is the kept design.
 
 ========  =============================  ==================================================  =========  ============  ============
 Attempt   Term                           Change                                              Least (V)  Greatest (V)  Saving (%)
@@ -167,7 +170,16 @@ Attempt   Term                           Change                                 
 3         overshoot                      strong and weak part of M16, the strong part        0.313      0.834         not run
                                          ended by a skewed pad detector at about 0.45 V
 4         overshoot, hold, supply        replica-biased native follower, section 1           0.569      0.652         +20.5
+6         power: drive logic, static     attempt 4 with the drive NMOS at L = 0.15 um, a     0.544      0.651         +25.8
+          current, pad sink              NAND pull-up of 2 um, the divider in
+                                         ``res_xhigh_po``, every resistor split in two,
+                                         the drive devices of the two rows one above the
+                                         other, and pad sink units of 1.45 um
 ========  =============================  ==================================================  =========  ============  ============
+
+Attempt 5, on the two review cases of the follower design, is described in
+section 7. Attempt 6 was made on the extracted link with the stand-in cards,
+and its steps are described in section 4.4.
 
 Attempt 1 made the loop slower (1.09 ns at tt against 0.75 ns), because the
 comparator output now drove the NAND devices. Attempt 2 removed the fight but
@@ -186,90 +198,89 @@ ends the charge with a follower rather than with a faster comparator.
 4.1 Swing at the nine corners
 -----------------------------
 
-The swing of attempt 4 on schematic and on the extracted link is listed in
-the following table, both with the stand-in diode cards, from
-``python3 benches/study/budget.py`` on the filled schematics and on
-``build/extracted/link.spice`` from ``signoff extract signoff/link.toml link``,
-with the Gear bench of commit d463e46.
+The swing of attempt 6 on schematic and on the extracted link is listed in
+the following table, both with the stand-in diode cards. The schematic
+figures come from ``python3 benches/study/budget.py`` on the filled
+schematics of ``link``, ``lsdown`` and ``sigpad``, and the extracted figures
+from the stand-in run of section 4.2.
 
 ==========  ========================  ========================
 Corner      Schematic (V)             Extracted (V)
 ==========  ========================  ========================
-tt          0.607 to 0.619            0.599 to 0.619
-ss_cold     0.582 to 0.600            0.565 to 0.598
-ss_hot      0.569 to 0.592            0.543 to 0.592
-ff_cold     0.613 to 0.651            0.639 to 0.650
-ff_hot      0.635 to 0.652            0.629 to 0.652
-sf_cold     0.584 to 0.599            0.568 to 0.599
-sf_hot      0.574 to 0.594            0.556 to 0.596
-fs_cold     0.604 to 0.648            0.607 to 0.647
-fs_hot      0.633 to 0.652            0.624 to 0.651
+tt          0.606 to 0.618            0.597 to 0.618
+ss_cold     0.581 to 0.600            0.569 to 0.597
+ss_hot      0.566 to 0.590            0.544 to 0.586
+ff_cold     0.617 to 0.651            0.638 to 0.651
+ff_hot      0.634 to 0.652            0.628 to 0.650
+sf_cold     0.583 to 0.599            0.572 to 0.599
+sf_hot      0.572 to 0.593            0.558 to 0.592
+fs_cold     0.607 to 0.648            0.608 to 0.645
+fs_hot      0.631 to 0.652            0.621 to 0.648
 ==========  ========================  ========================
 
-The held level stands 0 mV to 11 mV above the tap at the nine corners on the
-extracted link, most at sf_hot.
+The held level stands 2 mV below to 8 mV above the tap at the nine corners on
+the extracted link (``benches/study/budget.py``), most at sf_hot.
 The least level comes from the first bits of a run. After M16 has charged the
 bond node, the followers approach their final level in weak inversion with a
-time constant of C nVt / I, which is about 5 ns at ss_hot, so the level
-creeps up over a run by 40 mV there. A larger sink current shortens this,
-and section 4.3 gives its cost.
+time constant of C nVt / I, which is about 3.5 ns at ss_hot, so the level
+creeps up over a run by 38 mV there. A larger sink current shortens this,
+and section 4.4 gives its cost.
 
 4.2 Sign-off and stand-in
 -------------------------
 
 The sign-off run of this design (``signoff run signoff/link.toml`` on this
-machine's 8 cores, 556 s) gives, on its own diode cards, a least level of
-0.534 V at ss_hot and a greatest level of 0.826 V at tt, and 25 of the 40
-mismatch samples stop with a time step too small. Its ``diodecard`` row holds
+machine's 8 cores, 1431 s, of which 1149 s in the specification rows) gives,
+on its own diode cards, a least level of 0.537 V at sf_hot and a greatest
+level of 0.926 V in sample 12, and the ff_cold run and 15 of the 40 mismatch
+samples stop with a time step too small. Its ``diodecard`` row holds
 0.361 V for a 0.600 V divider at tt, so the defect is still there. The
-stand-in that follows it (``make standin``, 110 s on 8 workers) reran all 49
-decks with the two clamp cards scaled. Its figures are listed in the following
-table.
+stand-in that follows it (``make standin``, 336 s on 8 workers, with a study
+of up to three ngspice runs beside it) reran all 49 decks with the two clamp
+cards scaled. Its figures are listed in the following table.
 
 ==========  ============  =========  ============  ==========
 Corner      Power-up (V)  Least (V)  Greatest (V)  Droop (mV)
 ==========  ============  =========  ============  ==========
-tt          0.619         0.599      0.619         16.9
-ss_cold     0.587         0.565      0.599         27.8
-ss_hot      0.592         0.543      0.592         42.8
-ff_cold     0.649         0.639      0.650         8.9
-ff_hot      0.652         0.629      0.652         17.0
-sf_cold     0.588         0.568      0.599         24.7
-sf_hot      0.596         0.556      0.596         32.1
-fs_cold     0.647         0.607      0.647         10.3
-fs_hot      0.651         0.624      0.651         21.6
+tt          0.616         0.597      0.618         17.5
+ss_cold     0.586         0.569      0.597         23.1
+ss_hot      0.586         0.544      0.586         37.6
+ff_cold     0.649         0.638      0.651         10.5
+ff_hot      0.650         0.628      0.650         18.3
+sf_cold     0.587         0.572      0.599         20.2
+sf_hot      0.592         0.558      0.592         28.4
+fs_cold     0.645         0.608      0.645         15.0
+fs_hot      0.648         0.621      0.648         23.1
 ==========  ============  =========  ============  ==========
 
-Over the 40 mismatch samples at tt the least level is 0.577 V (sample 37) and
-the greatest 0.641 V (sample 25). The margins as a share of the 120 mV band
+Over the 40 mismatch samples at tt the least level is 0.576 V (sample 34) and
+the greatest 0.632 V (sample 17). The margins as a share of the 120 mV band
 are given in the following table.
 
 =====================================  ============  ===============
 Rows                                   Least level   Greatest level
 =====================================  ============  ===============
-swing_min, swing_max (nine corners)    +2.4 %        +6.8 %
-swing_min_mismatch, swing_max_mismatch +31.0 %       +15.7 %
+swing_min, swing_max (nine corners)    +3.5 %        +7.4 %
+swing_min_mismatch, swing_max_mismatch +29.7 %       +23.3 %
 =====================================  ============  ===============
 
 The swing rows hold by the stand-in at the nine corners and in the 40
-samples. The corner rows keep 3 mV and 8 mV, short of the 20 mV that the swing
+samples. The corner rows keep 4 mV and 9 mV, short of the 20 mV that the swing
 closure aims at. The sign-off cannot judge them on its diode cards, so they
 stay on the pending list with ``tool:`` rows.
 
-The planted fault gives the inverter that drives the gate of M16 an NMOS ten
-times too narrow. With the patch applied in a copy of the project, the
-extracted link gives a least level of 0.473 V at ss_hot and 0.530 V at
-ss_cold and sf_hot (``benches/study/budget.py`` on that copy's
-``build/extracted/link.spice``), so the stand-in would catch it. The sign-off
-reports that ``spec:swing_min`` fails without the fault on its own cards, so
-its fault row stays pending.
+The planted fault gives the inverter that drives the gate of M16 an NMOS of
+0.42 um instead of 2 um, the narrowest that the kit allows. With the patch
+applied in a copy of the project, the extracted link gives a least level of
+0.530 V at ss_hot (``benches/study/budget.py`` on that copy's extracted
+link), so the stand-in would catch it. The sign-off reports that
+``spec:swing_min`` fails without the fault on its own cards, so its fault row
+stays pending.
 
 The link bench integrates with Gear's method. Under the stand-in cards it
-moved the levels by under 0.3 mV against the trapezoidal rule. Under the
-sign-off's cards the trapezoidal runs of this design took 150 s to more than
-18 minutes each. With Gear's method 25 of the 40 samples stop with a time
-step too small there, against 3 for the first design with the trapezoidal
-rule. Neither set of sign-off figures says anything about the design.
+moved the levels of attempt 4 by under 0.3 mV against the trapezoidal rule.
+Neither the sign-off's figures on its own cards nor its stopped runs say
+anything about the design.
 
 4.3 Power at tt
 ---------------
@@ -277,29 +288,80 @@ rule. Neither set of sign-off figures says anything about the design.
 The power of the kept design at tt under a 100 MHz square wave is listed in
 the following table, from ``python3 benches/study/power.py`` on the extracted
 ``link`` and ``sigpad`` (first row) and on the schematic link with the
-extracted ``lsdown`` and ``sigpad``, split by the nets of the extracted cell
+extracted ``lsdown`` and ``sigpad``, split by the devices of the extracted cell
 (the other rows). The tapered driver draws 162.0 uW on the extracted pad.
 
 ================================================  ============
 Part                                              Power (uW)
 ================================================  ============
-Whole extracted link                              132.5
-Header, pad charge and the pad sink               101.8
-Non-overlapped drive and the gates of M16, M17    22.6
+Whole extracted link                              120.2
+Header, pad charge and the pad sink               97.9
+Non-overlapped drive and the gates of M16, M17    16.4
 OTA                                               2.1
 Bias and start-up                                 1.9
-Divider                                           2.0
-Replica                                           1.4
+Replica                                           1.2
+Divider                                           0.3
 ================================================  ============
 
-The saving is 18.2 %, short of the 25 % that the specification asks. The
+The saving is 25.8 %, which meets the 25 % that the specification asks. The
 ideal charge of the extracted bond node (1.09 pF, 0.62 V, from 1.2 V at
-100 MHz) is 81 uW, the pad sink of 18 uA at tt draws 11 uW while the bond node
-is high, and the drive logic 23 uW, of which the wiring of the long cell
-carries about a third. A variant with a sink of 10 uA saved 23.7 % but left
-the least level at 0.506 V at ss_hot, so sink current buys swing at the cost
-of power one for one. The power row stays on the pending list until the power
-bench and the full-swing reference exist.
+100 MHz) is 81 uW, and the pad sink of 15.8 uA at tt draws 9.5 uW while the
+bond node is high, which leaves about 7 uW of the header row for the drain
+node of the followers, charged to VDD and emptied into the bond node on every
+bit. A hand figure of the divider (48 resistors of 2000 ohm per square,
+2057 squares, 1.2 V) is 0.35 uW against the 0.27 uW simulated. The hand
+figure leaves out the heads of the resistors. The
+static current with the input high is 4.6 uA at tt (a DC operating point of
+the extracted link), against 6.2 uA with the divider in ``res_high_po``. The power row stays on the
+pending list until the power bench and the full-swing reference exist, and
+the saving keeps only 0.8 % of margin.
+
+4.4 Steps of attempt 6
+----------------------
+
+Attempt 6 was made step by step on the extracted link. Each step below was
+built with ``make netlists layout`` and ``signoff extract signoff/link.toml
+lsdown sigpad link`` in a copy of the project, and measured with
+``python3 benches/study/power.py`` at tt and ``python3 benches/study/budget.py``
+at the nine corners, both with the stand-in cards. A slower discharge of the
+bond node lowers the measured power without saving anything, because the
+node then swings less, so a step was kept only if the level at the end of a
+low bit stayed at or under that of attempt 4 (0.069 V at tt, 0.303 V at
+ss_hot). The steps are listed in the following table. A kept step is given
+with its absolute figures or against the kept step before it, a step not kept
+against the kept step before it unless the row says otherwise.
+
+==============================================================  ===========  =========  ===================  ======
+Step                                                            Power (uW)   Least (V)  Low level at ss_hot  Kept
+==============================================================  ===========  =========  ===================  ======
+attempt 4 as it stood                                           132.5        0.543      0.303                yes
+every resistor split in two, cell 58 um to 41 um high           130.8        0.544      not measured         yes
+drive NMOS at L = 0.15 um and half their width, M17 1.5 um      127.8        0.546      0.239                yes
+M16 of 10 um instead of 14 um (against attempt 4)               -1.8         -11 mV     not measured         no
+follower units of 2 um instead of 4 um                          -2.5         -15 mV     not measured         no
+M16 as five ``pfet_01v8`` units of L = 0.15 um                  -1.1         0.396 at   0.234                no
+                                                                             ss_cold
+4 pF on ``vbn`` (an ideal capacitor, as a probe)                +3.3         0.365 at   not measured         no
+                                                                             ss_cold
+pad sink units of W = 0.42 um, L = 0.5 um                       -6.7         -30 mV     0.366                no
+pad sink units of 1.55 um instead of 1.75 um                    -2.4         -2 mV      0.244                yes
+divider in ``res_xhigh_po``, 0.29 uA instead of 1.8 uA          -2.2         -5 mV      0.240                yes
+NAND pull-up of 2 um                                            +0.2         +4 mV      0.249                yes
+NAND and NOR pull-downs of 0.42 um                              -0.8         0 mV       0.284                yes
+buffer pull-up of 1.5 um and driver pull-up of 1.2 um           -1.7         +1 mV      0.320                no
+pad sink units of 1.45 um instead of 1.55 um                    -1.3         -2 mV      0.287                yes
+half-size replica unit                                          -2.5         -4 mV      0.323                no
+drive devices of the two rows one above the other               -1.2         +3 mV      0.249                yes
+==============================================================  ===========  =========  ===================  ======
+
+The svt header failed because ``pfet_01v8`` at L = 0.15 um carries as much
+current per unit of gate capacitance as ``pfet_01v8_lvt`` at L = 0.35 um at
+ss_hot, but only half as much at ss_cold (an operating point of one device
+of each at full gate drive), and at ss_cold the bond node then rose only to
+0.40 V within a bit. Short sink units lost 30 mV of least level, and the
+half-size replica moved the held level down by up to 4 mV; neither cause was
+probed. The divider in ``res_xhigh_po`` moved the held level at the hot
+corners 2 mV to 6 mV closer to the tap.
 
 5 Power-up and a held low input
 ===============================
@@ -307,48 +369,49 @@ bench and the full-swing reference exist.
 The link bench ramps VDD from 0 to the corner's supply in 1 us with the input
 low and keeps the input low until 2 us. The bias starts once VDD passes about
 1.0 V, the clamp holds ``vb`` low until then, and the OTA then raises ``vb`` at
-about 1 V/us. ``powerup_v`` lies 0 mV to 11 mV above the tap at the nine corners
-(section 4.1). The followers hold the bond node for as long as the input stays
+about 1 V/us. ``powerup_v`` lies 2 mV below to 8 mV above the tap at the nine
+corners (section 4.1). The followers hold the bond node for as long as the input stays
 low, against any leakage, because the OTA loop holds the replica.
 
 6 Crossings
 ===========
 
-The link bench was run once on the extracted link at 22 crossings of the
-specification's ranges, with the stand-in diode cards, by ``make crossings``
-(``benches/study/crossings.py``). The first ten are the crossings that the
-swing closure names, the other twelve those of section 1.2 of the
-architecture. The crossings are listed in the following table.
+The link bench was run once on the extracted link of attempt 6 at 22
+crossings of the specification's ranges, with the stand-in diode cards, by
+``benches/study/crossings.py`` on five workers (the script that
+``make crossings`` runs). The first ten are the crossings that the swing
+closure names, the other twelve those of section 1.2 of the architecture. The
+crossings are listed in the following table.
 
 =================  ============  =========  ============  ========
 Crossing           Power-up (V)  Least (V)  Greatest (V)  Verdict
 =================  ============  =========  ============  ========
-ss_cold_rc_low     0.587         0.573      0.603         met
-ff_hot_1v14        0.592         0.566      0.592         met
-sf_cold_rc_high    0.588         0.563      0.597         met
-sf_cold_rc_low     0.588         0.572      0.602         met
-sf_hot_rc_high     0.604         0.555      0.604         met
-sf_hot_rc_low      0.592         0.560      0.592         met
-fs_cold_rc_high    0.644         0.594      0.644         met
-fs_cold_rc_low     0.648         0.639      0.651         met
-fs_hot_rc_high     0.654         0.621      0.654         met
-fs_hot_rc_low      0.650         0.628      0.650         met
-ss_hot_rc_low      0.589         0.554      0.589         met
-ff_cold_rc_high    0.649         0.635      0.649         met
-ff_hot_rc_high     0.666         0.630      0.666         MISS
-tt_1v14            0.588         0.566      0.588         met
-tt_1v26            0.649         0.631      0.649         met
-ss_cold_1v26       0.648         0.634      0.659         met
-ss_hot_1v26        0.652         0.613      0.652         met
-ff_cold_1v14       0.588         0.577      0.589         met
-sf_cold_1v26       0.649         0.637      0.658         met
-sf_hot_1v26        0.655         0.623      0.655         met
-fs_cold_1v14       0.587         0.574      0.589         met
-fs_hot_1v14        0.591         0.559      0.591         met
+ss_cold_rc_low     0.588         0.577      0.603         met
+ff_hot_1v14        0.590         0.566      0.590         met
+sf_cold_rc_high    0.586         0.567      0.596         met
+sf_cold_rc_low     0.588         0.577      0.602         met
+sf_hot_rc_high     0.598         0.556      0.598         met
+sf_hot_rc_low      0.590         0.563      0.590         met
+fs_cold_rc_high    0.640         0.596      0.641         met
+fs_cold_rc_low     0.648         0.638      0.652         met
+fs_hot_rc_high     0.648         0.616      0.648         met
+fs_hot_rc_low      0.649         0.627      0.649         met
+ss_hot_rc_low      0.588         0.558      0.588         met
+ff_cold_rc_high    0.643         0.629      0.646         met
+ff_hot_rc_high     0.662         0.626      0.662         MISS
+tt_1v14            0.586         0.565      0.587         met
+tt_1v26            0.647         0.629      0.648         met
+ss_cold_1v26       0.646         0.633      0.659         met
+ss_hot_1v26        0.646         0.610      0.646         met
+ff_cold_1v14       0.588         0.577      0.590         met
+sf_cold_1v26       0.648         0.638      0.658         met
+sf_hot_1v26        0.651         0.621      0.651         met
+fs_cold_1v14       0.586         0.572      0.589         met
+fs_hot_1v14        0.588         0.558      0.588         met
 =================  ============  =========  ============  ========
 
 The one miss is ff_hot with high resistors and capacitors, where the bond node
-is still at 0.666 V at 2 us because the follower gate has not come down from
+is still at 0.662 V at 2 us because the follower gate has not come down from
 the supply ramp (finding F-2 of the review). It is not mended, and it stands
 on the pending list under the crossings row with its figure.
 
@@ -359,21 +422,21 @@ The design review of this change (design review table, section 4) found two
 failing cases of high severity that the 32-bit bench does not show. The first
 is reproduced on the extracted link by ``benches/study/longlow.py`` with
 ``benches/study/longlow.sp``, which holds the bond node low for 1 us and then
-high for 100 ns. The level 50 ns into the high run is listed in the following
-table.
+high for 100 ns. The level 50 ns into the high run of attempt 6 is listed in
+the following table.
 
 ==========  ============  ============
 Corner      At 50 ns (V)  Peak (V)
 ==========  ============  ============
-tt          0.637         0.637
-ss_cold     0.638         0.654
-ss_hot      0.599         0.604
-ff_cold     0.672         0.672
-ff_hot      0.665         0.667
-sf_cold     0.630         0.651
-sf_hot      0.601         0.606
-fs_cold     0.673         0.674
-fs_hot      0.663         0.666
+tt          0.639         0.639
+ss_cold     0.641         0.657
+ss_hot      0.601         0.605
+ff_cold     0.674         0.674
+ff_hot      0.667         0.669
+sf_cold     0.634         0.653
+sf_hot      0.603         0.607
+fs_cold     0.677         0.677
+fs_hot      0.666         0.668
 ==========  ============  ============
 
 The level passes 0.660 V at the four corners at 1.26 V. The follower gate is
@@ -393,18 +456,16 @@ OTA output to the follower gate only while the bond node is high made the hot
 corners worse. Probes of these runs show a second kick besides that of the
 follower gate: the sink units lift ``vbn`` by 47 mV to 66 mV as the bond node
 rises, and the OTA sees it through the replica sink. The attempt was not
-kept. Decoupling ``vbn``, and moving part of the follower gate decoupling to
-VSS, were not tried.
+kept. Decoupling ``vbn`` was probed with an ideal capacitor in attempt 6
+(section 4.4), and moving part of the follower gate decoupling to VSS was not
+tried.
 
-The power row is out of reach for this design as it stands. The ideal charge
-of the extracted bond node takes 81 uW of the 121.5 uW that a 25 % saving
-allows, the drive logic 23 uW, the pad sink 11 uW and the bias 7 uW. A pad
-sink that settles the followers at ss_hot must carry about C nVt / (2.5 ns),
-which is 18 uA, and a smaller sink leaves the least level below the band
-(section 4.3). A coarse charge by M16 ended near the target, with the
-followers finishing only the last 30 mV, would let a much smaller sink settle
-in time, and a compact drive stage would halve the wiring of the drive logic.
-Neither was tried.
+The power row was out of reach for attempt 4 (18.2 %). Attempt 6 reaches
+25.8 % at tt (section 4.3), with 0.8 % of margin. The next terms of the power
+budget are the drain node of the followers (about 7 uW), the pad sink (9.5 uW)
+and the drive logic (16.4 uW). A held level that does not follow VDD would
+free about 60 mV of the band, which a smaller sink could then spend. That
+was not tried.
 
 8 Run times
 ===========
