@@ -41,9 +41,15 @@ test:
 signoff: netlists layout
 	signoff run signoff/link.toml
 
-# Reruns the sign-off's own link decks with sound pad clamp cards
+# Reruns the sign-off's own link decks with sound pad clamp cards, then the
+# corner decks of each planted fault of signoff/link.toml, which must fail
+FAULTS := enable_inverter
+
 standin:
 	$(PYTHON) benches/standin.py
+	for fault in $(FAULTS); do \
+	    $(PYTHON) benches/standin.py --fault $$fault --out build/standin_faults/$$fault || exit 1; \
+	done
 
 check: test signoff
 	$(MAKE) standin

@@ -202,7 +202,13 @@ def verdict(least, greatest, limits):
 # Report
 # ---------------------------------------------------------------------------
 
-def report(results, limits):
+def fault_caught(results, limits):
+    """Least level over the corner runs of a fault, and whether swing_min fails."""
+    (name, least), _ = worst(results, "corner")
+    return name, least, least < limits["low"]
+
+
+def report(results, limits, kinds=("corner", "sample")):
     lines = []
     head = f"{'run':<14} {'power-up V':>10} {'least V':>9} {'greatest V':>10} {'droop mV':>9}  verdict"
     lines += [head, "-" * len(head)]
@@ -214,6 +220,8 @@ def report(results, limits):
     limit_text = f"{limits['low']:.3f} V to {limits['high']:.3f} V"
     for kind, rows in (("corner", "swing_min, swing_max"),
                        ("sample", "swing_min_mismatch, swing_max_mismatch")):
+        if kind not in kinds:
+            continue
         (low_name, least), (high_name, greatest) = worst(results, kind)
         low_margin, high_margin = margins(least, greatest, limits)
         lines.append(f"{kind} rows ({rows}), limits {limit_text}")
@@ -236,14 +244,20 @@ def main(argv=None):
     parser.add_argument("--out", default="build/standin")
     parser.add_argument("--post", default="python3 benches/swing.py")
     parser.add_argument("--jobs", type=int, default=len(os.sched_getaffinity(0)))
+    parser.add_argument("--fault", help="rerun the corner decks of this planted fault instead")
     args = parser.parse_args(argv)
 
     started = time.monotonic()
     try:
         limits = read_limits(args.limits)
         runs = expected_runs(limits)
-        bench = Path(args.signoff) / "spec" / args.bench
-        spiceinit = Path(args.signoff) / "spice" / ".spiceinit"
+        run_folder = Path(args.signoff)
+        if args.fault:
+            # The sign-off runs a fault at the corners only
+            runs = [(name, kind) for name, kind in runs if kind == "corner"]
+            run_folder = run_folder / "faults" / args.fault / "run"
+        bench = run_folder / "spec" / args.bench
+        spiceinit = run_folder / "spice" / ".spiceinit"
         for path in [bench, spiceinit] + [bench / name for name, _ in runs]:
             if not path.exists():
                 raise StandinError(f"{path}: missing, run signoff first")
@@ -275,9 +289,15 @@ def main(argv=None):
             raise StandinError("\n".join(sorted(failures)))
 
         results = [(name, kind, figures[name]) for name, kind in runs]
-        print(report(results, limits))
+        print(report(results, limits, ("corner",) if args.fault else ("corner", "sample")))
         print(f"\n{len(results)} runs on {max(1, args.jobs)} workers in "
               f"{time.monotonic() - started:.0f} s")
+        if args.fault:
+            name, least, caught = fault_caught(results, limits)
+            print(f"fault {args.fault}: least {least:.4f} V at {name} against "
+                  f"{limits['low']:.3f} V, {'caught' if caught else 'NOT caught'} by swing_min")
+            if not caught:
+                raise StandinError(f"fault {args.fault} is not caught")
     except StandinError as error:
         print(f"standin: {error}", file=sys.stderr)
         print("STANDIN FAILED", file=sys.stderr)

@@ -331,3 +331,73 @@ def test_held_level_against_divider_solution(tmp_path):
                      "vdd VDD 0 1.2\nvss VSS 0 0\n.control\nop\nprint v(tgt)\n.endc\n.end\n")
     divider = float(re.search(r"^v\(tgt\) = (\S+)", output, re.MULTILINE).group(1))
     assert abs(held - divider) < 3e-3, (held, divider)
+
+
+# ---------------------------------------------------------------------------
+# Planted faults under the stand-in cards
+# ---------------------------------------------------------------------------
+
+def fault_folder(tmp_path, decks, name="enable_inverter"):
+    signoff = tmp_path / "signoff"
+    run = signoff / "faults" / name / "run"
+    (run / "spice").mkdir(parents=True)
+    (run / "spice" / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\n")
+    for corner, text in decks.items():
+        folder = run / "spec" / "link" / corner
+        folder.mkdir(parents=True)
+        (folder / "run.sp").write_text(text)
+        (folder / "cells.spice").write_text("* no cells\n")
+    return signoff
+
+
+def run_fault(tmp_path, signoff, name="enable_inverter"):
+    result = subprocess.run([sys.executable, str(ROOT / "benches" / "standin.py"),
+                             "--signoff", str(signoff), "--limits", str(LIMITS),
+                             "--out", str(tmp_path / "out"), "--jobs", "2", "--fault", name],
+                            cwd=ROOT, capture_output=True, text=True)
+    return result
+
+
+def test_fault_just_past_the_limit_is_caught(tmp_path):
+    decks = {"tt": deck(high={3: 0.571}), "hot": deck(high={3: 0.5399})}
+    result = run_fault(tmp_path, fault_folder(tmp_path, decks))
+    assert result.returncode == 0, result.stderr
+    assert "fault enable_inverter: least 0.5399 V at hot against 0.540 V, caught" in result.stdout
+    assert "sample rows" not in result.stdout
+
+
+def test_fault_just_inside_the_limit_fails(tmp_path):
+    decks = {"tt": deck(high={3: 0.571}), "hot": deck(high={3: 0.5401})}
+    result = run_fault(tmp_path, fault_folder(tmp_path, decks))
+    assert result.returncode != 0
+    assert "NOT caught" in result.stdout
+    assert "fault enable_inverter is not caught" in result.stderr
+
+
+def test_fault_missing_corner_fails(tmp_path):
+    result = run_fault(tmp_path, fault_folder(tmp_path, {"tt": deck(high={3: 0.5})}))
+    assert result.returncode != 0
+    assert "hot: missing" in result.stderr
+
+
+def test_fault_of_another_name_fails(tmp_path):
+    decks = {"tt": deck(high={3: 0.5}), "hot": deck(high={3: 0.5})}
+    result = run_fault(tmp_path, fault_folder(tmp_path, decks), name="nosuchfault")
+    assert result.returncode != 0
+    assert "missing, run signoff first" in result.stderr
+
+
+@pytest.mark.parametrize("first, second, expected",
+                         [((0.539, 0.640), (0.571, 0.652), ("a", 0.539, True)),
+                          ((0.571, 0.652), (0.539, 0.640), ("b", 0.539, True)),
+                          ((0.541, 0.640), (0.571, 0.652), ("a", 0.541, False))])
+def test_fault_least_in_both_orders(first, second, expected):
+    assert standin.fault_caught(results(first, second), LIMIT_VALUES) == expected
+
+
+def test_makefile_names_every_fault():
+    import tomllib
+    configured = tomllib.loads((ROOT / "signoff" / "link.toml").read_text())
+    names = sorted(fault["name"] for fault in configured.get("fault", []))
+    line = re.search(r"^FAULTS\s*:=\s*(.*)$", (ROOT / "Makefile").read_text(), re.MULTILINE)
+    assert line and sorted(line.group(1).split()) == names and names

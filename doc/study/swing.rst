@@ -270,12 +270,14 @@ closure aims at. The sign-off cannot judge them on its diode cards, so they
 stay on the pending list with ``tool:`` rows.
 
 The planted fault gives the inverter that drives the gate of M16 an NMOS of
-0.42 um instead of 2 um, the narrowest that the kit allows. With the patch
-applied in a copy of the project, the extracted link gives a least level of
-0.530 V at ss_hot (``benches/study/budget.py`` on that copy's extracted
-link), so the stand-in would catch it. The sign-off reports that
-``spec:swing_min`` fails without the fault on its own cards, so its fault row
-stays pending.
+0.42 um instead of 2 um, the narrowest that the kit allows. The sign-off
+reports that ``spec:swing_min`` fails without the fault on its own cards, so
+its fault row stays pending. ``make standin`` therefore also reruns the
+sign-off's nine corner decks of the fault with the stand-in cards
+(``benches/standin.py --fault enable_inverter``) and fails unless the least
+level falls below the band. It gives 0.530 V at ss_hot (153 s on three
+workers), the same figure as ``benches/study/budget.py`` on the extracted link
+of a patched copy of the project.
 
 The link bench integrates with Gear's method. Under the stand-in cards it
 moved the levels of attempt 4 by under 0.3 mV against the trapezoidal rule.
