@@ -493,3 +493,12 @@ A run of ``.ci/run`` on a clean clone of commit 2689003 on this machine's
 specification rows, 121 s in the fault run, 86 s in the stand-in and 40 s in
 the unit tests.
 
+
+A run of ``.ci/run`` on a clean clone of commit 1035a97 (attempt 6, with the
+fault rerun in the stand-in) on this machine's 8 cores, with an empty HOME,
+ended with status 0 after 1668 s in ``make check``: 1011 s in the
+specification rows, 243 s in the fault run, 283 s in the stand-in, 78 s in the
+stand-in of the fault and 49 s in the unit tests. The specification rows took
+three times as long as for commit 2689003, because fewer runs stop early on
+the sign-off's diode cards and the others take 200 s to 340 s each. This
+design was not timed on 2 cores.
