@@ -30,7 +30,8 @@ stand on the pending list.
        an OTA holds at a ``res_xhigh_po`` divider tap. The held level stands
        2 mV below to 8 mV above the tap over the nine corners on the
        extracted link (swing study, section 4.1), within the plus or minus
-       12 mV that the finding asks. The first design's comparator shifted by -80 mV to
+       12 mV that the finding asks. The first design's comparator shifted
+       by -80 mV to
        +172 mV.
      - ``benches/study/budget.py`` on the extracted link at the nine
        corners (held level against the tap), the stand-in test of the held
@@ -236,8 +237,9 @@ ran, and the sizes moved afterwards to M16 of 14 um and the tap at 0.515 of
 VDD. Attempt 6 of the swing study then changed sizes and device lengths, the
 divider material and the floor plan, but no connection (sink units of
 1.45 um, M17 of 1.5 um at L = 0.15 um). Its findings are answered in the
-following table, and no finding has been mended yet. The figures in the
-answers are of attempt 6.
+following table, and no finding has been mended yet. The failing cases keep
+the figures of the reviewed version, and the answers give those of
+attempt 6.
 
 .. list-table::
    :header-rows: 1
@@ -287,7 +289,8 @@ answers are of attempt 6.
      - medium
      - Not mended. With attempt 6 the static current at tt is 20.4 uA with
        the bond node high, of which the pad sink takes 15.8 uA, and 4.6 uA
-       with the bond node low (a DC operating point of the extracted link).
+       with the bond node low (a DC operating point of the extracted link
+       from a scratch deck that is not kept in the project).
        The sink sets the settling of the followers, and a smaller one moves
        the least level at ss_hot below the band (swing study, section 4.4).
      - The power study.

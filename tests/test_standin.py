@@ -60,12 +60,13 @@ def deck(high=None, waves=True, include=True, extra=""):
     return "\n".join(lines)
 
 
-def folder(tmp_path, decks):
+def folder(tmp_path, decks, fault=None):
     signoff = tmp_path / "signoff"
-    (signoff / "spice").mkdir(parents=True)
-    (signoff / "spice" / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\n")
+    runs = signoff / "faults" / fault / "run" if fault else signoff
+    (runs / "spice").mkdir(parents=True)
+    (runs / "spice" / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\n")
     for name, text in decks.items():
-        run = signoff / "spec" / "link" / name
+        run = runs / "spec" / "link" / name
         run.mkdir(parents=True)
         (run / "run.sp").write_text(text)
         (run / "cells.spice").write_text("* no cells\n")
@@ -338,16 +339,7 @@ def test_held_level_against_divider_solution(tmp_path):
 # ---------------------------------------------------------------------------
 
 def fault_folder(tmp_path, decks, name="enable_inverter"):
-    signoff = tmp_path / "signoff"
-    run = signoff / "faults" / name / "run"
-    (run / "spice").mkdir(parents=True)
-    (run / "spice" / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\n")
-    for corner, text in decks.items():
-        folder = run / "spec" / "link" / corner
-        folder.mkdir(parents=True)
-        (folder / "run.sp").write_text(text)
-        (folder / "cells.spice").write_text("* no cells\n")
-    return signoff
+    return folder(tmp_path, decks, fault=name)
 
 
 def run_fault(tmp_path, signoff, name="enable_inverter"):

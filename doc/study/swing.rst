@@ -312,11 +312,12 @@ bond node is high, which leaves about 7 uW of the header row for the drain
 node of the followers, charged to VDD and emptied into the bond node on every
 bit. A hand figure of the divider (48 resistors of 2000 ohm per square,
 2057 squares, 1.2 V) is 0.35 uW against the 0.27 uW simulated. The hand
-figure leaves out the heads of the resistors. The
-static current with the input high is 4.6 uA at tt (a DC operating point of
-the extracted link), against 6.2 uA with the divider in ``res_high_po``. The power row stays on the
-pending list until the power bench and the full-swing reference exist, and
-the saving keeps only 0.8 % of margin.
+figure leaves out the heads of the resistors. The static current with the
+input high is 4.6 uA at tt, against 6.2 uA with the divider in
+``res_high_po`` (DC operating points of the extracted link, from a scratch
+deck that is not kept in the project). The power row stays on the pending
+list until the power bench and the full-swing reference exist, and the
+saving keeps only 0.8 % of margin.
 
 4.4 Steps of attempt 6
 ----------------------
@@ -359,7 +360,8 @@ drive devices of the two rows one above the other               -1.2         +3 
 The svt header failed because ``pfet_01v8`` at L = 0.15 um carries as much
 current per unit of gate capacitance as ``pfet_01v8_lvt`` at L = 0.35 um at
 ss_hot, but only half as much at ss_cold (an operating point of one device
-of each at full gate drive), and at ss_cold the bond node then rose only to
+of each at full gate drive, from a scratch deck that is not kept in the
+project), and at ss_cold the bond node then rose only to
 0.40 V within a bit. Short sink units lost 30 mV of least level, and the
 half-size replica moved the held level down by up to 4 mV; neither cause was
 probed. The divider in ``res_xhigh_po`` moved the held level at the hot
