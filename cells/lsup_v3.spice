@@ -1,0 +1,44 @@
+* ===========================================================================
+* lsup_v3.spice  Level-up shifter with the charge-storing PMOS M9
+* ===========================================================================
+
+.subckt lsup_v3 in out VDD VSS
+
+* ---------------------------------------------------------------------------
+* Input inverter on the virtual supply vv
+* ---------------------------------------------------------------------------
+
+* The pull-down is a dynamic-threshold lvt device in an isolated p-well. Its
+* body follows the input through the coupling capacitor on every edge, and
+* through the resistor chain at DC, which holds the forward body current at
+* 125 C to a few hundred nA.
+xm2   x    in   vv    VDD  sky130_fd_pr__pfet_01v8_hvt  w=${m2_w}  l=0.15
+xm3   x    in   VSS   bd   sky130_fd_pr__nfet_01v8_lvt  w=${m3_w}  l=${m3_l}
+xcb   in   bd   sky130_fd_pr__cap_mim_m3_1  w=${cb_w} l=${cb_w}
+xrb1  in   rb1  VSS   sky130_fd_pr__res_xhigh_po_0p35 l=${rb_l}
+xrb2  rb1  rb2  VSS   sky130_fd_pr__res_xhigh_po_0p35 l=${rb_l}
+xrb3  rb2  rb3  VSS   sky130_fd_pr__res_xhigh_po_0p35 l=${rb_l}
+xrb4  rb3  bd   VSS   sky130_fd_pr__res_xhigh_po_0p35 l=${rb_l}
+
+* ---------------------------------------------------------------------------
+* Virtual supply
+* ---------------------------------------------------------------------------
+
+* The MOS reservoir on vv lifts x past the restoring inverter's threshold
+* by charge sharing on a falling input, before M4 is on again
+xm4   vv   y    VDD   VDD  sky130_fd_pr__pfet_01v8      w=${m4_w}  l=${m4_l}
+xcv   VSS  vv   VSS   VSS  sky130_fd_pr__nfet_01v8      w=${cv_w}  l=${cv_w}
+
+* M9 stores charge on vv and pulls x to VDD once vv has fallen
+xm9   x    vv   VDD   VDD  sky130_fd_pr__pfet_01v8      w=${m9_w}  l=${m9_l}
+
+* ---------------------------------------------------------------------------
+* Restoring and output inverters
+* ---------------------------------------------------------------------------
+
+xm5   y    x    VDD   VDD  sky130_fd_pr__pfet_01v8      w=${m5_w}  l=0.15
+xm6   y    x    VSS   VSS  sky130_fd_pr__nfet_01v8_lvt  w=${m6_w}  l=0.15
+xm7   out  y    VDD   VDD  sky130_fd_pr__pfet_01v8      w=${m7_w}  l=0.15
+xm8   out  y    VSS   VSS  sky130_fd_pr__nfet_01v8      w=${m8_w}  l=0.15
+
+.ends lsup_v3
