@@ -24,10 +24,12 @@ xrb4  rb3  bd   VSS   sky130_fd_pr__res_xhigh_po_0p35 l=${rb_l}
 * Virtual supply
 * ---------------------------------------------------------------------------
 
-* The MOS reservoir on vv lifts x past the restoring inverter's threshold
-* by charge sharing on a falling input, before M4 is on again
+* The reservoir on vv lifts x past the restoring inverter's threshold by
+* charge sharing on a falling input, before M4 is on again. It is returned to
+* VDD, so vv follows the supply ramp and the cell powers up in its right
+* state with either input level.
 xm4   vv   y    VDD   VDD  sky130_fd_pr__pfet_01v8      w=${m4_w}  l=${m4_l}
-xcv   VSS  vv   VSS   VSS  sky130_fd_pr__nfet_01v8      w=${cv_w}  l=${cv_w}
+xcv   vv   VDD  sky130_fd_pr__cap_mim_m3_1  w=${cv_w} l=${cv_w}
 
 * ---------------------------------------------------------------------------
 * Restoring and output inverters

@@ -26,9 +26,13 @@ xrb4  rb3  bd   VSS   sky130_fd_pr__res_xhigh_po_0p35 l=${rb_l}
 
 * M4 holds x at VDD in the low state and charges vv through M2. The MOS
 * reservoir on vv lifts x past the restoring inverter's threshold by charge
-* sharing on a falling input, before M4 is on again.
+* sharing on a falling input, before M4 is on again. It is returned to VDD,
+* so vv follows the supply ramp and the cell powers up in its right state
+* with either input level. M4 no longer feeds vv, so the diode M1 holds vv
+* near VDD less an hvt threshold through a long high run at 125 C.
 xm4   x    y    VDD   VDD  sky130_fd_pr__pfet_01v8      w=${m4_w}  l=${m4_l}
-xcv   VSS  vv   VSS   VSS  sky130_fd_pr__nfet_01v8      w=${cv_w}  l=${cv_w}
+xm1   vv   vv   VDD   VDD  sky130_fd_pr__pfet_01v8_hvt  w=${m1_w}  l=0.15
+xcv   vv   VDD  sky130_fd_pr__cap_mim_m3_1  w=${cv_w} l=${cv_w}
 
 * ---------------------------------------------------------------------------
 * Restoring and output inverters
