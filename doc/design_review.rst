@@ -41,10 +41,17 @@ stand on the pending list.
      - A plain lvt receiver input at ss_cold levels off near 3 ns of delay
        at any width, and a native input leaks past the 300 nA row.
      - high
-     - The input arrangements are to be compared on schematic before the
-       receiver layout.
-     - Later work. The level-up shifters with the ``levelup`` and
-       ``leakage`` benches.
+     - Five input arrangements were compared on schematic before layout
+       (receiver study, section 3). The input is a dynamic-threshold lvt
+       device in an isolated p-well whose body is coupled to the input by a
+       MIM capacitor and held by a resistor chain, and the input PMOS is an
+       hvt device. The fall delay at ss_cold and fs_cold and the rise delay
+       at ss_cold stay above 1.5 ns after three recorded attempts (receiver
+       study, section 4), and these rows stay on the pending list.
+     - The ``levelup`` bench and the ``leakage`` bench at all nine corners
+       in every sign-off run, ``benches/study/receiver/receiver.py`` for the
+       arrangements, and ``tests/test_leakage_hand.py`` for the leakage
+       figure against the off devices' currents.
    * - DR-3
      - The off M16 leaks about 470 nA per um at ff_hot and lifts the
        floating pad by about 100 mV over a six-bit run at L = 0.35 um, while
@@ -72,8 +79,14 @@ stand on the pending list.
        across the next data edge, because both shifters invert.
      - medium
      - Each delay is named by its output edge and measured from the input
-       edge that causes it, as the locked row texts state.
-     - Later work. The level-up shifters and their benches.
+       edge that causes it, as the locked row texts state. One measurement
+       (``benches/delay.py``) serves the ``levelup`` bench and the ``link``
+       bench, and it fails on an input edge that no output edge of the
+       right sense follows before the next input edge.
+     - ``tests/test_delay.py`` on synthetic inverting and non-inverting
+       waveforms, and the ``levelup`` and ``link`` benches, which print both
+       edges of every variant and of the receiver in the link at every
+       corner.
    * - DR-6
      - After power-up with the input low, the pad rises only through M16
        leakage and needs about 0.8 ms at tt to reach 0.3 V.
