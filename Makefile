@@ -2,7 +2,7 @@
 # Makefile  Views, tests and sign-off of the low-swing pad link
 # ===========================================================================
 
-CELLS   := sigpad lsdown lsup_v1 lsup_v2 lsup_v3 link
+CELLS   := sigpad lsdown link
 PYTHON  ?= python3
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 ROOT    := $(CURDIR)
@@ -22,7 +22,7 @@ build/sizes.tcl: design/sizes.toml cells/fill.py $(CELLS:%=cells/%.spice)
 
 layout: $(CELLS:%=build/gds/%.gds)
 
-build/gds/link.gds: build/gds/lsdown.gds build/gds/sigpad.gds build/gds/lsup_v1.gds
+build/gds/link.gds: build/gds/lsdown.gds build/gds/sigpad.gds
 
 build/gds/%.gds: layout/%.tcl layout/common.tcl build/sizes.tcl
 	mkdir -p build/gds build/layout/$*

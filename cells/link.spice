@@ -1,11 +1,10 @@
 * ===========================================================================
-* link.spice  Level-down shifter, signal pad and level-up shifter
+* link.spice  Level-down shifter driving the signal pad
 * ===========================================================================
 
-.subckt link in pad core out VDD VSS
+.subckt link in pad core VDD VSS
 
 xdrv  in   pad  VDD  VSS  lsdown
 xpad  pad  core VDD  VSS  sigpad
-xrx   core out  VDD  VSS  lsup_v1
 
 .ends link

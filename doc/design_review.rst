@@ -48,10 +48,12 @@ stand on the pending list.
        hvt device. The fall delay at ss_cold and fs_cold and the rise delay
        at ss_cold stay above 1.5 ns after three recorded attempts (receiver
        study, section 4), and these rows stay on the pending list.
-     - The ``levelup`` bench and the ``leakage`` bench at all nine corners
-       in every sign-off run, ``benches/study/receiver/receiver.py`` for the
-       arrangements, and ``tests/test_leakage_hand.py`` for the leakage
-       figure against the off devices' currents.
+     - ``benches/study/receiver/receiver.py`` for the arrangements at the
+       nine corners, and ``tests/test_leakage_hand.py`` for the leakage
+       figure against the off devices' currents. The ``levelup`` and
+       ``leakage`` benches exist but are not yet in the sign-off
+       configuration, because the level-up cells have no layout in the
+       project yet, so no sign-off run has judged these rows.
    * - DR-3
      - The off M16 leaks about 470 nA per um at ff_hot and lifts the
        floating pad by about 100 mV over a six-bit run at L = 0.35 um, while
@@ -79,14 +81,13 @@ stand on the pending list.
        across the next data edge, because both shifters invert.
      - medium
      - Each delay is named by its output edge and measured from the input
-       edge that causes it, as the locked row texts state. One measurement
-       (``benches/delay.py``) serves the ``levelup`` bench and the ``link``
-       bench, and it fails on an input edge that no output edge of the
+       edge that causes it, as the locked row texts state. The measurement
+       ``benches/delay.py`` serves the ``levelup`` bench, and it fails on an input edge that no output edge of the
        right sense follows before the next input edge.
      - ``tests/test_delay.py`` on synthetic inverting and non-inverting
-       waveforms, and the ``levelup`` and ``link`` benches, which print both
-       edges of every variant and of the receiver in the link at every
-       corner.
+       waveforms, and ``tests/test_levelup.py`` for the ``levelup`` bench
+       script. The ``link`` bench does not yet hold the receiver, so the
+       receiver delay in the link is not measured yet.
    * - DR-6
      - After power-up with the input low, the pad rises only through M16
        leakage and needs about 0.8 ms at tt to reach 0.3 V.

@@ -258,11 +258,15 @@ test ``tests/test_leakage_hand.py`` repeats this comparison within 10 % on
 every test run.
 
 ``lsup_v1`` is chosen for ``link``. Its delays are within 0.02 ns of the
-other variants at the cold corners, and it has the lowest leakage.
+other variants at the cold corners, and it has the lowest leakage. It is
+not yet placed in ``link``, because the level-up cells have no layout in the
+project yet.
 
 6 Sign-off figures
 ==================
 
-The figures of the sign-off run on the extracted cells are listed in the
-sign-off report and in the pending list. This section is completed with the
-run that closes the receiver rows.
+No sign-off run has judged the level-up rows yet. The cells have no layout
+in the project, so the ``levelup`` and ``leakage`` benches are not in the
+sign-off configuration, and the schematic figures above are the only ones.
+The bench figures of section 5 come from ngspice runs of the schematic cells
+with the sign-off's corner headers, outside the sign-off command.
