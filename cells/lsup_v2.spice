@@ -24,7 +24,7 @@ xrb4  rb3  bd   VSS   sky130_fd_pr__res_xhigh_po_0p35 l=${rb_l}
 * Virtual supply
 * ---------------------------------------------------------------------------
 
-* M4 holds x at VDD in the low state and charges vv through M2. The MOS
+* M4 holds x at VDD in the low state and charges vv through M2. The
 * reservoir on vv lifts x past the restoring inverter's threshold by charge
 * sharing on a falling input, before M4 is on again. It is returned to VDD,
 * so vv follows the supply ramp and the cell powers up in its right state

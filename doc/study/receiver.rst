@@ -236,8 +236,11 @@ The settled supply current comes from ``benches/leakage.sp``. Each cell is
 powered up from 0 V with its input held, and the current is averaged from 90
 to 100 us and from 190 to 200 us. The bench fails unless the two averages
 agree within 5 % plus 0.1 nA and every output is in its right state. The
-figures at the hot corners are listed in the following table in nA, from a
-run of the bench on the schematic with the sign-off's corner headers.
+figures at the hot corners are listed in the following table in nA. They
+come from one scratch run on 2026-12-24 outside the sign-off command, of a
+deck made of the sign-off's corner header, the three filled netlists of
+``build/netlist`` and ``benches/leakage.sp``, read by
+``benches/leakage.py``. No committed command makes this run yet.
 
 =========  ============  ============  ============  ============
 Cell       ff_hot low    ff_hot high   fs_hot low    fs_hot high
