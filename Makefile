@@ -7,7 +7,7 @@ PYTHON  ?= python3
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 ROOT    := $(CURDIR)
 
-.PHONY: all netlists layout signoff standin crossings test check clean
+.PHONY: all netlists layout devices signoff standin crossings test check clean
 
 all: netlists layout signoff
 
@@ -38,6 +38,9 @@ build/gds/%.gds: layout/%.tcl layout/common.tcl build/sizes.tcl
 test:
 	$(PYTHON) -m pytest -q tests
 
+devices:
+	$(PYTHON) cells/devices.py
+
 signoff: netlists layout
 	signoff run signoff/link.toml
 
@@ -51,7 +54,7 @@ standin:
 	    $(PYTHON) benches/standin.py --fault $$fault --out build/standin_faults/$$fault || exit 1; \
 	done
 
-check: test signoff
+check: test devices signoff
 	$(MAKE) standin
 
 # Outside CI: the link bench at the crossings of the specification's ranges,

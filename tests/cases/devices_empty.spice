@@ -1,0 +1,3 @@
+* ===========================================================================
+* devices_empty.spice  A netlist that holds only comments
+* ===========================================================================

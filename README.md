@@ -4,12 +4,13 @@ dobbin-swing is a single-supply low-swing link that carries one data bit off a S
 
 ## 1 Building and checking
 
-A fresh machine needs two commands, run from the repository root.
+The commands below are run from the repository root. A fresh machine needs only `make` and `make check`.
 
 | Command | Result |
 |---|---|
 | `make` | builds every view into `build/` and runs the main job, the sign-off |
-| `make check` | runs the unit tests, the whole sign-off run and the stand-in run of the link decks |
+| `make devices` | lists every device of the cells as filled from the design sizes and fails on a transistor outside the specification's device set |
+| `make check` | runs the unit tests, the device check, the whole sign-off run and the stand-in run of the link decks |
 
 `make check` is the test command of CI. The script `.ci/run` installs the Debian and Python packages it uses, runs `make check` and prints `signoff/pending` at the end.
 
@@ -19,7 +20,7 @@ Two studies run outside CI after a sign-off run: `make crossings` runs the link 
 
 The sign-off's model set gives the two pad clamp diodes a series resistance of picoohms, and ngspice then errs by microamperes at the bond node. `make standin` therefore reruns the sign-off's own decks of the link bench with those two cards copied from the kit's file and their series resistance scaled as in the kit's ngspice library, and prints the least and greatest level at every corner and sample. It then reruns the sign-off's corner decks of each planted fault the same way and fails unless the fault takes the least level below the swing band. The swing rows and the fault row carry `tool:` rows on the pending list that name it.
 
-`make layout` runs the Magic generators in `layout/` with the kit's device generators, so it needs Magic and the SKY130 kit under `$PDK_ROOT`. The benches run in ngspice, and the sign-off also uses netgen and KLayout. The tests need Python 3.11 or later with the packages listed in `pyproject.toml`.
+`make layout` runs the Magic generators in `layout/` with the kit's device generators, so it needs Magic and the SKY130 kit under `$PDK_ROOT`. `make devices` needs the kit too, because it fails on a model name that the kit's ngspice libraries do not define. The benches run in ngspice, and the sign-off also uses netgen and KLayout. The tests need Python 3.11 or later with the packages listed in `pyproject.toml`.
 
 ## 2 Repository
 
@@ -27,7 +28,7 @@ The folders of the repository are listed in the following table.
 
 | Path | Contents |
 |---|---|
-| `cells/` | SPICE schematics of every cell with sizes as named parameters, and the script that fills them in |
+| `cells/` | SPICE schematics of every cell with sizes as named parameters, and the scripts that fill them in and check their devices |
 | `layout/` | Magic Tcl layout generators |
 | `design/sizes.toml` | device sizes of every cell |
 | `benches/` | ngspice benches, the PRBS7 source and their measurement scripts |
