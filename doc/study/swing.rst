@@ -68,7 +68,8 @@ design of commit 5589d4a. Its results stand in the history of this report. The
 threshold element shifted by -80 mV to +172 mV over the nine corners, and the
 replica-timed variant spread its greatest level over 173 mV against 113 mV for
 the direct comparison. These decks probe nodes of the first design and do not
-run on the present one.
+run on the present one, so they have left the tree. Commit 5589d4a holds them
+together with the design they probe.
 
 2.1 Swing budget of the first design
 ------------------------------------
