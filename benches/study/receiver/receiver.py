@@ -34,17 +34,21 @@ def device(name, drain, gate, source, body, model, width, length):
             f"pd={perimeter:.4g} ps={perimeter:.4g}")
 
 
+PFET = "pfet_01v8_lvt"
+NFET = "nfet_01v8_lvt"
+
+
 def pull_down(sizes):
     """The input device of one arrangement, from x to VSS."""
     kind = sizes["input"]
     width, length = sizes["m3_w"], sizes["m3_l"]
     lines = []
     if kind == "lvt":
-        lines.append(device("m3", "x", "in", "VSS", "VSS", "nfet_01v8_lvt", width, length))
+        lines.append(device("m3", "x", "in", "VSS", "VSS", NFET, width, length))
     elif kind == "dt":
-        lines.append(device("m3", "x", "in", "VSS", "in", "nfet_01v8_lvt", width, length))
+        lines.append(device("m3", "x", "in", "VSS", "in", NFET, width, length))
     elif kind == "dt_rc":
-        lines.append(device("m3", "x", "in", "VSS", "bd", "nfet_01v8_lvt", width, length))
+        lines.append(device("m3", "x", "in", "VSS", "bd", NFET, width, length))
         nodes = ["in", "rb1", "rb2", "rb3", "bd"]
         for index in range(4):
             lines.append(f"xrb{index + 1} {nodes[index]} {nodes[index + 1]} VSS "
@@ -53,14 +57,14 @@ def pull_down(sizes):
                      f"l={sizes['cb_w']}")
     elif kind == "native":
         lines.append(device("m3", "x", "in", "s3", "VSS", "nfet_03v3_nvt", width, 0.5))
-        lines.append(device("mc", "s3", "in", "VSS", "VSS", "nfet_01v8_lvt", sizes["mc_w"], 0.15))
+        lines.append(device("mc", "s3", "in", "VSS", "VSS", NFET, sizes["mc_w"], 0.35))
     elif kind == "boost":
-        lines.append(device("m3", "x", "g", "VSS", "VSS", "nfet_01v8_lvt", width, length))
+        lines.append(device("m3", "x", "g", "VSS", "VSS", NFET, width, length))
         lines.append(f"xcb in g sky130_fd_pr__cap_mim_m3_1 w={sizes['cb_w']} "
                      f"l={sizes['cb_w']}")
-        lines.append(device("mk", "g", "VDD", "vb", "VSS", "nfet_01v8", 0.42, 1))
-        lines.append(device("mb", "vb", "vb", "VSS", "VSS", "nfet_01v8_lvt", 0.42, 0.15))
-        lines.append(device("mp", "vb", "VDD", "VDD", "VDD", "pfet_01v8", 0.42, 0.15))
+        lines.append(device("mk", "g", "VDD", "vb", "VSS", NFET, 0.42, 4))
+        lines.append(device("mb", "vb", "vb", "VSS", "VSS", NFET, 0.42, 0.35))
+        lines.append(device("mp", "vb", "VDD", "VDD", "VDD", PFET, 0.42, 0.35))
     else:
         raise StudyError(f"unknown input arrangement {kind}")
     return lines
@@ -68,28 +72,19 @@ def pull_down(sizes):
 
 def cell(variant, sizes):
     lines = [".subckt lsup in out VDD VSS"] + pull_down(sizes)
-    lines.append(device("m2", "x", "in", "vv", "VDD", sizes.get("m2_type", "pfet_01v8_hvt"),
-                        sizes["m2_w"], 0.15))
+    lines.append(device("m2", "x", "in", "vv", "VDD", PFET, sizes["m2_w"], sizes["m2_l"]))
     m4_drain = "x" if variant == 2 else "vv"
-    lines.append(device("m4", m4_drain, "y", "VDD", "VDD", "pfet_01v8",
-                        sizes["m4_w"], sizes["m4_l"]))
-    if sizes.get("cv_w"):
-        if sizes.get("cv_mos"):
-            lines.append(device("mcv", "VSS", "vv", "VSS", "VSS", "nfet_01v8",
-                                sizes["cv_w"], sizes["cv_w"]))
-        else:
-            lines.append(f"xcv vv VDD sky130_fd_pr__cap_mim_m3_1 w={sizes['cv_w']} "
-                         f"l={sizes['cv_w']}")
-    if sizes.get("m1_w"):
-        lines.append(device("m1", "vv", "vv", "VDD", "VDD", "pfet_01v8_hvt", sizes["m1_w"], 0.15))
+    lines.append(device("m4", m4_drain, "y", "VDD", "VDD", PFET, sizes["m4_w"], sizes["m4_l"]))
+    lines.append(f"xcv vv VDD sky130_fd_pr__cap_mim_m3_1 w={sizes['cv_w']} "
+                 f"l={sizes['cv_w']}")
+    if variant == 2:
+        lines.append(device("m1", "vv", "vv", "VDD", "VDD", PFET, sizes["m1_w"], sizes["m1_l"]))
     if variant == 3:
-        lines.append(device("m9", "x", "vv", "VDD", "VDD", "pfet_01v8",
-                            sizes["m9_w"], sizes["m9_l"]))
-    lines.append(device("m5", "y", "x", "VDD", "VDD", "pfet_01v8", sizes["m5_w"], 0.15))
-    lines.append(device("m6", "y", "x", "VSS", "VSS", sizes.get("m6_type", "nfet_01v8_lvt"),
-                        sizes["m6_w"], 0.15))
-    lines.append(device("m7", "out", "y", "VDD", "VDD", "pfet_01v8", sizes["m7_w"], 0.15))
-    lines.append(device("m8", "out", "y", "VSS", "VSS", "nfet_01v8", sizes["m8_w"], 0.15))
+        lines.append(device("m9", "x", "vv", "VDD", "VDD", PFET, sizes["m9_w"], sizes["m9_l"]))
+    lines.append(device("m5", "y", "x", "VDD", "VDD", PFET, sizes["m5_w"], sizes["m5_l"]))
+    lines.append(device("m6", "y", "x", "VSS", "VSS", NFET, sizes["m6_w"], sizes["m6_l"]))
+    lines.append(device("m7", "out", "y", "VDD", "VDD", PFET, sizes["m7_w"], sizes["m7_l"]))
+    lines.append(device("m8", "out", "y", "VSS", "VSS", NFET, sizes["m8_w"], sizes["m8_l"]))
     lines.append(".ends lsup")
     return "\n".join(lines)
 
@@ -157,9 +152,10 @@ def run(folder, corner, variant, sizes, hold, signoff):
 # Cases of the study
 # ---------------------------------------------------------------------------
 
-FINAL = {"input": "dt_rc", "m3_w": 4, "m3_l": 0.35, "rb_l": 22, "cb_w": 10,
-         "m2_w": 4, "m4_w": 1, "m4_l": 0.15, "cv_w": 12, "m5_w": 0.6,
-         "m6_w": 0.7, "m7_w": 1, "m8_w": 0.42}
+FINAL = {"input": "dt_rc", "m3_w": 2, "m3_l": 0.35, "rb_l": 22, "cb_w": 10,
+         "m2_w": 0.6, "m2_l": 1, "m4_w": 1, "m4_l": 0.7, "cv_w": 12,
+         "m5_w": 0.42, "m5_l": 0.6, "m6_w": 1, "m6_l": 0.35,
+         "m7_w": 0.42, "m7_l": 0.5, "m8_w": 0.42, "m8_l": 0.35}
 
 
 def variant_of(base, **changes):
@@ -174,16 +170,18 @@ CASES = {
     "dt":       (1, variant_of(FINAL, input="dt")),
     "dt_rc":    (1, FINAL),
     "native":   (1, variant_of(FINAL, input="native", mc_w=4)),
-    "boost":    (1, variant_of(FINAL, input="boost", m3_w=4)),
+    "boost":    (1, variant_of(FINAL, input="boost")),
     # sizing attempts of lsup_v1
-    "attempt1": (1, variant_of(FINAL, input="dt", m2_w=1, cv_w=3, cv_mos=True,
-                               m5_w=1, m6_w=0.42, m6_type="nfet_01v8")),
-    "attempt2": (1, variant_of(FINAL, cb_w=7, cv_w=3, cv_mos=True, m5_w=0.42)),
-    "attempt3": (1, variant_of(FINAL, cv_w=6, cv_mos=True)),
+    "attempt1": (1, variant_of(FINAL, m2_w=0.42, m2_l=2, m3_w=4, m4_l=1, m5_w=1,
+                               m5_l=1, m6_w=0.7, m7_w=2, m7_l=1)),
+    "attempt2": (1, variant_of(FINAL, m2_w=0.42, m2_l=0.5, m3_w=4, m4_w=0.42, m4_l=1,
+                               m5_l=0.5, m6_w=0.42, m7_w=0.6)),
+    "attempt3": (1, variant_of(FINAL, m2_w=0.71, m3_w=2.04, m4_w=0.83, m4_l=0.71,
+                               m5_l=0.7, m6_w=0.83, m7_w=0.43)),
     # the three variants as drawn
     "lsup_v1":  (1, FINAL),
-    "lsup_v2":  (2, variant_of(FINAL, m4_w=0.42, m4_l=0.5, m1_w=0.42)),
-    "lsup_v3":  (3, variant_of(FINAL, m9_w=0.42, m9_l=0.5)),
+    "lsup_v2":  (2, variant_of(FINAL, m4_w=0.42, m4_l=8, m1_w=0.42, m1_l=8)),
+    "lsup_v3":  (3, variant_of(FINAL, m9_w=0.42, m9_l=16)),
 }
 
 
@@ -195,7 +193,7 @@ def main():
     parser.add_argument("--hold", default="2u")
     parser.add_argument("--out", default="build/receiver", type=Path)
     parser.add_argument("--table", default="figures.csv")
-    parser.add_argument("--workers", default=8, type=int)
+    parser.add_argument("--workers", default=3, type=int)
     args = parser.parse_args()
 
     try:
