@@ -8,8 +8,9 @@
 * Non-overlapped drive of the header M16 and the pull-down M17
 * ---------------------------------------------------------------------------
 
-* The NMOS devices take the shortest length (logic_ln), the PMOS devices
-* the shortest length of pfet_01v8_lvt
+* Every device is at the least length of the specification's device set,
+* 0.35 um: the NMOS devices by logic_ln of the design sizes, the PMOS
+* devices as drawn here
 
 * g16 = in OR g17, so M16 turns on only once M17 is off
 xn1   n1    in    VDD  VDD  sky130_fd_pr__pfet_01v8_lvt  w=${nor_wp}  l=0.35
