@@ -250,10 +250,11 @@ and its figures are of that version. The layout was drawn while the review
 ran, and the sizes moved afterwards to M16 of 14 um and the tap at 0.515 of
 VDD. Attempt 6 of the swing study then changed sizes and device lengths, the
 divider material and the floor plan, but no connection (sink units of
-1.45 um, M17 of 1.5 um at L = 0.15 um). Its findings are answered in the
-following table, and no finding has been mended yet. The failing cases keep
-the figures of the reviewed version, and the answers give those of
-attempt 6.
+1.45 um, M17 of 1.5 um at L = 0.15 um), and attempt 7 moved every drive
+device and M17 to L = 0.35 um (M17 of 2.8 um). Its findings are answered in
+the following table, and no finding has been mended yet. The failing cases
+keep the figures of the reviewed version, and the answers give those of
+attempt 6 unless they name attempt 7.
 
 .. list-table::
    :header-rows: 1
@@ -273,9 +274,9 @@ attempt 6.
        32-bit pattern holds no run long enough to show it.
      - high
      - Open. More output current or a slew boost in the OTA (attempt 5,
-       not kept). With attempt 6, 50 ns into the high run the level is
-       0.674 V (ff_cold), 0.667 V (ff_hot), 0.677 V (fs_cold) and 0.666 V
-       (fs_hot).
+       not kept). With attempt 7, 50 ns into the high run the level is
+       0.674 V (ff_cold), 0.667 V (ff_hot), 0.676 V (fs_cold) and 0.666 V
+       (fs_hot) (swing study, section 7).
      - ``benches/study/longlow.py``, outside CI, because no locked row reads
        it. Listed as a miss.
    * - F-2
@@ -341,3 +342,52 @@ attempt 6.
      - low
      - Open together with the power row.
      - The power bench, once it exists.
+
+5 Review of the dynamically enabled plan
+========================================
+
+The review of the plan for the dynamically enabled level-down shifter and
+the device set raised findings DR-16 to DR-21. DR-16 to DR-19 concern the
+dynamically enabled form, which is not built yet, and stay open for that
+work. DR-20 and DR-21 are answered in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 24 8 34 28
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - DR-20
+     - The sign-off's link decks take 200 s to 340 s each on its diode
+       cards, and ``make check`` was estimated at about 80 minutes on a
+       2-core machine, against the 60 minutes that CI has.
+     - high
+     - Open. The window study (swing study, section 5.1) shows that the
+       power-up needs most of the 2 us window: a window of 0.4 us to 0.8 us
+       moves the levels by 12 mV to 218 mV, so the window was not
+       shortened. The timed run of attempt 7 on 2 cores is in the swing
+       study, section 8.
+     - The timed run of ``.ci/run`` on 2 cores in the swing study,
+       section 8, and the window study of section 5.
+   * - DR-21
+     - ``lsdown`` had seven ``nfet_01v8_lvt`` at L = 0.15 um, and
+       ``lsup_v1`` to ``lsup_v3`` used ``pfet_01v8_hvt``, ``pfet_01v8`` and
+       ``nfet_01v8`` at L = 0.15 um. The sign-off does not judge flavour
+       or length.
+     - high
+     - Every cell is within the set: ``make devices`` lists 100
+       transistors of the filled schematics under ``cells/`` and none
+       outside the set or under its least length. ``lsdown`` has its drive
+       devices and M17 at L = 0.35 um with widths chosen again (swing
+       study, section 4.5), and the level-up cells use lvt devices only,
+       the weak pull-ups made weak by length (receiver study). The
+       saving and the receiver delays were measured again.
+     - ``make devices``, which ``make check`` runs, and
+       ``tests/test_devices.py``: each least length and just under it, a
+       forbidden flavour, the made-up model ``nokit``, a missing, empty or
+       garbled file, a netlist without transistors, and the filled
+       ``lsdown`` and ``lsup_v1`` of commit d0136e2, which fail and name
+       every transistor outside the set.

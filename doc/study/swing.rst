@@ -24,11 +24,11 @@ Block                   Devices and function
 Non-overlapped drive    a NOR and a NAND of the input with the other gate, so
                         that M16 turns on only after M17 is off and M17 only
                         after M16 is off, each with an inverter to its gate;
-                        NMOS devices of L = 0.15 um, PMOS of L = 0.35 um
+                        every device at L = 0.35 um
 M16                     ``pfet_01v8_lvt`` header, W = 14 um, L = 0.35 um
 Followers               16 units of ``nfet_03v3_nvt``, W = 4 um, L = 0.5 um,
                         drains on M16, sources on the bond node
-M17                     ``nfet_01v8_lvt``, W = 1.5 um, L = 0.15 um
+M17                     ``nfet_01v8_lvt``, W = 2.8 um, L = 0.35 um
 Pad sink                16 units of ``nfet_01v8_lvt``, W = 1.45 um, L = 2 um,
                         on the bias ``vbn``
 Replica                 a header of a sixteenth of M16, always on, one follower
@@ -105,7 +105,7 @@ commit 50ae36f on the extracted link.
 =================================================  ===============  ==========================================
 Term                                               Spread (mV)      Source
 =================================================  ===============  ==========================================
-Supply, tap at 0.336 V/V and overshoot at 0.68 V/V  +-61             rows tt, ss and ff of the table above
+Supply, tap 0.336 V/V, overshoot 0.68 V/V          +-61             rows tt, ss and ff of the table above
 Overshoot over process and temperature             +-11             same supply, table above
 Settling within one bit                            2 to 33          peak minus settled level
 Hold and droop over the longest run                -30 to -95       ``droop_mv``, first stand-in run
@@ -154,9 +154,12 @@ Attempts 1 to 4 were run on schematic at the nine corners with
 ``benches/study/budget.py`` and the stand-in diode cards, and their power at
 tt with ``benches/study/power.py`` on the schematic pad. Attempts 4 and 6 were
 laid out, so the extracted and sign-off figures that the swing closure asks
-for exist for those two. The row of attempt 6 gives its extracted figures.
-The patches of attempts 1 to 3 against commit 50ae36f are kept in
-``doc/study/attempts/``. Attempt 6 is the kept design.
+for exist for those two. The rows of attempts 6 and 7 give their extracted
+figures. The patches of attempts 1 to 3 against commit 50ae36f are kept in
+``doc/study/attempts/``. Attempt 7 is the kept design. Attempt 6 used
+``nfet_01v8_lvt`` at L = 0.15 um, under the least length of the
+specification's device set, so its figures are void, and they are kept here
+only as the record of that attempt.
 
 ========  =============================  ==================================================  =========  ============  ============
 Attempt   Term                           Change                                              Least (V)  Greatest (V)  Saving (%)
@@ -176,11 +179,14 @@ Attempt   Term                           Change                                 
                                          ``res_xhigh_po``, every resistor split in two,
                                          the drive devices of the two rows one above the
                                          other, and pad sink units of 1.45 um
+7         device set                     attempt 6 with every drive device and M17 at        0.543      0.651         +22.6
+                                         L = 0.35 um and their widths chosen again
+                                         (section 4.5)
 ========  =============================  ==================================================  =========  ============  ============
 
 Attempt 5, on the two review cases of the follower design, is described in
-section 7. Attempt 6 was made on the extracted link with the stand-in cards,
-and its steps are described in section 4.4.
+section 7. Attempts 6 and 7 were made on the extracted link with the
+stand-in cards, and their steps are described in sections 4.4 and 4.5.
 
 Attempt 1 made the loop slower (1.09 ns at tt against 0.75 ns), because the
 comparator output now drove the NAND devices. Attempt 2 removed the fight but
@@ -199,86 +205,73 @@ ends the charge with a follower rather than with a faster comparator.
 4.1 Swing at the nine corners
 -----------------------------
 
-The swing of attempt 6 on schematic and on the extracted link is listed in
-the following table, both with the stand-in diode cards. The schematic
-figures come from ``python3 benches/study/budget.py`` on the filled
-schematics of ``link``, ``lsdown`` and ``sigpad``, and the extracted figures
-from the stand-in run of section 4.2.
+The swing of attempt 7 on schematic and on the extracted link is listed in
+the following table, both with the stand-in diode cards, at commit 1872773.
+The schematic figures come from ``python3 benches/study/budget.py --cells``
+on the filled schematics of ``link``, ``lsdown`` and ``sigpad`` (the
+netlists of ``make netlists`` joined in one file), with the corner headers of
+the sign-off's link decks, and the extracted figures from the same script on
+the extracted ``link`` and ``sigpad`` with the probes
+``xdut.xdrv_tgt,xdut.xdrv_g16``. The reruns of the sign-off's own decks of
+the extracted link in section 4.2 give the same levels to the millivolt.
 
 ==========  ========================  ========================
 Corner      Schematic (V)             Extracted (V)
 ==========  ========================  ========================
-tt          0.606 to 0.618            0.597 to 0.618
-ss_cold     0.581 to 0.600            0.569 to 0.597
-ss_hot      0.566 to 0.590            0.544 to 0.586
+tt          0.605 to 0.618            0.597 to 0.618
+ss_cold     0.580 to 0.600            0.567 to 0.598
+ss_hot      0.565 to 0.590            0.543 to 0.586
 ff_cold     0.617 to 0.651            0.638 to 0.651
-ff_hot      0.634 to 0.652            0.628 to 0.650
-sf_cold     0.583 to 0.599            0.572 to 0.599
-sf_hot      0.572 to 0.593            0.558 to 0.592
-fs_cold     0.607 to 0.648            0.608 to 0.645
-fs_hot      0.631 to 0.652            0.621 to 0.648
+ff_hot      0.634 to 0.652            0.627 to 0.650
+sf_cold     0.583 to 0.599            0.571 to 0.599
+sf_hot      0.571 to 0.593            0.556 to 0.592
+fs_cold     0.609 to 0.648            0.606 to 0.645
+fs_hot      0.631 to 0.651            0.620 to 0.648
 ==========  ========================  ========================
 
 The held level stands 2 mV below to 8 mV above the tap at the nine corners on
-the extracted link (``benches/study/budget.py``), most at sf_hot.
+the extracted link (the same run), most at sf_hot.
 The least level comes from the first bits of a run. After M16 has charged the
 bond node, the followers approach their final level in weak inversion with a
 time constant of C nVt / I, which is about 3.5 ns at ss_hot, so the level
-creeps up over a run by 38 mV there. A larger sink current shortens this,
-and section 4.4 gives its cost.
+creeps up over a run, by 43 mV there. A larger sink current shortens
+this, and section 4.4 gives its cost.
 
 4.2 Sign-off and stand-in
 -------------------------
 
-The sign-off run of this design (``signoff run signoff/link.toml`` on this
-machine's 8 cores, 1431 s, of which 1149 s in the specification rows) gives,
-on its own diode cards, a least level of 0.537 V at sf_hot and a greatest
-level of 0.926 V in sample 12, and the ff_cold run and 15 of the 40 mismatch
-samples stop with a time step too small. Its ``diodecard`` row holds
-0.361 V for a 0.600 V divider at tt, so the defect is still there. The
-stand-in that follows it (``make standin``, 336 s on 8 workers, with a study
-of up to three ngspice runs beside it) reran all 49 decks with the two clamp
-cards scaled. Its figures are listed in the following table.
+The sign-off judges the swing rows on its own diode cards, whose
+``diodecard`` row held 0.361 V for a 0.600 V divider at tt in every run so
+far, so it cannot judge them, and ``make standin`` reruns its decks with the
+two clamp cards scaled. For attempt 7, the nine corner decks of
+``signoff sim signoff/link.toml link --samples 0`` at commit 1872773 were
+rerun with the stand-in cards by the window study of section 5.1 at its full
+window, which is the window of the bench, and measured with
+``benches/swing.py``. Their figures are listed in the following table.
 
 ==========  ============  =========  ============  ==========
 Corner      Power-up (V)  Least (V)  Greatest (V)  Droop (mV)
 ==========  ============  =========  ============  ==========
-tt          0.616         0.597      0.618         17.5
-ss_cold     0.586         0.569      0.597         23.1
-ss_hot      0.586         0.544      0.586         37.6
-ff_cold     0.649         0.638      0.651         10.5
-ff_hot      0.650         0.628      0.650         18.3
-sf_cold     0.587         0.572      0.599         20.2
-sf_hot      0.592         0.558      0.592         28.4
-fs_cold     0.645         0.608      0.645         15.0
-fs_hot      0.648         0.621      0.648         23.1
+tt          0.616         0.597      0.618         18.0
+ss_cold     0.586         0.567      0.598         23.5
+ss_hot      0.586         0.543      0.586         38.8
+ff_cold     0.649         0.638      0.651         10.7
+ff_hot      0.650         0.627      0.650         19.0
+sf_cold     0.587         0.571      0.599         20.9
+sf_hot      0.592         0.556      0.592         30.1
+fs_cold     0.645         0.606      0.645         16.1
+fs_hot      0.648         0.620      0.648         23.9
 ==========  ============  =========  ============  ==========
 
-Over the 40 mismatch samples at tt the least level is 0.576 V (sample 34) and
-the greatest 0.632 V (sample 17). The margins as a share of the 120 mV band
-are given in the following table.
+The least level is 0.5428 V at ss_hot and the greatest 0.6511 V at ff_cold,
+margins of 2.3 % and 7.4 % of the 120 mV band. The corner rows keep 3 mV and
+9 mV, short of the 20 mV that the swing closure aims at. Attempt 6 held
+0.544 V at ss_hot.
 
-=====================================  ============  ===============
-Rows                                   Least level   Greatest level
-=====================================  ============  ===============
-swing_min, swing_max (nine corners)    +3.5 %        +7.4 %
-swing_min_mismatch, swing_max_mismatch +29.7 %       +23.3 %
-=====================================  ============  ===============
-
-The swing rows hold by the stand-in at the nine corners and in the 40
-samples. The corner rows keep 4 mV and 9 mV, short of the 20 mV that the swing
-closure aims at. The sign-off cannot judge them on its diode cards, so they
-stay on the pending list with ``tool:`` rows.
-
-The planted fault gives the inverter that drives the gate of M16 an NMOS of
-0.42 um instead of 2 um, the narrowest that the kit allows. The sign-off
-reports that ``spec:swing_min`` fails without the fault on its own cards, so
-its fault row stays pending. ``make standin`` therefore also reruns the
-sign-off's nine corner decks of the fault with the stand-in cards
-(``benches/standin.py --fault enable_inverter``) and fails unless the least
-level falls below the band. It gives 0.530 V at ss_hot (153 s on three
-workers), the same figure as ``benches/study/budget.py`` on the extracted link
-of a patched copy of the project.
+The sign-off's own run of attempt 7, the stand-in of its 40 mismatch samples
+and the stand-in of the planted fault had not been run when this section was
+written. The fault patch gives the inverter that drives the gate of M16 an
+NMOS of 0.42 um instead of 4 um, the narrowest that the kit allows.
 
 The link bench integrates with Gear's method. Under the stand-in cards it
 moved the levels of attempt 4 by under 0.3 mV against the trapezoidal rule.
@@ -288,11 +281,25 @@ anything about the design.
 4.3 Power at tt
 ---------------
 
-The power of the kept design at tt under a 100 MHz square wave is listed in
-the following table, from ``python3 benches/study/power.py`` on the extracted
-``link`` and ``sigpad`` (first row) and on the schematic link with the
-extracted ``lsdown`` and ``sigpad``, split by the devices of the extracted cell
-(the other rows). The tapered driver draws 162.0 uW on the extracted pad.
+The power of attempt 7 at tt under a 100 MHz square wave, from
+``python3 benches/study/power.py`` on the extracted ``link`` and ``sigpad``
+of commit 1872773 (the two netlists of ``signoff extract`` joined in one
+file) with the corner header of the sign-off's tt deck and the stand-in
+cards, is 125.35 uW against 162.03 uW for the tapered driver on the
+extracted pad. The saving is 22.6 %, short of the 25 % that the
+specification asks, by 2.4 %, or 3.9 uW. The power row stays on the
+pending list with this figure.
+
+Attempt 6 drew 120.2 uW (25.8 %) with its drive NMOS and M17 at
+L = 0.15 um. At L = 0.35 um the same drive strength needs about 2.3 times
+the width, and the widths of attempt 7 add about 4 um² of gate area in the
+drive and in M17 against attempt 6. By hand, 4 um² at about 10 fF/um²
+(gate and overlap), switched from 1.2 V at 100 MHz, draws
+4e-12 m² x 10 fF/um² x 1.44 V² x 100 MHz, about 5.7 uW, against the 5.2 uW
+that attempt 7 draws more than attempt 6 in the two runs. The split of
+attempt 6 by part follows, from the same script with one ``--group`` per row
+on the schematic link with the extracted ``lsdown`` and ``sigpad``. It was
+not run again for attempt 7, and its figures are those of attempt 6.
 
 ================================================  ============
 Part                                              Power (uW)
@@ -306,34 +313,35 @@ Replica                                           1.2
 Divider                                           0.3
 ================================================  ============
 
-The saving is 25.8 %, which meets the 25 % that the specification asks. The
-ideal charge of the extracted bond node (1.09 pF, 0.62 V, from 1.2 V at
-100 MHz) is 81 uW, and the pad sink of 15.8 uA at tt draws 9.5 uW while the
-bond node is high, which leaves about 7 uW of the header row for the drain
-node of the followers, charged to VDD and emptied into the bond node on every
-bit. A hand figure of the divider (48 resistors of 2000 ohm per square,
-2057 squares, 1.2 V) is 0.35 uW against the 0.27 uW simulated. The hand
-figure leaves out the heads of the resistors. The static current with the
-input high is 4.6 uA at tt, against 6.2 uA with the divider in
-``res_high_po`` (DC operating points of the extracted link, from a scratch
-deck that is not kept in the project). The power row stays on the pending
-list until the power bench and the full-swing reference exist, and the
-saving keeps only 0.8 % of margin.
+For attempt 6, the ideal charge of the extracted bond node (1.09 pF, 0.62 V,
+from 1.2 V at 100 MHz) is 81 uW, and the pad sink of 15.8 uA at tt draws 9.5
+uW while the bond node is high, which leaves about 7 uW of the header row for
+the drain node of the followers, charged to VDD and emptied into the bond node
+on every bit. A hand figure of the divider (48 resistors of 2000 ohm per
+square, 2057 squares, 1.2 V) is 0.35 uW against the 0.27 uW simulated. The
+hand figure leaves out the heads of the resistors. The static current with the
+input high is 4.6 uA at tt, against 6.2 uA with the divider in ``res_high_po``
+(DC operating points of the extracted link, from a scratch deck that is not
+kept in the project). The power row stays on the pending list until the power
+bench and the full-swing reference exist, and the saving keeps only 0.8 % of
+margin.
 
 4.4 Steps of attempt 6
 ----------------------
 
-Attempt 6 was made step by step on the extracted link. Each step below was
-built with ``make netlists layout`` and ``signoff extract signoff/link.toml
-lsdown sigpad link`` in a copy of the project, and measured with
-``python3 benches/study/power.py`` at tt and ``python3 benches/study/budget.py``
-at the nine corners, both with the stand-in cards. A slower discharge of the
-bond node lowers the measured power without saving anything, because the
-node then swings less, so a step was kept only if the level at the end of a
-low bit stayed at or under that of attempt 4 (0.069 V at tt, 0.303 V at
-ss_hot). The steps are listed in the following table. A kept step is given
-with its absolute figures or against the kept step before it, a step not kept
-against the kept step before it unless the row says otherwise.
+Attempt 6 was made step by step on the extracted link. Its drive NMOS and M17
+lie outside the specification's device set from the third step on, so its
+figures are a record of that attempt only. Each step below was built with
+``make netlists layout`` and ``signoff extract signoff/link.toml lsdown sigpad
+link`` in a copy of the project, and measured with ``python3
+benches/study/power.py`` at tt and ``python3 benches/study/budget.py`` at the
+nine corners, both with the stand-in cards. A slower discharge of the bond
+node lowers the measured power without saving anything, because the node then
+swings less, so a step was kept only if the level at the end of a low bit
+stayed at or under that of attempt 4 (0.069 V at tt, 0.303 V at ss_hot). The
+steps are listed in the following table. A kept step is given with its
+absolute figures or against the kept step before it, a step not kept against
+the kept step before it unless the row says otherwise.
 
 ==============================================================  ===========  =========  ===================  ======
 Step                                                            Power (uW)   Least (V)  Low level at ss_hot  Kept
@@ -368,57 +376,171 @@ half-size replica moved the held level down by up to 4 mV; neither cause was
 probed. The divider in ``res_xhigh_po`` moved the held level at the hot
 corners 2 mV to 6 mV closer to the tap.
 
+4.5 Steps of attempt 7
+----------------------
+
+Attempt 6 used ``nfet_01v8_lvt`` at L = 0.15 um in the drive and in M17,
+under the 0.35 um of the specification's device set. Attempt 7 moved every
+one of those devices to L = 0.35 um (``logic_ln`` of the design sizes) and
+chose their widths again, keeping M16, the followers, the sink and the
+connections of attempt 6. The widths are listed in the following table.
+
+===========================  ===================  ===================
+Device                       Attempt 6 W (um)     Attempt 7 W (um)
+===========================  ===================  ===================
+NOR pull-up, pull-down       2.0, 0.42 at 0.15    3.0, 1.0
+NAND pull-up, pull-down      2.0, 0.42 at 0.15    2.0, 0.84
+Buffer pull-down             2.0 at 0.15          4.0
+Driver pull-down             1.0 at 0.15          1.5
+M17                          1.5 at 0.15          2.8
+===========================  ===================  ===================
+
+The first candidate kept the widths of attempt 6 and changed the lengths
+only. It was built with ``make netlists layout`` and ``signoff extract
+signoff/link.toml lsdown sigpad link`` in a copy of the project (not
+checked for DRC or LVS) and measured with the same scripts as section 4.1,
+``benches/study/budget.py`` at the nine corners and ``benches/study/power.py``
+at tt, with the stand-in cards and the decks of commit 1872773. Its figures
+beside those of attempt 7 are given in the following table. The low level
+is the greatest level at the end of a low bit, from ``benches/swing.py`` on
+the waves of the budget runs, and for attempt 7 from the full window of
+section 5.1.
+
+===============================  =================  ============
+Figure                           Lengths only       Attempt 7
+===============================  =================  ============
+Least level, ss_hot (V)          0.5395             0.543
+Least level, sf_hot (V)          0.554              0.556
+Greatest level, ff_cold (V)      0.651              0.651
+Low level, tt (V)                0.245              0.049
+Low level, ss_hot (V)            0.450              0.214
+Power at tt (uW)                 97.3               125.35
+===============================  =================  ============
+
+The candidate's least level at ss_hot lies under the band's 0.540 V. It
+draws 28 uW less, but only because its M17 no longer empties
+the bond node within a bit: the low level stays at 0.245 V at tt and
+0.450 V at ss_hot, against 0.069 V and 0.303 V for attempt 4, which section
+4.4 takes as the bound for a kept step. Its power is therefore not a saving.
+The widths of attempt 7 were then raised until the low level at ss_hot came
+under that of attempt 6 (0.249 V), in six more candidates on the extracted
+link with the same scripts. Their records were lost when the machine they
+ran on was shut down, before they were written here, so only the kept sizes
+and the first candidate are given, and the choice between them cannot be
+shown from this report. The planted fault of section 4.2 was made again on
+the new sizes.
+
 5 Power-up and a held low input
 ===============================
 
 The link bench ramps VDD from 0 to the corner's supply in 1 us with the input
-low and keeps the input low until 2 us. The bias starts once VDD passes about
-1.0 V, the clamp holds ``vb`` low until then, and the OTA then raises ``vb`` at
-about 1 V/us. ``powerup_v`` lies 2 mV below to 8 mV above the tap at the nine
-corners (section 4.1). The followers hold the bond node for as long as the input stays
-low, against any leakage, because the OTA loop holds the replica.
+low and keeps the input low until 2 us, and then sends 32 bits of 5 ns, so the
+power-up takes 2 us of the 2.16 us of every run. The bias starts once VDD
+passes about 1.0 V, the clamp holds ``vb`` low until then, and the OTA then
+raises ``vb`` at about 1 V/us. ``powerup_v`` lies 2 mV below to 8 mV above the
+tap at the nine corners (section 4.1). The followers hold the bond node for as
+long as the input stays low, against any leakage, because the OTA loop holds
+the replica.
+
+5.1 A shorter power-up window
+-----------------------------
+
+The power-up window of the link bench is to be shortened if ``make check``
+on 2 cores passes 55 minutes (review finding DR-20). The window was shortened in a study,
+``python3 benches/study/window.py --windows 1:2,0.4:0.8,0.2:0.5,0.1:0.3``,
+which reruns the sign-off's link decks of commit 1872773 (extracted link) with
+the supply ramp and the start of the data rewritten to each window (ramp :
+start, in us) and the stand-in cards, and measures the levels with
+``benches/swing.py``. The levels and the move against the full window are
+listed in the following table. The move is the largest change of the four
+levels (held, least, greatest and the greatest low level).
+
+==========  ==========  ========  =========  ============  ========  =========
+Corner      Window      Held (V)  Least (V)  Greatest (V)  Low (V)   Move (mV)
+==========  ==========  ========  =========  ============  ========  =========
+tt          1 : 2       0.616     0.597      0.618         0.049     0
+tt          0.4 : 0.8   0.617     0.585      0.617         0.049     12
+tt          0.2 : 0.5   0.665     0.597      0.665         0.056     49
+tt          0.1 : 0.3   0.732     0.636      0.732         0.066     116
+ss_cold     1 : 2       0.586     0.567      0.598         0.092     0
+ss_cold     0.4 : 0.8   0.534     0.520      0.564         0.079     52
+ss_hot      1 : 2       0.586     0.543      0.586         0.214     0
+ss_hot      0.4 : 0.8   0.711     0.606      0.711         0.290     125
+ss_hot      0.2 : 0.5   0.786     0.664      0.786         0.341     200
+ff_cold     1 : 2       0.649     0.638      0.651         0.003     0
+ff_cold     0.4 : 0.8   0.620     0.612      0.630         0.003     29
+ff_hot      1 : 2       0.650     0.627      0.650         0.052     0
+ff_hot      0.4 : 0.8   0.869     0.757      0.869         0.086     218
+sf_cold     1 : 2       0.587     0.571      0.599         0.027     0
+sf_cold     0.4 : 0.8   0.547     0.533      0.571         0.024     40
+sf_hot      1 : 2       0.592     0.556      0.592         0.112     0
+sf_hot      0.4 : 0.8   0.784     0.671      0.784         0.184     191
+fs_cold     1 : 2       0.645     0.606      0.645         0.017     0
+fs_cold     0.4 : 0.8   0.602     0.565      0.612         0.014     44
+fs_hot      1 : 2       0.648     0.620      0.648         0.126     0
+fs_hot      0.4 : 0.8   0.819     0.714      0.819         0.186     172
+==========  ==========  ========  =========  ============  ========  =========
+
+The rows of the two shortest windows at the other corners move by 22 mV to
+386 mV (ff_hot at 0.1 : 0.3) and are kept in the output of the run, not
+here. Already the window of 0.4 : 0.8 moves the levels by 12 mV to 218 mV:
+at the hot corners the follower gate has not come down from the supply ramp
+when the data start, and at the cold corners it has not yet risen. By hand,
+the bias starts when the 1 us ramp passes about 1.0 V, near 0.85 us, and the
+OTA then moves ``vb`` by up to 0.5 V at about 1 V/us, so the follower gate
+settles near 1.35 us at the earliest. A window that cuts this measures a
+power-up transient, not the swing, so the window was not shortened. Windows
+between 0.4 : 0.8 and 1 : 2 were not run; the hand figure leaves at most
+about a quarter of the run to gain there. The runs
+of the full window took 104 s to 145 s, and those of 0.4 : 0.8 42 s to 72 s,
+each on one thread with the study's three workers and up to five other
+ngspice runs on the machine's 8 cores, so a shortened window would have
+halved the run time of each link deck. The time of ``make check`` on
+2 cores is given in section 8.
 
 6 Crossings
 ===========
 
-The link bench was run once on the extracted link of attempt 6 at 22
-crossings of the specification's ranges, with the stand-in diode cards, by
-``benches/study/crossings.py`` on five workers (the script that
-``make crossings`` runs). The first ten are the crossings that the swing
-closure names, the other twelve those of section 1.2 of the architecture. The
-crossings are listed in the following table.
+The link bench was run once on the extracted link of attempt 7 (commit
+1872773) at 22 crossings of the specification's ranges, with the stand-in
+diode cards and the corner headers of the sign-off's link decks, by
+``python3 benches/study/crossings.py build/extracted/link.spice`` on four
+workers (the script that ``make crossings`` runs). The first ten are the
+crossings that the swing closure names, the other twelve those of section
+1.2 of the architecture. The crossings are listed in the following table.
 
 =================  ============  =========  ============  ========
 Crossing           Power-up (V)  Least (V)  Greatest (V)  Verdict
 =================  ============  =========  ============  ========
-ss_cold_rc_low     0.588         0.577      0.603         met
-ff_hot_1v14        0.590         0.566      0.590         met
-sf_cold_rc_high    0.586         0.567      0.596         met
-sf_cold_rc_low     0.588         0.577      0.602         met
-sf_hot_rc_high     0.598         0.556      0.598         met
-sf_hot_rc_low      0.590         0.563      0.590         met
+ss_cold_rc_low     0.588         0.576      0.603         met
+ff_hot_1v14        0.590         0.565      0.590         met
+sf_cold_rc_high    0.586         0.566      0.596         met
+sf_cold_rc_low     0.588         0.576      0.602         met
+sf_hot_rc_high     0.598         0.554      0.598         met
+sf_hot_rc_low      0.590         0.561      0.590         met
 fs_cold_rc_high    0.640         0.596      0.641         met
-fs_cold_rc_low     0.648         0.638      0.652         met
-fs_hot_rc_high     0.648         0.616      0.648         met
-fs_hot_rc_low      0.649         0.627      0.649         met
-ss_hot_rc_low      0.588         0.558      0.588         met
+fs_cold_rc_low     0.648         0.637      0.652         met
+fs_hot_rc_high     0.648         0.615      0.648         met
+fs_hot_rc_low      0.649         0.626      0.649         met
+ss_hot_rc_low      0.588         0.557      0.588         met
 ff_cold_rc_high    0.643         0.629      0.646         met
-ff_hot_rc_high     0.662         0.626      0.662         MISS
+ff_hot_rc_high     0.662         0.625      0.662         MISS
 tt_1v14            0.586         0.565      0.587         met
-tt_1v26            0.647         0.629      0.648         met
+tt_1v26            0.647         0.628      0.648         met
 ss_cold_1v26       0.646         0.633      0.659         met
-ss_hot_1v26        0.646         0.610      0.646         met
-ff_cold_1v14       0.588         0.577      0.590         met
-sf_cold_1v26       0.648         0.638      0.658         met
-sf_hot_1v26        0.651         0.621      0.651         met
+ss_hot_1v26        0.646         0.609      0.646         met
+ff_cold_1v14       0.588         0.576      0.590         met
+sf_cold_1v26       0.648         0.637      0.658         met
+sf_hot_1v26        0.651         0.620      0.651         met
 fs_cold_1v14       0.586         0.572      0.589         met
-fs_hot_1v14        0.588         0.558      0.588         met
+fs_hot_1v14        0.588         0.557      0.588         met
 =================  ============  =========  ============  ========
 
 The one miss is ff_hot with high resistors and capacitors, where the bond node
 is still at 0.662 V at 2 us because the follower gate has not come down from
 the supply ramp (finding F-2 of the review). It is not mended, and it stands
-on the pending list under the crossings row with its figure.
+on the pending list under the crossings row with its figure. The figures lie
+within 2 mV of those of attempt 6.
 
 7 Open items
 ============
@@ -427,8 +549,10 @@ The design review of this change (design review table, section 4) found two
 failing cases of high severity that the 32-bit bench does not show. The first
 is reproduced on the extracted link by ``benches/study/longlow.py`` with
 ``benches/study/longlow.sp``, which holds the bond node low for 1 us and then
-high for 100 ns. The level 50 ns into the high run of attempt 6 is listed in
-the following table.
+high for 100 ns. The level 50 ns into the high run of attempt 7 is listed in
+the following table, from ``python3 benches/study/longlow.py`` on the
+extracted link of commit 1872773 with the corner headers of the sign-off's
+link decks and the stand-in cards.
 
 ==========  ============  ============
 Corner      At 50 ns (V)  Peak (V)
@@ -440,15 +564,17 @@ ff_cold     0.674         0.674
 ff_hot      0.667         0.669
 sf_cold     0.634         0.653
 sf_hot      0.603         0.607
-fs_cold     0.677         0.677
+fs_cold     0.676         0.677
 fs_hot      0.666         0.668
 ==========  ============  ============
 
-The level passes 0.660 V at the four corners at 1.26 V. The follower gate is
-kicked while the bond node is low and the OTA takes about 400 ns to restore
-it, so the first high bits after a long low run come out high. This case is
-kept as a study deck and is listed as a miss, because no locked row reads it.
-The second case is the unsettled power-up of section 6. Neither is mended.
+The figures lie within 1 mV of those of attempt 6, so the case does not depend
+on the drive devices. The level passes 0.660 V at the four corners at 1.26 V.
+The follower gate is kicked while the bond node is low and the OTA takes about
+400 ns to restore it, so the first high bits after a long low run come out
+high. This case is kept as a study deck and is listed as a miss, because no
+locked row reads it. The second case is the unsettled power-up of section 6.
+Neither is mended.
 
 A fifth attempt aimed at both cases on the extracted link, with the same
 study scripts in a copy of the project. A second output pair in the OTA,
@@ -465,12 +591,18 @@ kept. Decoupling ``vbn`` was probed with an ideal capacitor in attempt 6
 (section 4.4), and moving part of the follower gate decoupling to VSS was not
 tried.
 
-The power row was out of reach for attempt 4 (18.2 %). Attempt 6 reaches
-25.8 % at tt (section 4.3), with 0.8 % of margin. The next terms of the power
-budget are the drain node of the followers (about 7 uW), the pad sink (9.5 uW)
-and the drive logic (16.4 uW). A held level that does not follow VDD would
-free about 60 mV of the band, which a smaller sink could then spend. That
-was not tried.
+The power row was out of reach for attempt 4 (18.2 %). Attempt 6 reached
+25.8 % at tt with drive devices outside the device set, and attempt 7, within
+the set, reaches 22.6 % (section 4.3), 2.4 % or 3.9 uW short of the 25 %
+that the specification asks. The power row stays on the pending list with
+that figure. The next terms of the power budget are the drain node of the
+followers (about 7 uW), the pad sink (9.5 uW) and the drive logic (16.4 uW
+in attempt 6, about 5 uW more in attempt 7). A held level that does not
+follow VDD would free about 60 mV of the band, which a smaller sink could
+then spend. That was not tried. The next change replaces the shifter with the
+dynamically enabled form of the specification, whose AND gate and enable
+chain end the charge of M16, so the power of this topology was not pursued
+further.
 
 8 Run times
 ===========
@@ -505,3 +637,9 @@ stand-in of the fault and 49 s in the unit tests. The specification rows took
 three times as long as for commit 2689003, because fewer runs stop early on
 the sign-off's diode cards and the others take 200 s to 340 s each. This
 design was not timed on 2 cores.
+
+A run of ``.ci/run`` on a clean clone of commit 1872773 (attempt 7) limited to
+two cores with ``taskset -c 0,1``, an empty HOME and a copy of the shared
+folder beside it was still running when this section was written; it passed
+the unit tests, the device check, DRC, LVS and extraction, and had started 17
+of the 49 link decks of the specification rows after 66 minutes.
