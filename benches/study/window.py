@@ -74,6 +74,16 @@ def rewrite(deck, ramp, start):
     return deck
 
 
+def move_mv(figures, reference):
+    """The largest change of the levels against the reference window, in mV.
+
+    Every figure of FIGURES must be in both; a missing one is an error."""
+    missing = [name for name in FIGURES if name not in figures or name not in reference]
+    if missing:
+        raise WindowError(f"no figure {', '.join(missing)}")
+    return max(abs(figures[name] - reference[name]) for name in FIGURES) * 1e3
+
+
 # ---------------------------------------------------------------------------
 # One run
 # ---------------------------------------------------------------------------
@@ -140,7 +150,7 @@ def main():
         reference, _ = results[(corner, windows[0])]
         for window in windows:
             figures, seconds = results[(corner, window)]
-            move = max(abs(figures[name] - reference[name]) for name in FIGURES) * 1e3
+            move = move_mv(figures, reference)
             print(f"{corner:<8} {window[0]:g}:{window[1]:g}{'':<{9 - len(f'{window[0]:g}:{window[1]:g}')}} "
                   f"{figures['powerup_v']:7.4f} {figures['swing_min_v']:7.4f} "
                   f"{figures['swing_max_v']:7.4f} {figures['levels_low_max_v']:7.4f} "
