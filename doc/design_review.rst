@@ -366,9 +366,10 @@ work. DR-20 and DR-21 are answered in the following table.
        2-core machine, against the 60 minutes that CI has.
      - high
      - Open. The window study (swing study, section 5.1) shows that the
-       power-up needs most of the 2 us window: a window of 0.4 us to 0.8 us
-       moves the levels by 12 mV to 218 mV, so the window was not
-       shortened. The timed run of attempt 7 on 2 cores is in the swing
+       power-up needs the whole 2 us window: data from 1.6 us on, after
+       the same 1 us ramp, move the levels by 9 mV to 46 mV, and a 0.4 us
+       ramp with data from 0.8 us by 12 mV to 218 mV, so the window was
+       not shortened. The timed run of attempt 7 on 2 cores is in the swing
        study, section 8.
      - The timed run of ``.ci/run`` on 2 cores in the swing study,
        section 8, and the window study of section 5.

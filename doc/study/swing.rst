@@ -241,13 +241,19 @@ this, and section 4.4 gives its cost.
 -------------------------
 
 The sign-off judges the swing rows on its own diode cards, whose
-``diodecard`` row held 0.361 V for a 0.600 V divider at tt in every run so
-far, so it cannot judge them, and ``make standin`` reruns its decks with the
-two clamp cards scaled. For attempt 7, the nine corner decks of
-``signoff sim signoff/link.toml link --samples 0`` at commit 1872773 were
-rerun with the stand-in cards by the window study of section 5.1 at its full
-window, which is the window of the bench, and measured with
-``benches/swing.py``. Their figures are listed in the following table.
+``diodecard`` row holds 0.361 V for a 0.600 V divider at tt, so it cannot
+judge them, and ``make standin`` reruns its decks with the two clamp cards
+scaled. The figures of attempt 7 come from a run of ``.ci/run`` on a clean
+clone of commit 1cc2990 (the design of commit 1872773) on 6 cores
+(``taskset -c 2-7``) with an empty HOME. Its sign-off (``signoff run
+signoff/link.toml``, 4842 s in the specification rows and 748 s in the fault
+run, with two to four other ngspice runs on the machine) gives on its own
+cards a least level of 0.528 V at ss_hot and a greatest level of 0.753 V at
+fs_hot, and 8 of its 40 mismatch samples stop with a time step too small.
+The stand-in that follows it (973 s on 6 workers) reran all 49 decks. Its
+figures at the nine corners are listed in the following table. The window
+study of section 5.1 gives the same figures at its full window, on the decks
+of ``signoff sim signoff/link.toml link --samples 0``.
 
 ==========  ============  =========  ============  ==========
 Corner      Power-up (V)  Least (V)  Greatest (V)  Droop (mV)
@@ -263,15 +269,32 @@ fs_cold     0.645         0.606      0.645         16.1
 fs_hot      0.648         0.620      0.648         23.9
 ==========  ============  =========  ============  ==========
 
-The least level is 0.5428 V at ss_hot and the greatest 0.6511 V at ff_cold,
-margins of 2.3 % and 7.4 % of the 120 mV band. The corner rows keep 3 mV and
-9 mV, short of the 20 mV that the swing closure aims at. Attempt 6 held
-0.544 V at ss_hot.
+The least level is 0.5428 V at ss_hot and the greatest 0.6511 V at ff_cold.
+Over the 40 mismatch samples at tt the least level is 0.5772 V (sample 24)
+and the greatest 0.6399 V (sample 13). The margins as a share of the 120 mV
+band, as the stand-in prints them, are given in the following table.
 
-The sign-off's own run of attempt 7, the stand-in of its 40 mismatch samples
-and the stand-in of the planted fault had not been run when this section was
-written. The fault patch gives the inverter that drives the gate of M16 an
-NMOS of 0.42 um instead of 4 um, the narrowest that the kit allows.
+======================================  ============  ===============
+Rows                                    Least level   Greatest level
+======================================  ============  ===============
+swing_min, swing_max (nine corners)     +2.4 %        +7.4 %
+swing_min_mismatch, swing_max_mismatch  +31.0 %       +16.8 %
+======================================  ============  ===============
+
+The swing rows hold by the stand-in at the nine corners and in the 40
+samples. The corner rows keep 3 mV and 9 mV, short of the 20 mV that the
+swing closure aims at, and attempt 6 held 0.544 V at ss_hot. The sign-off
+cannot judge them on its own cards, so they stay on the pending list with
+``tool:`` rows.
+
+The planted fault gives the inverter that drives the gate of M16 an NMOS of
+0.42 um instead of 4 um, the narrowest that the kit allows. The sign-off
+reports that ``spec:swing_min`` fails without the fault on its own cards, so
+its fault row stays pending, and ``make standin`` reruns the sign-off's nine
+corner decks of the fault with the stand-in cards (``benches/standin.py
+--fault enable_inverter``), which fails unless the least level falls below
+the band. In the same run it gives 0.5116 V at ss_hot (208 s on 6 workers)
+and catches the fault.
 
 The link bench integrates with Gear's method. Under the stand-in cards it
 moved the levels of attempt 4 by under 0.3 mV against the trapezoidal rule.
@@ -481,21 +504,46 @@ fs_hot      1 : 2       0.648     0.620      0.648         0.126     0
 fs_hot      0.4 : 0.8   0.819     0.714      0.819         0.186     172
 ==========  ==========  ========  =========  ============  ========  =========
 
-The rows of the two shortest windows at the other corners move by 22 mV to
-386 mV (ff_hot at 0.1 : 0.3) and are kept in the output of the run, not
-here. Already the window of 0.4 : 0.8 moves the levels by 12 mV to 218 mV:
-at the hot corners the follower gate has not come down from the supply ramp
-when the data start, and at the cold corners it has not yet risen. By hand,
-the bias starts when the 1 us ramp passes about 1.0 V, near 0.85 us, and the
-OTA then moves ``vb`` by up to 0.5 V at about 1 V/us, so the follower gate
-settles near 1.35 us at the earliest. A window that cuts this measures a
-power-up transient, not the swing, so the window was not shortened. Windows
-between 0.4 : 0.8 and 1 : 2 were not run; the hand figure leaves at most
-about a quarter of the run to gain there. The runs
-of the full window took 104 s to 145 s, and those of 0.4 : 0.8 42 s to 72 s,
-each on one thread with the study's three workers and up to five other
-ngspice runs on the machine's 8 cores, so a shortened window would have
-halved the run time of each link deck. The time of ``make check`` on
+The levels of the full window agree to the millivolt with the budget run on
+the extracted link of section 4.1, a second simulation of the same decks by
+another script. The rows of the two shortest windows at the other corners
+move by 22 mV to 386 mV (ff_hot at 0.1 : 0.3) and are not listed here.
+Already the window of 0.4 : 0.8 moves the levels by 12 mV to 218 mV: at the
+hot corners the follower gate has not come down from the supply ramp when
+the data start, and at the cold corners it has not yet risen.
+
+Two longer windows were then run the same way,
+``--windows 1:2,1:1.6,0.8:1.3`` at the nine corners. Their moves against the
+full window are listed in the following table.
+
+==========  ===============  ===============
+Corner      1 : 1.6 (mV)     0.8 : 1.3 (mV)
+==========  ===============  ===============
+tt          10.5             12.6
+ss_cold     11.3             23.1
+ss_hot      19.0             55.2
+ff_cold     9.1              17.0
+ff_hot      18.3             79.4
+sf_cold     9.6              20.2
+sf_hot      45.6             105.1
+fs_cold     13.0             24.6
+fs_hot      15.4             63.9
+==========  ===============  ===============
+
+By hand, the bias starts when the 1 us ramp passes about 1.0 V, near 0.85 us,
+and the OTA then slews ``vb`` by up to 0.5 V at about 1 V/us, which ends near
+1.35 us. The runs show that the last approach of the follower gate is much
+slower than the slew: with the data at 1.6 us the levels still lie 9 mV to
+46 mV from those at 2 us, most at sf_hot. A window that cuts this measures a
+power-up transient, not the swing, so the window of 1 us and 2 us was kept,
+and no shorter window is allowed by the present design's power-up. The moves
+between 1.6 us and 2 us also mean that the levels at 2 us may still be
+settling by some millivolts at the hot corners; a longer window was not run.
+
+The runs of the full window took 104 s to 145 s, and those of 0.4 : 0.8 42 s
+to 72 s, each on one thread with the study's three workers and up to five
+other ngspice runs on the machine's 8 cores, so a window of 0.4 : 0.8 would
+have halved the run time of each link deck. The time of ``make check`` on
 2 cores is given in section 8.
 
 6 Crossings
@@ -638,8 +686,29 @@ three times as long as for commit 2689003, because fewer runs stop early on
 the sign-off's diode cards and the others take 200 s to 340 s each. This
 design was not timed on 2 cores.
 
-A run of ``.ci/run`` on a clean clone of commit 1872773 (attempt 7) limited to
-two cores with ``taskset -c 0,1``, an empty HOME and a copy of the shared
-folder beside it was still running when this section was written; it passed
-the unit tests, the device check, DRC, LVS and extraction, and had started 17
-of the 49 link decks of the specification rows after 66 minutes.
+A run of ``.ci/run`` on a clean clone of commit 1872773 (attempt 7) limited
+to two cores with ``taskset -c 0,1``, an empty HOME and a copy of the shared
+folder beside it passed the unit tests (160 s), the device check, DRC, LVS
+and extraction, and was still in the specification rows when it was stopped
+after 170 minutes, to leave the machine's cores to the last run of
+``.ci/run`` of the session: 40 of the 49
+link decks had started. The link decks on the sign-off's diode cards took
+222 s to 841 s each, 437 s on average, on one core, while the other six cores
+ran the studies of this report and a second run of ``.ci/run``, so the
+figures are slower than on an idle machine. At that rate the 49 decks take
+about 180 minutes on two cores, and with the fault run and the stand-in
+(section 4.2 gives their times on 6 cores) ``make check`` would take about
+4 hours on 2 cores, against the 55 minutes asked and the 60 minutes that CI
+has. It misses by more than 115 minutes, the time at which it was stopped
+less 55. The power-up window, which is 2 us of the 2.16 us of every link
+run, cannot be shortened (section 5.1), so the remedy lies elsewhere: fewer
+or shorter runs on the sign-off's slow diode cards, which the project does
+not choose, or a shorter bench for the mismatch samples. Neither was tried.
+
+The run of ``.ci/run`` of section 4.2 (commit 1cc2990, 6 cores with
+``taskset -c 2-7``, empty HOME) ended with status 0 after 6934 s in
+``make check``: 4842 s in the specification rows, 748 s in the fault run,
+973 s in the stand-in and 208 s in the stand-in of the fault, the rest in the
+unit tests and the layout checks. The 2-core run above ran beside it for most
+of its time, and so did the window study, so neither time is that of an idle
+machine.
