@@ -7,7 +7,7 @@ PYTHON  ?= python3
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 ROOT    := $(CURDIR)
 
-.PHONY: all netlists layout devices signoff standin crossings test check clean
+.PHONY: all netlists layout devices signoff standin crossings static test check clean
 
 all: netlists layout signoff
 
@@ -62,6 +62,15 @@ check: test devices signoff
 crossings: netlists layout
 	signoff extract signoff/link.toml link
 	$(PYTHON) benches/study/crossings.py build/extracted/link.spice
+
+# Outside CI: static VDD current of the extracted link with the bond node
+# high and low, after a sign-off run, whose corner decks give the headers
+static: netlists layout
+	signoff extract signoff/link.toml link
+	for corner in tt ff_hot; do \
+	    $(PYTHON) benches/static.py --cells build/extracted/link.spice --corner $$corner \
+	        --out build/static/$$corner || exit 1; \
+	done
 
 clean:
 	rm -rf build

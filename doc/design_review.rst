@@ -348,8 +348,9 @@ attempt 6 unless they name attempt 7.
 
 The review of the plan for the dynamically enabled level-down shifter and
 the device set raised findings DR-16 to DR-21. DR-16 to DR-19 concern the
-dynamically enabled form, which is not built yet, and stay open for that
-work. DR-20 and DR-21 are answered in the following table.
+dynamically enabled form, which stands on schematic only as attempt 8 of the
+swing study (section 8) and is not laid out, so they stay open. Every
+finding is answered in the following table.
 
 .. list-table::
    :header-rows: 1
@@ -360,6 +361,55 @@ work. DR-20 and DR-21 are answered in the following table.
      - Severity
      - Fix, or reason for none
      - Covered by
+   * - DR-16
+     - If only M16 and the full sink are switched, the strong followers
+       stay on ``vb`` after the pulse, their drain node empties into the
+       pad, and at ff_hot and fs_hot the off M16 leaks into the pad.
+     - high
+     - Open. Attempt 8 cuts the strong followers at their gates: a
+       transmission gate connects their gate line to ``vb`` during the
+       pulse and a stacked pull-down holds it at VSS after it. On
+       schematic the levels hold the band at the nine corners (swing study,
+       section 8.4). With the bond node low at ff_hot the off M16 still
+       leaks 16.1 uA through the strong followers into the pad that M17
+       holds low (section 8.5). Not laid out.
+     - ``benches/study/budget.py`` with the cells of
+       ``doc/study/attempts/attempt8.patch`` at the nine corners, and
+       ``benches/static.py`` at ff_hot.
+   * - DR-17
+     - The end of the rise is a weak-inversion tail with a time constant
+       C·n·Vt/I_sink, about 3.5 ns at ss_hot, which M16 and the followers
+       do not change.
+     - high
+     - Open. In attempt 8 at ss_hot the pulse lasts the whole bit and the
+       pad ends the first bit at 0.544 V, 47 mV under the held level, with
+       a tail of about 4 ns (swing study, section 8.4). The equation of the
+       charge time, the driver strength and the sink is not yet compared
+       with the simulated first-bit level.
+     - The equation comparison of the swing study, not written yet.
+   * - DR-18
+     - After a long high input the followers' channel charge kicks ``vb``
+       and the next high run ends above the band at the four 1.26 V
+       corners.
+     - high
+     - Open. In attempt 8 the strong bank is off ``vb`` while the pad is
+       low, but it pushes charge into ``vb`` at each pulse, which the
+       capacitor from the gate line to ``g16`` balances at tt only (swing
+       study, section 8.3). The link bench does not hold a long high
+       input yet, so the case is not run on attempt 8.
+     - The long high input in the link bench's window, not built yet, and
+       ``benches/study/longlow.py``.
+   * - DR-19
+     - The static current with the bond node high is about 20 uA against a
+       guide of 4 uA, and the power row has almost nothing left.
+     - high
+     - Open. ``benches/static.py`` gives 20.43 uA for attempt 7 on the
+       extracted link and 5.55 uA for attempt 8 on schematic at tt, within
+       6 uA and over the 4 uA aim, with a budget by supply group (swing
+       study, section 8.5). Attempt 8 saves 23.2 % at tt, 12.4 % at ff_hot
+       and 32.1 % at ss_cold on schematic.
+     - ``make static`` and ``benches/study/power.py`` at tt, ff_hot and
+       ss_cold, then the power bench, once it exists.
    * - DR-20
      - The sign-off's link decks take 200 s to 340 s each on its diode
        cards, and ``make check`` was estimated at about 80 minutes on a
@@ -370,9 +420,9 @@ work. DR-20 and DR-21 are answered in the following table.
        the same 1 us ramp, move the levels by 9 mV to 46 mV, and a 0.4 us
        ramp with data from 0.8 us by 12 mV to 218 mV, so the window was
        not shortened. The timed run of attempt 7 on 2 cores is in the swing
-       study, section 8.
+       study, section 9.
      - The timed run of ``.ci/run`` on 2 cores in the swing study,
-       section 8, and the window study of section 5.
+       section 9, and the window study of section 5.1.
    * - DR-21
      - ``lsdown`` had seven ``nfet_01v8_lvt`` at L = 0.15 um, and
        ``lsup_v1`` to ``lsup_v3`` used ``pfet_01v8_hvt``, ``pfet_01v8`` and

@@ -544,7 +544,7 @@ The runs of the full window took 104 s to 145 s, and those of 0.4 : 0.8 42 s
 to 72 s, each on one thread with the study's three workers and up to five
 other ngspice runs on the machine's 8 cores, so a window of 0.4 : 0.8 would
 have halved the run time of each link deck. The time of ``make check`` on
-2 cores is given in section 8.
+2 cores is given in section 9.
 
 6 Crossings
 ===========
@@ -652,7 +652,273 @@ dynamically enabled form of the specification, whose AND gate and enable
 chain end the charge of M16, so the power of this topology was not pursued
 further.
 
-8 Run times
+8 Dynamically enabled form on schematic
+=======================================
+
+The specification names the level-down shifter by its principle: an AND gate
+and an enable chain end the charge of M16 after each falling input. The
+follower design of sections 4 to 7 keeps M16 on for the whole low input. This
+section gives the figures of the paper's circuit alone, which is the reason
+for a limiter, and of a first schematic of the dynamically enabled form
+(attempt 8). Neither is laid out, and ``cells/lsdown.spice`` still holds
+attempt 7.
+
+Every figure of this section comes from decks built on the sign-off's own
+corner and sample decks of commit 2e6c871, written by ``signoff sim
+signoff/link.toml link --schematic --samples 40`` and stopped once all 49
+decks were written. The study scripts take their headers and put the
+stand-in diode cards in. The bench is ``benches/link.sp`` with its 2 us
+power-up window.
+
+8.1 The paper's circuit alone
+-----------------------------
+
+``benches/study/baseline/lsdown_paper.spice`` holds the proposed level-down
+shifter of the low-swing TSV signaling paper, section IV-A, with no limiter.
+An input inverter, an AND gate of the inverted input and a chain of three
+inverters at L = 0.77 um, three buffers to the gate of M16 (W = 7.5 um) and
+M17 (W = 3 um) driven from the input make up its 24 transistors. A static
+inverter chain takes the place of the paper's pass device and clamp, so the
+pulse is ended by logic alone. ``benches/study/baseline/sizing.py`` sized it
+by V = I·T/C for 0.600 V at tt on the schematic pad: the mean M16 current
+over 0 to 0.6 V is 462.9 uA and the pad charge over 0.6 V is 704.7 fF, which
+gives T = 0.913 ns. The schematic pad has no pad or wiring metal, so its
+load is smaller than the 985.8 fF of the extracted pad in the pad study. One
+tt run set the chain length, and the tt level then came out at 0.5996 V.
+
+The levels of ``python3 benches/study/budget.py --cells CELLS --probes
+xdut.xdrv.g16,xdut.xdrv.g16`` over the nine corners, with the schematic
+cells and the baseline cell, are listed in the following table. The charged
+level is the mean settled level of the bits that open on a falling input
+over a low pad, and the pulse is the width of the M16 gate pulse, both read
+from the run folders by ``benches/study/baseline/levels.py``.
+
+==========  ============  =========  ============  ===========  ==========
+Corner      Power-up (V)  Least (V)  Greatest (V)  Charged (V)  Pulse (ns)
+==========  ============  =========  ============  ===========  ==========
+tt          0.221         0.221      0.600         0.599        1.004
+ss_cold     0.183         0.183      0.428         0.427        1.225
+ss_hot      0.355         0.355      0.571         0.567        1.446
+ff_cold     0.231         0.231      0.670         0.670        0.689
+ff_hot      1.259         0.807      1.259         0.808        0.924
+sf_cold     0.225         0.225      0.427         0.425        1.143
+sf_hot      0.331         0.331      0.560         0.558        1.267
+fs_cold     0.192         0.192      0.680         0.679        0.796
+fs_hot      1.260         0.803      1.260         0.806        1.071
+==========  ============  =========  ============  ===========  ==========
+
+No corner is inside the band. The power-up level is the least level at every
+corner, because the input is held low through the ramp, no falling edge turns
+M16 on and the floating pad takes about 18 % of the ramp. At ff_hot and
+fs_hot the off M16 leaks the floating pad up to VDD. The charged level alone
+spans 0.425 V to 0.808 V, which is -29.0 % to +34.9 % of the tt level,
+against a band of plus or minus 10 %. The pulse moves from 0.689 ns to
+1.446 ns, and the cold corners at 1.14 V lose M16 current as well. In the 40
+mismatch samples at tt the charged level has a mean of 0.601 V and a standard
+deviation of 12.3 mV (0.577 V to 0.632 V), and every sample fails by its
+power-up level of 0.217 V to 0.227 V. The open-loop spread is therefore about
+five times the band, which is why the pulse needs a limiter and the held
+level a hold stage.
+
+8.2 Topology of attempt 8
+-------------------------
+
+Attempt 8 keeps the replica, the target divider, the OTA and the bias of
+attempt 7 and replaces the drive and the output stage. Its last step (step
+16 of section 8.3) is kept as ``doc/study/attempts/attempt8.patch`` against
+``cells/lsdown.spice`` and ``design/sizes.toml`` of commit 2e6c871. The blocks are listed in the
+following table.
+
+======================  ===========================================================
+Block                   Devices and function
+======================  ===========================================================
+Enable chain            an input inverter and five inverters of W = 0.84 and
+                        0.42 um at L = 1.15 um, so ``en`` is the input delayed
+AND gate                a NAND of the inverted input and ``en`` with an
+                        inverter, so ``pulse`` is high for the charge time
+                        after a falling input
+M16                     ``pfet_01v8_lvt``, W = 14 um, on while ``pulse`` is high
+Strong followers        15 native units on the gate line ``vg``
+Gate line               a transmission gate (NMOS 10 um, PMOS 24 um with its
+                        own inverter) from ``vb`` during the pulse, and a
+                        stacked pull-down on ``g16`` and ``pb`` after it
+Compensation            a PMOS capacitor of 2.5 um by 1.5 um from ``vg`` to
+                        ``g16``
+Pulsed sink             15 sink units switched onto the pad at their drain
+                        by a 4 um NMOS on ``pulse``
+Weak stage              a copy of the replica branch (header on ``g17``, one
+                        follower unit on ``vb``, one sink unit)
+M17                     ``nfet_01v8_lvt``, W = 4 um, on while the input is high
+======================  ===========================================================
+
+The follower gates are cut off after the pulse, so the off M16 and the
+drain node ``hd`` of the strong followers have no path into the pad while it
+is high, and the strong bank does not load ``vb`` while the pad is low. The
+weak stage alone holds the level after the pulse and after the power-up.
+
+8.3 Steps of attempt 8
+----------------------
+
+The steps of attempt 8 are listed in the following table, with the least and
+greatest levels of ``budget.py`` with probes on ``vb``, ``vg``, ``pulse``,
+``hd``, ``g16`` and the pulsed sink drain. The first four steps ran on the
+schematic pad, the others on the extracted ``sigpad`` of commit 2e6c871
+(``signoff extract signoff/link.toml sigpad``), each on the filled schematic
+of the patched tree with the sizes of that step.
+
+====  ==========================================  ============================  ================
+Step  Change                                      Least (V)                     Greatest (V)
+====  ==========================================  ============================  ================
+1     NMOS pass of 2 um from ``vb``, pull-down    0.618 at tt (tt only)         0.947 at tt
+      on ``pb``, chain at L = 1.0 um
+2     NMOS pass of 10 um                          0.528 at tt (tt only)         0.618 at tt
+3     pull-down stacked on ``g16`` and ``pb``     0.553 at ss_hot (3 corners)   0.649 at ff_cold
+4     chain at L = 1.4 um                         0.480 at ss_hot (5 corners)   0.863 at ss_cold
+5     chain at L = 1.15 um, extracted pad         0.541 at ss_hot               1.145 at fs_cold
+6     PMOS added to the pass, 10 um               0.539 at ss_hot               0.697 at ss_cold
+7     pass of 20 and 20 um, chain at              0.436 at ss_cold (7 corners)  0.650 at fs_hot
+      L = 1.05 um, not kept
+8     step 6 with a pull-down of 2 um             0.554 at ss_hot               0.714 at ss_cold
+9     compensation capacitor of 2 by 1.5 um       0.546 at ss_hot               0.691 at ss_cold
+10    native NMOS in the pass, not kept           0.119 at fs_cold              0.543 at ff_hot
+11    chain at L = 1.2 um, not kept               0.541 at ss_hot               0.692 at ss_cold
+12    PMOS of the pass 16 um                      0.544 at ss_hot               0.673 at ss_cold
+13    capacitor of 2.5 by 1.5 um                  0.542 at ss_hot               0.668 at ss_cold
+14    PMOS gate from its own inverter (2, 1 um)   0.544 at ss_hot               0.663 at ss_cold
+15    that inverter 4 and 2 um, PMOS 24 um        0.543 at ss_hot               0.655 at ff_hot
+16    M17 of 4 um                                 0.544 at ss_hot               0.655 at ff_hot
+====  ==========================================  ============================  ================
+
+Step 1 shows the main hazard of the form. The pad lifts the follower gates
+through their channel charge, and a small pass lets ``vg`` rise to 0.82 V
+while ``vb`` is at 0.42 V, so the pad ran to 1.0 V. In step 2 the pass and
+the pull-down were on together at each end of the pulse and pulled ``vb``
+down by 33 mV. The stacked pull-down of step 3 turns on only once ``pulse``
+and ``g16`` agree, so ``vb`` is never shorted. A chain of L = 1.4 um gave a
+4.4 ns pulse at tt, which outlasts the bit at the slow corners. At the cold
+corners ``vb`` is 0.52 V to 0.61 V, where an NMOS pass with its gate at
+1.14 V hardly conducts, so step 5 needs the PMOS of step 6. A wider pass
+loads the pulse node and delays the pulse (step 7). Steps 6 and 8 left a net
+charge in ``vb`` at each pulse, 10 mV at tt, so ``vb`` rose from 0.426 V to
+0.470 V over the pattern and the pad followed it in the long high runs. The
+compensation capacitor of step 9 takes that charge back as ``g16`` falls. At
+tt ``vb`` then stays within 2 mV over the pattern, but it steps by -12 mV at
+ss_cold and by about +5 mV at ss_hot and ff_hot at each pulse, so the
+balance holds at one corner only. A native NMOS in the pass (step 10) does
+not turn off with its gate at VSS and shorts ``vb`` to VSS through the
+pull-down. A longer chain (step 11) did not raise the level at ss_hot.
+Steps 12 to 15 speed up the PMOS of the pass, which sets the overshoot of
+the first bits at ss_cold. Step 16 widens M17 from 2.8 um to 4 um, which
+brings the greatest level at the end of a low bit at ss_hot from 0.068 V to
+0.022 V and moves no high level by more than 2 mV.
+
+8.4 Swing of attempt 8
+----------------------
+
+The levels of step 16 at the nine corners, on the schematic ``lsdown`` with
+the extracted ``sigpad``, are listed in the following table. The power-up
+level is that of the weak stage alone, which stands at the replica's level.
+The low level is the greatest level at the end of a low bit
+(``levels_low_max_v`` of ``benches/swing.py``).
+
+==========  ============  =========  ============  ============
+Corner      Power-up (V)  Least (V)  Greatest (V)  Low (V)
+==========  ============  =========  ============  ============
+tt          0.618         0.587      0.618         0.001
+ss_cold     0.587         0.587      0.650         0.001
+ss_hot      0.591         0.544      0.591         0.022
+ff_cold     0.649         0.608      0.649         0.000
+ff_hot      0.655         0.637      0.655         0.006
+sf_cold     0.588         0.567      0.588         0.000
+sf_hot      0.596         0.561      0.603         0.006
+fs_cold     0.646         0.586      0.646         0.000
+fs_hot      0.650         0.613      0.650         0.017
+==========  ============  =========  ============  ============
+
+Every corner is inside the band, with 4 mV of margin at ss_hot and 5 mV at
+ff_hot, short of 20 mV inside each limit, and every low bit ends within
+10 % of the swing (60 mV). The mismatch runs below are of step 15, which
+differs from step 16 in M17 alone. In the
+40 mismatch samples at tt, run the same way on the sign-off's sample decks,
+the least level is 0.569 V (sample 30) and the greatest 0.639 V (sample 4),
+a margin of 29 mV and 21 mV. Ten samples each at ss_hot and fs_hot were run
+on the sign-off's corner decks with mismatch switched on and the fixed seeds
+101 to 110. At ss_hot the least level is 0.529 V and five samples fall under
+0.540 V, and at fs_hot the greatest level is 0.672 V and four samples pass
+0.660 V. The held level alone moves from 0.576 V to 0.618 V at ss_hot and
+from 0.637 V to 0.672 V at fs_hot over these samples, so the offset of the
+replica and the OTA takes most of that spread.
+
+The first bit after a falling input ends below the held level at every
+corner but ss_cold. At ss_hot in step 16 the pulse lasts the whole bit and
+the pad is still rising by about 12 mV/ns at its end, with 47 mV left to the
+held level of 0.591 V, a tail time constant of about 4 ns. This is the tail of DR-17:
+the pulsed sink of 15 units is too small to settle the pad within a bit, and
+a larger sink needs a larger strong bank at the same current density. At
+ss_cold the first bits end at up to 0.648 V and fall towards the held level
+over the long high runs, because ``vg`` still rises above ``vb`` during the
+slew. A held level that does not follow VDD would free 62 mV of the band
+(0.587 V at 1.14 V against 0.649 V at 1.26 V). That was not tried.
+
+8.5 Power and static current of attempt 8
+-----------------------------------------
+
+The power of step 15 against the tapered driver, from ``python3
+benches/study/power.py CELLS --corner CORNER`` with supply groups, on the
+schematic ``lsdown`` and the extracted ``sigpad``, is listed in the following
+table in uW.
+
+==========  ========  ===========  ==========  ======  =====  ===========
+Corner      Link      Reference    Saving (%)  Output  Drive  Enable chain
+==========  ========  ===========  ==========  ======  =====  ===========
+tt          124.38    162.03       23.2        85.50   26.08  6.78
+ff_hot      156.61    178.69       12.4        99.28   39.85  8.98
+ss_cold     104.03    153.29       32.1        74.54   20.31  5.03
+==========  ========  ===========  ==========  ======  =====  ===========
+
+The output group is M16 and the weak header, which carry the pad charge,
+the pulsed sink and the charge of ``hd``. The drive group is the input
+inverter, the NAND, the pulse inverter, the buffer of M16, the inverter of
+M17 and the inverter of the pass PMOS, whose loads include the transmission
+gate of 34 um. The OTA, bias, replica and divider draw 5.7 uW at tt. The
+saving misses the 25 % at tt and ff_hot, and the extracted ``lsdown`` will
+add its wiring. At ff_hot the static current with the bond node low is
+16.1 uA, because the off M16 leaks through the strong followers, which
+conduct with their gates and sources at VSS, into the pad that M17 holds
+low, and ``hd`` is charged to VDD and emptied again in every period for the
+same reason. Step 6, with a pass of 10 and 10 um, drew 123.73 uW at tt.
+
+The static VDD current of ``python3 benches/static.py --cells CELLS --corner
+CORNER`` is listed in the following table, for attempt 7 on the extracted
+link and for step 15 on the schematic ``lsdown`` with the extracted
+``sigpad``. The bench holds each state from power-up for 100 us and checks
+that two averages 50 us apart agree.
+
+======================  =========  ===========  ============  ==============
+Design                  tt, high   tt, low      ff_hot, high  ff_hot, low
+                        (uA)       (uA)         (uA)          (uA)
+======================  =========  ===========  ============  ==============
+Attempt 7, extracted    20.43      4.62         30.69         17.58
+Attempt 8, step 15      5.55       4.58         10.70         16.09
+======================  =========  ===========  ============  ==============
+
+With the bond node high at tt, attempt 8 meets the 6 uA of the specification's
+static guide and misses the 4 uA aim. By supply group at tt, the weak stage
+draws 0.99 uA, the replica 0.99 uA, the OTA 1.77 uA, the bias 1.27 uA, its
+start-up pull-up 0.30 uA and the divider 0.23 uA. The sum agrees with the
+4.58 uA of the low state plus one sink unit at the replica's 0.986 uA within
+0.02 uA. For attempt 7 at tt, 4.58 uA plus sixteen such units gives
+20.35 uA, against 20.34 uA simulated on schematic.
+
+8.6 Open work on the form
+-------------------------
+
+Attempt 8 is not laid out. The equations of the charge time, the driver
+strength and the pulsed sink, the window with a long high input and the
+first PRBS bit at 0, the low level in the stand-in's printout, the planted
+fault in the new chain and the saving at tt and ff_hot are open.
+
+9 Run times
 ===========
 
 A run of ``.ci/run`` on a clean clone of commit 50ae36f (the first design with

@@ -16,7 +16,7 @@ The commands below are run from the repository root. A fresh machine needs only 
 
 The sign-off is made by `signoff`, a command that is installed on the machine and is not part of this repository. The design is signed off only when the last line of its output is `SIGNOFF PASS`. A last line of `SIGNOFF OPEN` means that every check that failed stands on `signoff/pending` with its reason.
 
-Two studies run outside CI after a sign-off run: `make crossings` runs the link bench on the extracted link at the crossings of the specification's ranges, and the scripts in `benches/study/` measure the swing budget, the power against a tapered driver and the level after a long low run. The swing study in `doc/study/` names the command behind each of its figures.
+Three studies run outside CI after a sign-off run: `make crossings` runs the link bench on the extracted link at the crossings of the specification's ranges, `make static` measures the static VDD current of the extracted link with the bond node high and low at tt and ff_hot, and the scripts in `benches/study/` measure the swing budget, the power against a tapered driver and the level after a long low run. The swing study in `doc/study/` names the command behind each of its figures.
 
 The sign-off's model set gives the two pad clamp diodes a series resistance of picoohms, and ngspice then errs by microamperes at the bond node. `make standin` therefore reruns the sign-off's own decks of the link bench with those two cards copied from the kit's file and their series resistance scaled as in the kit's ngspice library, and prints the least and greatest level at every corner and sample. It then reruns the sign-off's corner decks of each planted fault the same way and fails unless the fault takes the least level below the swing band. The swing rows and the fault row carry `tool:` rows on the pending list that name it.
 
