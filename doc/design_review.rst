@@ -383,10 +383,14 @@ finding is answered in the following table.
      - high
      - Open. In attempt 8 at ss_hot the pulse lasts the whole bit and the
        pad ends the first bit at 0.544 V, 47 mV under the held level, with
-       a tail of about 4 ns (swing study, section 8.4). The equation of the
-       charge time, the driver strength and the sink is not yet compared
-       with the simulated first-bit level.
-     - The equation comparison of the swing study, not written yet.
+       a tail of about 4 ns (swing study, section 8.4). The equations of
+       the slew and the tail give 0.5430 V at ss_hot and 0.5880 V at tt
+       against 0.543 V and 0.586 V simulated, and the pulsed sink draws
+       about twice its static current because its drain lifts ``vbn``
+       (section 8.6). A larger sink during the pulse is not tried yet.
+     - ``benches/study/charge.py``, which fails unless the level and the
+       shortfall below the held level agree within 10 %, and
+       ``tests/test_charge.py``.
    * - DR-18
      - After a long high input the followers' channel charge kicks ``vb``
        and the next high run ends above the band at the four 1.26 V
@@ -395,8 +399,11 @@ finding is answered in the following table.
      - Open. In attempt 8 the strong bank is off ``vb`` while the pad is
        low, but it pushes charge into ``vb`` at each pulse, which the
        capacitor from the gate line to ``g16`` balances at tt only (swing
-       study, section 8.3). The link bench does not hold a long high
-       input yet, so the case is not run on attempt 8.
+       study, section 8.3). ``benches/study/longlow.py`` on attempt 8
+       gives 0.636 V to 0.654 V 50 ns into the high run at the four
+       1.26 V corners, against 0.666 V to 0.676 V before, but 0.674 V at
+       ss_cold (section 8.4). The link bench does not hold a long high
+       input yet.
      - The long high input in the link bench's window, not built yet, and
        ``benches/study/longlow.py``.
    * - DR-19
@@ -406,8 +413,8 @@ finding is answered in the following table.
      - Open. ``benches/static.py`` gives 20.43 uA for attempt 7 on the
        extracted link and 5.55 uA for attempt 8 on schematic at tt, within
        6 uA and over the 4 uA aim, with a budget by supply group (swing
-       study, section 8.5). Attempt 8 saves 23.2 % at tt, 12.4 % at ff_hot
-       and 32.1 % at ss_cold on schematic.
+       study, section 8.5). Attempt 8 saves 22.4 % at tt on schematic, and
+       its step before the last 12.4 % at ff_hot and 32.1 % at ss_cold.
      - ``make static`` and ``benches/study/power.py`` at tt, ff_hot and
        ss_cold, then the power bench, once it exists.
    * - DR-20

@@ -860,6 +860,35 @@ over the long high runs, because ``vg`` still rises above ``vb`` during the
 slew. A held level that does not follow VDD would free 62 mV of the band
 (0.587 V at 1.14 V against 0.649 V at 1.26 V). That was not tried.
 
+The long low run of section 7, on the cells of step 16 with ``python3
+benches/study/longlow.py CELLS``, gives the levels listed in the following
+table. The held level is that of the power-up hold at 1.5 us, before the
+bond node is held low for 1 us.
+
+==========  ==========  ============  ============  ============
+Corner      Held (V)    First bit     At 50 ns (V)  Peak (V)
+                        (V)
+==========  ==========  ============  ============  ============
+tt          0.613       0.595         0.613         0.618
+ss_cold     0.573       0.654         0.619         0.674
+ss_hot      0.644       0.546         0.582         0.589
+ff_cold     0.640       0.623         0.645         0.648
+ff_hot      0.695       0.638         0.654         0.657
+sf_cold     0.578       0.571         0.588         0.590
+sf_hot      0.676       0.560         0.593         0.597
+fs_cold     0.632       0.627         0.636         0.640
+fs_hot      0.681       0.626         0.645         0.648
+==========  ==========  ============  ============  ============
+
+At the four corners at 1.26 V the level 50 ns into the high run is 0.636 V
+to 0.654 V, against 0.666 V to 0.676 V for attempt 7, so the gate cut-off
+answers the kick of DR-18 there. At ss_cold the first bit after the long low
+run reaches 0.674 V, the overshoot of the first bits of section 8.3. The
+held level at 1.5 us is 0.644 V to 0.695 V at the hot corners and falls to
+0.591 V to 0.655 V by 2 us, so the power-up of attempt 8 is slower than that
+of attempt 7 and does not yet leave room for a long high input in the
+window.
+
 8.5 Power and static current of attempt 8
 -----------------------------------------
 
@@ -886,7 +915,8 @@ add its wiring. At ff_hot the static current with the bond node low is
 16.1 uA, because the off M16 leaks through the strong followers, which
 conduct with their gates and sources at VSS, into the pad that M17 holds
 low, and ``hd`` is charged to VDD and emptied again in every period for the
-same reason. Step 6, with a pass of 10 and 10 um, drew 123.73 uW at tt.
+same reason. Step 6, with a pass of 10 and 10 um, drew 123.73 uW at tt, and
+step 16, with its wider M17, draws 125.83 uW at tt, a saving of 22.4 %.
 
 The static VDD current of ``python3 benches/static.py --cells CELLS --corner
 CORNER`` is listed in the following table, for attempt 7 on the extracted
@@ -910,11 +940,58 @@ start-up pull-up 0.30 uA and the divider 0.23 uA. The sum agrees with the
 0.02 uA. For attempt 7 at tt, 4.58 uA plus sixteen such units gives
 20.35 uA, against 20.34 uA simulated on schematic.
 
-8.6 Open work on the form
+8.6 Charge equations
+--------------------
+
+``benches/study/charge.py`` holds the equations of the first-bit level and
+compares them with the link bench. The slew lasts t = [Q(V1) - Q(0)] /
+(I_drive - I_sink), with Q the charge of the extracted pad and of the output
+stage, and ends at V1 = Veq - n·Vt·ln(I_drive/I_sink), where the followers
+leave strong inversion. In the tail the follower current is I_sink·e^x with
+x = (Veq - V)/(n·Vt), which gives a time constant τ = C·n·Vt/I_sink while
+the pulse is on and τ/0.064 after it, when only the weak unit sinks. Veq is
+the level where the followers carry I_sink. Every parameter comes from short
+runs on the sign-off's corner headers with the stand-in cards, and the
+script names the run of each. The figures at ss_hot and tt are listed in the
+following table.
+
+=====================================  ==========  ==========
+Figure                                 ss_hot      tt
+=====================================  ==========  ==========
+Drive current, M16 and followers (uA)  642.1       860.4
+Sink current during the pulse (uA)     30.96       31.17
+Pulse width (ns)                       5.115       3.515
+Slew time (ns)                         0.833       0.640
+End of the slew (V)                    0.391       0.450
+Tail time constant, pulse on (ns)      1.995       1.423
+Predicted first-bit level (V)          0.5430      0.5880
+Simulated first-bit level (V)          0.543       0.586
+Level error (%)                        0.0         +0.3
+Shortfall error (%)                    0.0         -6.0
+=====================================  ==========  ==========
+
+The equations agree with the link bench within 0.3 % at both corners, and the
+predicted rise follows the simulated first bit at ss_hot within 15 mV from
+2 ns to 4.9 ns after the edge. A level check alone would pass a factor of 2
+on most parameters, because the pad ends near the held level whatever the
+error, so the script also compares the shortfall below the held level within
+10 %. That check fails for a factor of 2 on the sink current, the slope
+factor or the charge at both corners, for half the pulse width and for the
+parameters of the other corner. It does not show a factor of 2 on the drive
+current, because the slew is a small part of the bit. During the pulse the
+pulsed sink's drain lifts ``vbn`` from 0.524 V to a mean of 0.584 V at
+ss_hot, so the 16 units draw about twice their static 15.8 uA. With the
+static sink the equations give a time constant of 3.55 ns, the 3.5 ns of
+DR-17, and miss the shortfall by -38 %. A run with ``vbn`` held by an ideal
+source at its static level ends the first bit at 0.564 V instead of
+0.547 V, so the lift of ``vbn`` costs about 17 mV at ss_hot. The parameters
+were taken on step 16, and the simulated levels are those of step 15,
+which lie within 1 mV.
+
+8.7 Open work on the form
 -------------------------
 
-Attempt 8 is not laid out. The equations of the charge time, the driver
-strength and the pulsed sink, the window with a long high input and the
+Attempt 8 is not laid out. The window with a long high input and the
 first PRBS bit at 0, the low level in the stand-in's printout, the planted
 fault in the new chain and the saving at tt and ff_hot are open.
 
