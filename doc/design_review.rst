@@ -449,3 +449,131 @@ finding is answered in the following table.
        garbled file, a netlist without transistors, and the filled
        ``lsdown`` and ``lsup_v1`` of commit d0136e2, which fail and name
        every transistor outside the set.
+
+6 Review of the dynamically enabled candidate
+=============================================
+
+A fresh review of attempt 8 on schematic (swing study, section 8) was made
+before its layout. Its runs used the schematic ``lsdown`` of attempt 8 with
+M17 at 2.8 um (step 15), the extracted ``sigpad`` and the stand-in cards, on
+the sign-off's corner decks, with scratch history decks outside the
+repository for the toggle and the long high input. Its findings E-1 to E-11
+are answered in the following table. The review judges the candidate not
+ready for layout, so no layout was drawn.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 24 8 34 28
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - E-1
+     - Each pulse and the pad fall after it leave a net charge on
+       ``vb``, because the strong follower gates are connected to ``vb``
+       itself through the transmission gate. Under the 100 MHz square
+       wave the level at the end of a high bit falls from 0.645 V to
+       0.436 V over 49 periods at ss_cold, from 0.620 V to 0.429 V at
+       fs_cold and from 0.546 V to 0.531 V at ss_hot. The PMOS capacitor
+       on ``vb`` holds 0.63 pF at ss_cold against 1.95 pF at tt.
+     - high
+     - Open. A buffer of ``vb`` with its own supply current must drive
+       the gate line, and the decoupling of ``vb`` must hold its value
+       over 0.18 V to 0.61 V. With an ideal unity buffer the level at
+       ss_cold stays put but sits at 0.669 V to 0.682 V, because of E-2
+       and E-4.
+     - A 100 MHz toggle phase judged against the band, in the link bench
+       or the power bench, not built yet.
+   * - E-2
+     - At the cold corners the transmission gate hardly conducts with
+       ``vb`` near 0.52 V to 0.61 V, so the follower gates ride 224 mV
+       above ``vb`` during the first pulse at ss_cold, and the first
+       high bit after a long high input reads 0.654 V with a peak of
+       0.674 V.
+     - high
+     - Open. The gate line needs a low impedance that does not depend on
+       ``vb`` being far from either rail.
+     - ``benches/study/longlow.py`` at ss_cold and fs_cold (swing study,
+       section 8.4), then the long high input in the link bench.
+   * - E-3
+     - The drain switch of the pulsed sink lifts ``vbn`` by 48 mV to 71
+       mV during every pulse, so the pulsed sink draws several times the
+       replica's density and the pulse aims the pad under the held
+       level.
+     - high
+     - Open. The lift is measured and enters the charge equations (swing
+       study, section 8.6). A capacitor on ``vbn`` removed it and pushed
+       ss_cold above the band (step 17).
+     - ``benches/study/charge.py`` and a ``vbn`` probe in
+       ``benches/study/budget.py``.
+   * - E-4
+     - M16 turns off before the pull-down has taken the follower gates
+       to VSS, so ``hd`` empties into the pad after each pulse by 4 mV
+       to 34 mV, worst at fs_hot.
+     - high
+     - Open. The followers must be cut before M16 turns off.
+     - The settle term of ``benches/study/budget.py`` on the extracted
+       link.
+   * - E-5
+     - The charge time is the delay of five inverters, 2.40 ns at
+       ff_cold to 5.12 ns at ss_hot, and at ss_hot, sf_hot and ss_cold
+       it outlasts a single low bit, so M16 and M17 overlap for up to
+       0.76 ns and the least level at ss_hot is read with the strong
+       bank still on.
+     - high
+     - Open. A pulse timed by a bias current into a capacitor, or a
+       shorter chain with a larger pulsed sink, as DR-17 suggests.
+     - The pulse width against the next data edge, printed at the nine
+       corners, not built yet.
+   * - E-6
+     - The margins at the corners that bound the band (3 mV to 12 mV)
+       are smaller than the mismatch spread: fixed-seed samples at
+       fs_hot reach 0.661 V and 0.672 V.
+     - high
+     - Open. Five of ten samples at ss_hot and four of ten at fs_hot
+       miss (swing study, section 8.4). A target that does not follow
+       VDD is the first candidate for margin.
+     - The ``budget.py`` runs on the corner decks with mismatch and the
+       seeds 101 to 110.
+   * - E-7
+     - The link misses the power row at tt: 124.38 uW against 162.03 uW,
+       a saving of 23.2 %, with 32.9 uW in the logic.
+     - high
+     - Open. Step 16 draws 125.83 uW (22.4 %). Every gate of the pulse
+       path is counted in the power budget (swing study, section 8.5).
+     - ``benches/study/power.py`` at tt, ff_hot and ss_cold, then the
+       power bench.
+   * - E-8
+     - With the pad low the strong followers conduct at a gate and
+       source voltage of zero, so the off M16 leaks through them into
+       M17: 16.08 uA at ff_hot against 11.15 uA with the pad high.
+     - medium
+     - Open. The leak path must be broken in the pad-low state as well.
+     - ``make static`` at ff_hot.
+   * - E-9
+     - ``vb`` settles from above after the power-up at the hot corners,
+       so the pad is 0.695 V at ff_hot 1.5 us after the start and
+       reaches the band only towards 2 us.
+     - medium
+     - Open. ``vb`` must approach its level from below, for example by a
+       clamped or slew-limited OTA start, before the window can take a
+       long high input.
+     - The window study of the link bench at the hot corners.
+   * - E-10
+     - The link bench holds neither the long high input of DR-18 nor a
+       toggle phase, so E-1 and E-2 show only in review decks.
+     - medium
+     - Open. The long high input and a judged toggle go into the benches
+       together with the design that passes them.
+     - The bench tests and a sign-off run at every corner.
+   * - E-11
+     - No failing case on schematic. ``xcc`` has its body on ``g16`` and
+       needs a well of its own, wiring on ``vg`` draws more charge from
+       ``vb``, and the divider's ``res_xhigh_po`` is not named in the
+       architecture's device table.
+     - low
+     - Open for the layout. The device check passes the filled netlist
+       of attempt 8 with none of 96 transistors outside the set.
+     - ``make devices`` and the extracted link at the cold corners.

@@ -787,6 +787,12 @@ Step  Change                                      Least (V)                     
 14    PMOS gate from its own inverter (2, 1 um)   0.544 at ss_hot               0.663 at ss_cold
 15    that inverter 4 and 2 um, PMOS 24 um        0.543 at ss_hot               0.655 at ff_hot
 16    M17 of 4 um                                 0.544 at ss_hot               0.655 at ff_hot
+17    MOS capacitor of 10 by 10 um on ``vbn``,    0.554 at ss_hot (4 corners)   0.665 at ss_cold
+      not kept
+18    step 16 with an NMOS of 6 um in the pass,   0.544 at ss_hot               0.656 at ss_cold
+      power not run, not kept
+19    step 18 with a PMOS of 20 um in the pass,   0.544 at ss_hot               0.663 at ss_cold
+      not kept
 ====  ==========================================  ============================  ================
 
 Step 1 shows the main hazard of the form. The pad lifts the follower gates
@@ -810,7 +816,14 @@ pull-down. A longer chain (step 11) did not raise the level at ss_hot.
 Steps 12 to 15 speed up the PMOS of the pass, which sets the overshoot of
 the first bits at ss_cold. Step 16 widens M17 from 2.8 um to 4 um, which
 brings the greatest level at the end of a low bit at ss_hot from 0.068 V to
-0.022 V and moves no high level by more than 2 mV.
+0.022 V and moves no high level by more than 2 mV. A capacitor on ``vbn``
+(step 17) holds the pulsed sink at its static current, which raises the
+least level at ss_hot by 10 mV but lets the first bits at ss_cold pass
+0.660 V, so the lift of ``vbn`` of section 8.6 also pulls down the overshoot
+there. It was not kept. A narrower NMOS in the pass (step 18) keeps the band,
+and a narrower PMOS (step 19) lets ss_cold pass it again. Their power was
+not run, and neither was kept, because the review of section 6 of the design
+review table asks for a different gate drive.
 
 8.4 Swing of attempt 8
 ----------------------
@@ -916,7 +929,12 @@ add its wiring. At ff_hot the static current with the bond node low is
 conduct with their gates and sources at VSS, into the pad that M17 holds
 low, and ``hd`` is charged to VDD and emptied again in every period for the
 same reason. Step 6, with a pass of 10 and 10 um, drew 123.73 uW at tt, and
-step 16, with its wider M17, draws 125.83 uW at tt, a saving of 22.4 %.
+step 16, with its wider M17, draws 125.83 uW at tt, a saving of 22.4 %. By
+finer groups at tt, step 16 draws 77.76 uW in M16, 8.77 uW in the weak
+header, which charges the pad beside M16 as well, 6.78 uW in the enable
+chain, 8.46 uW in the buffer of M16, 7.56 uW in the pulse inverter, 2.90 uW
+in the inverter of the pass PMOS and 7.60 uW in the input inverter, the NAND
+and the inverter of M17 together.
 
 The static VDD current of ``python3 benches/static.py --cells CELLS --corner
 CORNER`` is listed in the following table, for attempt 7 on the extracted
@@ -991,9 +1009,15 @@ which lie within 1 mV.
 8.7 Open work on the form
 -------------------------
 
-Attempt 8 is not laid out. The window with a long high input and the
-first PRBS bit at 0, the low level in the stand-in's printout, the planted
-fault in the new chain and the saving at tt and ff_hot are open.
+Attempt 8 is not laid out. A fresh review of it on schematic (design review
+table, section 6) found that 100 MHz toggling walks the level out of the
+band at ss_cold, fs_cold and ss_hot, because every pulse leaves charge on
+``vb``, and that the gate line, the end of the pulse, the pulse width at the
+slow corners, the mismatch margin at fs_hot and ss_hot, the power at tt and
+the power-up at the hot corners need changes before layout. The window with
+a long high input and the first PRBS bit at 0, a judged toggle phase, the
+low level in the stand-in's printout, the planted fault in the new chain
+and the saving at tt and ff_hot are open as well.
 
 9 Run times
 ===========
