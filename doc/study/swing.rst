@@ -1079,3 +1079,13 @@ The run of ``.ci/run`` of section 4.2 (commit 1cc2990, 6 cores with
 unit tests and the layout checks. The 2-core run above ran beside it for most
 of its time, and so did the window study, so neither time is that of an idle
 machine.
+
+A run of ``.ci/run`` on a clean clone of commit 2887a37 (attempt 7 in the
+cells, with the studies of section 8) on this machine's 8 cores, with an
+empty HOME and a copy of the shared folder beside it, ended with status 0
+after 4387 s in ``make check``: 100 s in the unit tests (222 tests), 3122 s
+in the specification rows, 490 s in the fault run, 524 s in the stand-in and
+142 s in the stand-in of the fault. No other simulation ran beside it.
+This commit was not run on 2 cores, so the 2-core time of
+``make check`` is still the estimate of about 4 hours above, against the
+55 minutes asked.
