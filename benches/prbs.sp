@@ -2,7 +2,7 @@
 * prbs.sp  PRBS7 data source from XSPICE digital primitives
 * ===========================================================================
 
-.subckt prbs7 data params: start=2u unit=5n high=1.2
+.subckt prbs7 data params: start=2u unit=5n high=1.2 window_start=0 window_end=0
 
 .param clk_delay = 50p
 .param edge      = 100p
@@ -45,10 +45,26 @@ afeedback  [q6 q7]  d1  exclusive
 .model exclusive d_xor(rise_delay=1e-12 fall_delay=1e-12)
 
 * ---------------------------------------------------------------------------
+* High window before the data
+* ---------------------------------------------------------------------------
+
+* The data cross mid-swing upwards at window_start and downwards at
+* window_end, so each step leads by half an edge. The window is empty unless
+* window_end lies after window_start.
+vopen    opening  0  pwl({window_start - edge/2 - 5p} 0 {window_start - edge/2 + 5p} 1)
+vclose   closing  0  pwl({window_end - edge/2 - 5p} 0 {window_end - edge/2 + 5p} 1)
+aedges   [opening closing]  [opened closed]  threshold
+awindow  [opened ~closed]  window  both
+.model both d_and(rise_delay=1e-12 fall_delay=1e-12)
+
+* ---------------------------------------------------------------------------
 * Analog data
 * ---------------------------------------------------------------------------
 
-adata  [q7]  [data]  bridge
+aline  [q7 window]  line  either
+.model either d_or(rise_delay=1e-12 fall_delay=1e-12)
+
+adata  [line]  [data]  bridge
 .model bridge dac_bridge(out_low=0 out_high={high} out_undef={high/2}
 + t_rise={edge} t_fall={edge})
 

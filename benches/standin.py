@@ -24,7 +24,10 @@ CARDS = {
     "sky130_fd_pr__diode_pw2nd_05v5": 981,
 }
 DIODE_FILE = "models_diodes.spice"
-FIGURES    = ("powerup_v", "swing_min_v", "swing_max_v", "droop_mv")
+FIGURES    = ("powerup_v", "swing_min_v", "swing_max_v", "droop_mv", "levels_low_max_v")
+
+# Low level guide at the end of a low bit, a tenth of the swing
+LOW_GUIDE  = 0.060
 LOG_ERRORS = re.compile(r"^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted"
                         r"|doanalyses:|no such file|could not find|unknown (subckt|model|device)",
                         re.IGNORECASE | re.MULTILINE)
@@ -189,6 +192,15 @@ def worst(results, kind):
     return (least[0], least[1]["swing_min_v"]), (greatest[0], greatest[1]["swing_max_v"])
 
 
+def greatest_low(results, kind):
+    """Greatest low level at the end of a low bit over the runs of one kind."""
+    chosen = [(name, figures) for name, run_kind, figures in results if run_kind == kind]
+    if not chosen:
+        raise StandinError(f"no {kind} runs")
+    name, figures = max(chosen, key=lambda item: item[1]["levels_low_max_v"])
+    return name, figures["levels_low_max_v"]
+
+
 def margins(least, greatest, limits):
     band = limits["high"] - limits["low"]
     return (least - limits["low"]) / band, (limits["high"] - greatest) / band
@@ -210,11 +222,13 @@ def fault_caught(results, limits):
 
 def report(results, limits, kinds=("corner", "sample")):
     lines = []
-    head = f"{'run':<14} {'power-up V':>10} {'least V':>9} {'greatest V':>10} {'droop mV':>9}  verdict"
+    head = (f"{'run':<14} {'power-up V':>10} {'least V':>9} {'greatest V':>10} {'droop mV':>9} "
+            f"{'low V':>7}  verdict")
     lines += [head, "-" * len(head)]
     for name, _, figures in results:
         lines.append(f"{name:<14} {figures['powerup_v']:>10.4f} {figures['swing_min_v']:>9.4f} "
-                     f"{figures['swing_max_v']:>10.4f} {figures['droop_mv']:>9.2f}  "
+                     f"{figures['swing_max_v']:>10.4f} {figures['droop_mv']:>9.2f} "
+                     f"{figures['levels_low_max_v']:>7.4f}  "
                      f"{verdict(figures['swing_min_v'], figures['swing_max_v'], limits)}")
     lines.append("")
     limit_text = f"{limits['low']:.3f} V to {limits['high']:.3f} V"
@@ -229,6 +243,9 @@ def report(results, limits, kinds=("corner", "sample")):
                      f"of the band  {'met' if least >= limits['low'] else 'MISS'}")
         lines.append(f"  greatest {greatest:.4f} V at {high_name:<12} margin {high_margin * 100:+6.1f} % "
                      f"of the band  {'met' if greatest <= limits['high'] else 'MISS'}")
+        low_name, low = greatest_low(results, kind)
+        lines.append(f"  low      {low:.4f} V at {low_name:<12} guide {LOW_GUIDE:.3f} V at the end "
+                     f"of a low bit  {'met' if low <= LOW_GUIDE else 'MISS'}")
     return "\n".join(lines)
 
 

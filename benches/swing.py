@@ -11,13 +11,14 @@ import sys
 # Bit timing shared with benches/link.sp
 # ---------------------------------------------------------------------------
 
-WAVES     = "link_waves.txt"
-COLUMNS   = ["time", "v(pad)", "v(in)", "v(vdd)"]
-START     = 2.0e-6
-UNIT      = 5.0e-9
-BITS      = 32
-LEAD      = 0.1e-9
-TOLERANCE = 0.2e-9
+WAVES        = "link_waves.txt"
+COLUMNS      = ["time", "v(pad)", "v(in)", "v(vdd)"]
+WINDOW_START = 1.1e-6
+START        = 2.0e-6
+UNIT         = 5.0e-9
+BITS         = 32
+LEAD         = 0.1e-9
+TOLERANCE    = 0.2e-9
 
 
 class MeasureError(Exception):
@@ -97,6 +98,16 @@ def input_edges(times, data, supply):
     return edges
 
 
+def check_window(edges):
+    """The input edges of the data bits, after the one edge of the window."""
+    early = [edge for edge in edges if edge < START - TOLERANCE]
+    if len(early) != 1 or abs(early[0] - WINDOW_START) > TOLERANCE:
+        found = ", ".join(f"{edge:.4e} s" for edge in early) or "none"
+        raise MeasureError(f"the input is not high through the window from {WINDOW_START:.4e} s "
+                           f"to {START:.4e} s (edges before the data: {found})")
+    return edges[1:]
+
+
 def check_grid(edges):
     if not edges:
         raise MeasureError("the input never toggles")
@@ -117,17 +128,21 @@ def check_grid(edges):
 
 def measure(times, pad, data, supply):
     end = START + BITS * UNIT
-    if times[0] > START - LEAD:
+    before = WINDOW_START - LEAD
+    if times[0] > before:
         raise MeasureError(f"file starts at {times[0]:.4e} s, after the power-up sample")
     if times[-1] < end - 1e-12:
         bits = max(0, math.floor((times[-1] - START) / UNIT))
         raise MeasureError(f"file ends at {times[-1]:.4e} s, {bits} of {BITS} bits")
 
-    check_grid(input_edges(times, data, supply))
-
-    before = START - LEAD
+    # Power-up sample, the long high input, then a low first bit
     if value_at(times, data, before) > 0.5 * value_at(times, supply, before):
         raise MeasureError("the input is not low at the end of the power-up hold")
+    edges = check_window(input_edges(times, data, supply))
+    first = START + 0.5 * UNIT
+    if value_at(times, data, first) > 0.5 * value_at(times, supply, first):
+        raise MeasureError("the input is not low on the first data bit")
+    check_grid(edges)
     powerup = value_at(times, pad, before)
 
     high_levels = []

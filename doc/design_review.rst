@@ -277,8 +277,10 @@ attempt 6 unless they name attempt 7.
        not kept). With attempt 7, 50 ns into the high run the level is
        0.674 V (ff_cold), 0.667 V (ff_hot), 0.676 V (fs_cold) and 0.666 V
        (fs_hot) (swing study, section 7).
-     - ``benches/study/longlow.py``, outside CI, because no locked row reads
-       it. Listed as a miss.
+     - The long high input of the link bench's window, judged by the swing
+       rows at every corner and sample and rerun by ``make standin``
+       (swing study, section 5.2), where attempt 7 reaches 0.674 V
+       (fs_cold), and ``benches/study/longlow.py``. Listed as a miss.
    * - F-2
      - At ff_hot with high resistors and capacitors, a crossing, the
        power-up is not settled at 2 us (0.667 V), because the decoupling to
@@ -402,10 +404,13 @@ finding is answered in the following table.
        study, section 8.3). ``benches/study/longlow.py`` on attempt 8
        gives 0.636 V to 0.654 V 50 ns into the high run at the four
        1.26 V corners, against 0.666 V to 0.676 V before, but 0.674 V at
-       ss_cold (section 8.4). The link bench does not hold a long high
-       input yet.
-     - The long high input in the link bench's window, not built yet, and
-       ``benches/study/longlow.py``.
+       ss_cold (section 8.4). The link bench's window now holds a long
+       high input and a low first bit (swing study, section 5.2), and
+       attempt 7 misses ``swing_max`` there at ff_cold, ff_hot, fs_cold
+       and fs_hot, up to 0.674 V.
+     - The long high input in the link bench's window, with
+       ``tests/test_swing.py`` and ``tests/test_prbs.py`` on the window's
+       checks, ``make standin``, and ``benches/study/longlow.py``.
    * - DR-19
      - The static current with the bond node high is about 20 uA against a
        guide of 4 uA, and the power row has almost nothing left.
@@ -459,7 +464,9 @@ M17 at 2.8 um (step 15), the extracted ``sigpad`` and the stand-in cards, on
 the sign-off's corner decks, with scratch history decks outside the
 repository for the toggle and the long high input. Its findings E-1 to E-11
 are answered in the following table. The review judges the candidate not
-ready for layout, so no layout was drawn.
+ready for layout. A layout was drawn afterwards as a study, and its
+extracted runs (swing study, section 8.7) confirm E-1, change E-5 and add
+the wiring to E-11. ``cells/lsdown.spice`` keeps attempt 7.
 
 .. list-table::
    :header-rows: 1
@@ -483,7 +490,10 @@ ready for layout, so no layout was drawn.
        the gate line, and the decoupling of ``vb`` must hold its value
        over 0.18 V to 0.61 V. With an ideal unity buffer the level at
        ss_cold stays put but sits at 0.669 V to 0.682 V, because of E-2
-       and E-4.
+       and E-4. On the extracted step 25, ``vb`` falls from 0.527 V to
+       0.437 V within four pulses at ss_cold and the least level is
+       0.507 V, and the same what-if gives 0.585 V to 0.682 V (swing
+       study, section 8.7).
      - A 100 MHz toggle phase judged against the band, in the link bench
        or the power bench, not built yet.
    * - E-2
@@ -524,7 +534,11 @@ ready for layout, so no layout was drawn.
        bank still on.
      - high
      - Open. A pulse timed by a bias current into a capacitor, or a
-       shorter chain with a larger pulsed sink, as DR-17 suggests.
+       shorter chain with a larger pulsed sink, as DR-17 suggests. After
+       extraction the symmetric chain took about 8.5 ns at tt and missed
+       whole pulses. Step 23 puts the chain devices that re-arm it at the
+       least length, so one high bit re-arms it (swing study, section
+       8.7).
      - The pulse width against the next data edge, printed at the nine
        corners, not built yet.
    * - E-6
@@ -565,15 +579,21 @@ ready for layout, so no layout was drawn.
      - The link bench holds neither the long high input of DR-18 nor a
        toggle phase, so E-1 and E-2 show only in review decks.
      - medium
-     - Open. The long high input and a judged toggle go into the benches
-       together with the design that passes them.
-     - The bench tests and a sign-off run at every corner.
+     - Open for the toggle. The long high input is in the link bench's
+       window (swing study, section 5.2), ahead of a design that passes
+       it, because the specification's rows must judge it. A judged
+       toggle phase is not built.
+     - ``tests/test_swing.py`` and a sign-off run at every corner for the
+       long high input; nothing yet for the toggle.
    * - E-11
      - No failing case on schematic. ``xcc`` has its body on ``g16`` and
        needs a well of its own, wiring on ``vg`` draws more charge from
        ``vb``, and the divider's ``res_xhigh_po`` is not named in the
        architecture's device table.
      - low
-     - Open for the layout. The device check passes the filled netlist
-       of attempt 8 with none of 96 transistors outside the set.
+     - Open. The device check passes the filled netlist of attempt 8 with
+       none of 96 transistors outside the set. The study layout gives
+       ``xcc`` a well of its own, passes drc, lvs and pex, and carries
+       8 fF to 13 fF of wiring on each chain node and 48 fF to 52 fF on
+       ``vg`` in steps 23 and 25 (swing study, section 8.7). The divider question is not answered.
      - ``make devices`` and the extracted link at the cold corners.

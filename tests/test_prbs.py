@@ -8,12 +8,14 @@ import subprocess
 import numpy
 import pytest
 
-ROOT  = pathlib.Path(__file__).resolve().parents[1]
-DECK  = ROOT / "tests" / "cases" / "prbs_alone.sp"
-START = 2.0e-6
-UNIT  = 5.0e-9
-BITS  = 32
-HIGH  = 1.2
+ROOT   = pathlib.Path(__file__).resolve().parents[1]
+CASES  = ROOT / "tests" / "cases"
+WINDOW = 1.1e-6
+START  = 2.0e-6
+UNIT   = 5.0e-9
+EDGE   = 0.1e-9
+BITS   = 32
+HIGH   = 1.2
 
 # Seed from q7 down to q1, as wired in benches/prbs.sp
 SEED = "0010101"
@@ -45,25 +47,46 @@ def runs(bits):
 # Simulated source
 # ---------------------------------------------------------------------------
 
-@pytest.fixture(scope="module")
-def waves(tmp_path_factory):
-    folder = tmp_path_factory.mktemp("prbs")
+def simulate(folder, deck, output):
     (folder / ".spiceinit").write_text("set num_threads=1\n")
-    result = subprocess.run(["ngspice", "-b", str(DECK)], cwd=folder,
+    result = subprocess.run(["ngspice", "-b", str(CASES / deck)], cwd=folder,
                             capture_output=True, text=True)
     assert result.returncode == 0, result.stdout + result.stderr
     assert "error" not in (result.stdout + result.stderr).lower()
-    table = numpy.loadtxt(folder / "prbs_waves.txt", skiprows=1)
+    table = numpy.loadtxt(folder / output, skiprows=1)
     return table[:, 0], table[:, 1]
 
 
-@pytest.fixture(scope="module")
-def simulated(waves):
-    times, data = waves
+def sequence(times, data):
     centres = START + (numpy.arange(BITS) + 0.5) * UNIT
     levels = numpy.interp(centres, times, data)
     assert numpy.all((levels < 0.01) | (levels > HIGH - 0.01))
     return [int(level > HIGH / 2) for level in levels]
+
+
+def crossings(times, data):
+    above = data > HIGH / 2
+    edges = []
+    for i in numpy.nonzero(above[1:] != above[:-1])[0]:
+        share = (HIGH / 2 - data[i]) / (data[i + 1] - data[i])
+        edges.append(times[i] + share * (times[i + 1] - times[i]))
+    return numpy.array(edges)
+
+
+@pytest.fixture(scope="module")
+def waves(tmp_path_factory):
+    return simulate(tmp_path_factory.mktemp("prbs"), "prbs_alone.sp", "prbs_waves.txt")
+
+
+@pytest.fixture(scope="module")
+def window_waves(tmp_path_factory):
+    return simulate(tmp_path_factory.mktemp("prbs_window"), "prbs_window.sp",
+                    "prbs_window_waves.txt")
+
+
+@pytest.fixture(scope="module")
+def simulated(waves):
+    return sequence(*waves)
 
 
 # ---------------------------------------------------------------------------
@@ -104,14 +127,31 @@ def test_input_held_low_before_start(waves):
 
 
 def test_edges_on_bit_grid(waves, simulated):
-    times, data = waves
-    above = data > HIGH / 2
-    crossings = numpy.nonzero(above[1:] != above[:-1])[0]
-    edges = []
-    for i in crossings:
-        share = (HIGH / 2 - data[i]) / (data[i + 1] - data[i])
-        edges.append(times[i] + share * (times[i + 1] - times[i]))
+    edges = crossings(*waves)
     expected = [START + k * UNIT for k in range(1, BITS)
                 if simulated[k] != simulated[k - 1]]
     assert len(edges) == len(expected)
-    assert numpy.max(numpy.abs(numpy.array(edges) - expected)) < 0.02e-9
+    assert numpy.max(numpy.abs(edges - expected)) < 0.02e-9
+
+
+# ---------------------------------------------------------------------------
+# High window before the data
+# ---------------------------------------------------------------------------
+
+def test_window_keeps_the_sequence(window_waves, simulated):
+    assert sequence(*window_waves) == simulated
+
+
+def test_window_levels(window_waves):
+    times, data = window_waves
+    assert numpy.max(numpy.abs(data[times < WINDOW - EDGE])) < 1e-6
+    inside = (times > WINDOW + EDGE) & (times < START - EDGE)
+    assert numpy.max(numpy.abs(data[inside] - HIGH)) < 1e-6
+
+
+def test_window_edges_on_time(window_waves, simulated):
+    expected = [WINDOW, START] + [START + k * UNIT for k in range(1, BITS)
+                                  if simulated[k] != simulated[k - 1]]
+    edges = crossings(*window_waves)
+    assert len(edges) == len(expected)
+    assert numpy.max(numpy.abs(edges - expected)) < 0.02e-9

@@ -48,7 +48,7 @@ def deck(high=None, waves=True, include=True, extra=""):
         f"vin in 0 {pwl(times, data)}",
         "vdd VDD 0 1.2",
         extra,
-        ".tran 1n 2.16u 1.9u 1n",
+        ".tran 1n 2.16u 1u 1n",
         ".control",
         "set wr_singlescale",
         "set wr_vecnames",
@@ -201,6 +201,30 @@ def results(first, second):
                           ((0.583, 0.652), (0.571, 0.640), ("b", 0.571), ("a", 0.652))])
 def test_worst_in_both_orders(first, second, least, greatest):
     assert standin.worst(results(first, second), "corner") == (least, greatest)
+
+
+@pytest.mark.parametrize("first, second, expected",
+                         [(0.031, 0.052, ("b", 0.052)), (0.052, 0.031, ("a", 0.052))])
+def test_greatest_low_in_both_orders(first, second, expected):
+    runs = [("a", "corner", {"levels_low_max_v": first}),
+            ("b", "corner", {"levels_low_max_v": second}),
+            ("s", "sample", {"levels_low_max_v": 0.300})]
+    assert standin.greatest_low(runs, "corner") == expected
+
+
+@pytest.mark.parametrize("low, word", [(0.0599, "met"), (0.0601, "MISS")])
+def test_low_guide_just_inside_and_past(low, word):
+    figures = {"powerup_v": 0.6, "swing_min_v": 0.6, "swing_max_v": 0.6, "droop_mv": 0.0,
+               "levels_low_max_v": low}
+    text = standin.report([("a", "corner", figures)], LIMIT_VALUES, ("corner",))
+    assert f"low      {low:.4f} V at a" in text
+    assert text.rstrip().endswith(word)
+
+
+def test_no_low_figure_fails():
+    text = "powerup_v = 0.6\nswing_min_v = 0.6\nswing_max_v = 0.6\ndroop_mv = 1\n"
+    with pytest.raises(standin.StandinError, match="no figure levels_low_max_v"):
+        standin.read_figures(text, "post.log")
 
 
 @pytest.mark.parametrize("least, greatest, expected", [(0.5401, 0.6599, "met"),

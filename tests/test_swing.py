@@ -12,11 +12,13 @@ import pytest
 
 ROOT    = pathlib.Path(__file__).resolve().parents[1]
 SCRIPT  = ROOT / "benches" / "swing.py"
+WINDOW  = 1.1e-6
 START   = 2.0e-6
 UNIT    = 5.0e-9
 BITS    = 32
 VDD     = 1.2
 RAMP    = 0.1e-9
+LEAD    = 0.1e-9
 PATTERN = "00101010111111100000010000011000"
 
 # Bits 15 to 20 are the longest pad-high run, bits 22 to 26 the next
@@ -28,17 +30,26 @@ SECOND  = range(22, 27)
 # Synthetic bench output
 # ---------------------------------------------------------------------------
 
-def waves(pattern=PATTERN, high=None, low=None, powerup=0.600,
-          shift=0.0, end=START + BITS * UNIT, held="0"):
-    """Rows of time, pad, input and supply for one pattern."""
+def waves(pattern=PATTERN, high=None, low=None, powerup=0.600, shift=0.0,
+          end=START + BITS * UNIT, begin=WINDOW - 100e-9, toggles=(WINDOW, START)):
+    """Rows of time, pad, input and supply for one pattern.
+
+    The input starts low at begin and toggles at each time in toggles, which
+    by default make the high window before the data."""
     high = high or {}
     low = low or {}
     levels = [low.get(k, 0.002) if bit == "1" else high.get(k, 0.600)
               for k, bit in enumerate(pattern)]
 
-    pad = [(START - 100e-9, powerup), (START - 0.05e-9, powerup)]
-    data = [(START - 100e-9, VDD * int(held))]
-    previous = held
+    pad = [(begin, powerup), (WINDOW - 0.05e-9, powerup),
+           (WINDOW + 1e-9, 0.002), (START - 0.05e-9, 0.002)]
+    data = [(begin, 0.0)]
+    previous = "0"
+    for crossing in toggles:
+        after = "1" if previous == "0" else "0"
+        data += [(crossing - RAMP / 2, VDD * int(previous)),
+                 (crossing + RAMP / 2, VDD * int(after))]
+        previous = after
     for k, bit in enumerate(pattern):
         edge = START + k * UNIT
         pad += [(edge + 0.05e-9, levels[k] + 0.08),
@@ -53,7 +64,7 @@ def waves(pattern=PATTERN, high=None, low=None, powerup=0.600,
     data.append((START + len(pattern) * UNIT, VDD * int(previous)))
 
     times = sorted({t for t, _ in pad + data} | {START + k * UNIT for k in range(len(pattern) + 1)})
-    times = numpy.array([t for t in times if t <= end])
+    times = numpy.array([t for t in times if begin <= t <= end])
     columns = [times,
                numpy.interp(times, *zip(*pad)),
                numpy.interp(times, *zip(*data)),
@@ -240,6 +251,77 @@ def test_edge_off_grid(tmp_path):
     assert "off the bit grid" in fails(tmp_path)
 
 
+# ---------------------------------------------------------------------------
+# Power-up sample and high window
+# ---------------------------------------------------------------------------
+
+def test_powerup_sampled_before_the_window(tmp_path):
+    values = figures(tmp_path, waves(powerup=0.617))
+    assert close(values["powerup_v"], 0.617)
+    assert close(values["swing_max_v"], 0.617)
+
+
+def test_first_high_bit_after_the_window_counts(tmp_path):
+    values = figures(tmp_path, waves(high={0: 0.5395}))
+    assert close(values["swing_min_v"], 0.5395)
+
+
+def test_file_starts_just_before_the_sample(tmp_path):
+    values = figures(tmp_path, waves(begin=WINDOW - LEAD - 1e-12))
+    assert close(values["powerup_v"], 0.600)
+
+
+def test_file_starts_after_the_sample(tmp_path):
+    write(tmp_path, waves(begin=WINDOW - LEAD + 1e-12))
+    assert "after the power-up sample" in fails(tmp_path)
+
+
+@pytest.mark.parametrize("rise, fall", [(WINDOW + 0.15e-9, START),
+                                        (WINDOW, START - 0.15e-9),
+                                        (WINDOW, START + 0.15e-9)])
+def test_window_edges_within_tolerance(tmp_path, rise, fall):
+    values = figures(tmp_path, waves(toggles=(rise, fall)))
+    assert close(values["powerup_v"], 0.600)
+
+
+def test_window_opens_late(tmp_path):
+    write(tmp_path, waves(toggles=(WINDOW + 0.25e-9, START)))
+    assert "not high through the window" in fails(tmp_path)
+
+
+def test_window_opens_before_the_sample(tmp_path):
+    write(tmp_path, waves(toggles=(WINDOW - 0.25e-9, START)))
+    assert "not low at the end of the power-up hold" in fails(tmp_path)
+
+
+def test_window_closes_early(tmp_path):
+    write(tmp_path, waves(toggles=(WINDOW, START - 0.25e-9)))
+    assert "not high through the window" in fails(tmp_path)
+
+
+def test_window_closes_late(tmp_path):
+    write(tmp_path, waves(toggles=(WINDOW, START + 0.25e-9)))
+    assert "off the bit grid" in fails(tmp_path)
+
+
+@pytest.mark.parametrize("toggles", [(), (WINDOW, 1.5e-6, 1.5e-6 + 10e-9, START)])
+def test_window_missing_or_broken(tmp_path, toggles):
+    write(tmp_path, waves(toggles=toggles))
+    assert "not high through the window" in fails(tmp_path)
+
+
 def test_input_high_during_hold(tmp_path):
-    write(tmp_path, waves(held="1"))
-    assert "not low" in fails(tmp_path)
+    write(tmp_path, waves(toggles=(0.95e-6, START)))
+    assert "not low at the end of the power-up hold" in fails(tmp_path)
+
+
+def test_first_data_bit_high(tmp_path):
+    write(tmp_path, waves(pattern="1" + PATTERN[1:], toggles=(WINDOW,)))
+    assert "not low on the first data bit" in fails(tmp_path)
+
+
+def test_garbled_line_in_the_window(tmp_path):
+    lines = write(tmp_path, waves()).splitlines(keepends=True)
+    lines[4] = lines[4].replace("e-06", "e-0x", 1)
+    (tmp_path / "link_waves.txt").write_text("".join(lines))
+    assert "not a number" in fails(tmp_path)

@@ -19,10 +19,11 @@ BENCH = (ROOT / "benches" / "link.sp").read_text()
 # ---------------------------------------------------------------------------
 
 def test_window_parsed():
-    assert window.parse_window("0.4:0.8") == (0.4, 0.8)
+    assert window.parse_window("0.2:0.4:0.8") == (0.2, 0.4, 0.8)
 
 
-@pytest.mark.parametrize("text", ["2:1", "1:1", "0:1", "1", "a:b", "", "1:2:3"])
+@pytest.mark.parametrize("text", ["0.4:0.2:0.8", "0.2:0.8:0.4", "0.4:0.4:0.8", "0.2:0.4:0.4",
+                                  "0:0.4:0.8", "1:2", "a:b:c", "", "1:2:3:4"])
 def test_bad_window_fails(text):
     with pytest.raises(window.WindowError):
         window.parse_window(text)
@@ -32,31 +33,39 @@ def test_bad_window_fails(text):
 # Deck rewrite
 # ---------------------------------------------------------------------------
 
-def test_rewrite_moves_ramp_start_and_run():
-    deck = window.rewrite(BENCH, 0.4, 0.8)
-    assert "vdd      VDD  0  pwl(0 0 0.4u {vdd})" in deck
-    assert "start=0.8u unit=5n" in deck
-    # 32 bits of 5 ns after the start; the last 100 ns of the hold written
-    assert ".tran 100p 0.96u 0.7u 100p" in deck
-    assert "pwl(0 0 1u {vdd})" not in deck
+SOURCE = "xsource  in  prbs7  start=2u unit=5n high={vdd} window_start=1.1u window_end=2u"
+
+
+def test_rewrite_moves_ramp_window_start_and_run():
+    deck = window.rewrite(BENCH, 0.2, 0.4, 0.8)
+    assert "vdd      VDD  0  pwl(0 0 0.2u {vdd})" in deck
+    assert "start=0.8u unit=5n high={vdd} window_start=0.4u window_end=0.8u" in deck
+    # 32 bits of 5 ns after the start, written from 100 ns before the rise
+    assert ".tran 100p 0.96u 0.3u 100p" in deck
+    assert "pwl(0 0 0.1u {vdd})" not in deck
 
 
 def test_rewrite_of_the_full_window_keeps_the_bench():
-    assert window.rewrite(BENCH, 1, 2) == BENCH
+    assert window.rewrite(BENCH, 0.1, 1.1, 2) == BENCH
 
 
-@pytest.mark.parametrize("line", ["vdd      VDD  0  pwl(0 0 1u {vdd})",
-                                  "xsource  in  prbs7  start=2u unit=5n high={vdd}",
-                                  ".tran 100p 2.16u 1.9u 100p"])
+@pytest.mark.parametrize("line", ["vdd      VDD  0  pwl(0 0 0.1u {vdd})", SOURCE,
+                                  ".tran 100p 2.16u 1u 100p"])
 def test_missing_line_fails(line):
+    assert line in BENCH
     with pytest.raises(window.WindowError):
-        window.rewrite(BENCH.replace(line, "* removed"), 0.4, 0.8)
+        window.rewrite(BENCH.replace(line, "* removed"), 0.2, 0.4, 0.8)
+
+
+@pytest.mark.parametrize("cut", [" window_start=1.1u", " window_end=2u"])
+def test_source_without_window_fails(cut):
+    with pytest.raises(window.WindowError):
+        window.rewrite(BENCH.replace(SOURCE, SOURCE.replace(cut, "")), 0.2, 0.4, 0.8)
 
 
 def test_doubled_line_fails():
-    line = "xsource  in  prbs7  start=2u unit=5n high={vdd}"
     with pytest.raises(window.WindowError):
-        window.rewrite(BENCH.replace(line, line + "\n" + line), 0.4, 0.8)
+        window.rewrite(BENCH.replace(SOURCE, SOURCE + "\n" + SOURCE), 0.2, 0.4, 0.8)
 
 
 # ---------------------------------------------------------------------------

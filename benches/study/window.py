@@ -3,11 +3,11 @@
 # window.py  Power-up window of the link bench, shortened, at each corner
 # ===========================================================================
 #
-# Reruns the sign-off's link decks with the supply ramp and the power-up hold
-# of benches/link.sp rewritten to each window, with the sign-off's diode cards
-# or the stand-in cards, and prints the levels of benches/swing.py for each
-# window beside those of the first one, so that a window too short for the
-# power-up shows as a level that moved.
+# Reruns the sign-off's link decks with the supply ramp, the power-up hold and
+# the high window of benches/link.sp rewritten to each window, with the
+# sign-off's diode cards or the stand-in cards, and prints the levels of
+# benches/swing.py for each window beside those of the first one, so that a
+# window too short for the power-up shows as a level that moved.
 
 import argparse
 import concurrent.futures
@@ -42,14 +42,19 @@ class WindowError(Exception):
 # ---------------------------------------------------------------------------
 
 def parse_window(text):
-    """RAMP:START in microseconds, the start after the end of the ramp."""
+    """RAMP:RISE:START in microseconds, each after the one before."""
     try:
-        ramp, start = (float(part) for part in text.split(":"))
+        ramp, rise, start = (float(part) for part in text.split(":"))
     except ValueError:
-        raise WindowError(f"window '{text}' is not RAMP:START in us")
-    if not 0 < ramp < start:
-        raise WindowError(f"window '{text}': the ramp must end before the data start")
-    return ramp, start
+        raise WindowError(f"window '{text}' is not RAMP:RISE:START in us")
+    if not 0 < ramp < rise < start:
+        raise WindowError(f"window '{text}': the ramp must end before the input rises, "
+                          f"and the input must rise before the data start")
+    return ramp, rise, start
+
+
+def label(window):
+    return ":".join(f"{time:g}" for time in window)
 
 
 def one(pattern, deck, what):
@@ -59,14 +64,17 @@ def one(pattern, deck, what):
     return found[0]
 
 
-def rewrite(deck, ramp, start):
-    """The deck with the ramp, the data start and the run end moved."""
+def rewrite(deck, ramp, rise, start):
+    """The deck with the ramp, the high window, the data start and the run moved."""
     bits = swing.BITS * swing.UNIT * 1e6
+    source = r"^xsource\s+in\s+prbs7\s.*?\b"
     edits = [
         (r"^vdd\s+VDD\s+0\s+pwl\(0 0 (\S+) \{vdd\}\)\s*$", f"{ramp:g}u", "the supply ramp"),
-        (r"^xsource\s+in\s+prbs7\s+start=(\S+)\s", f"{start:g}u", "the data source"),
+        (source + r"start=(\S+)", f"{start:g}u", "the data start"),
+        (source + r"window_start=(\S+)", f"{rise:g}u", "the window start"),
+        (source + r"window_end=(\S+)", f"{start:g}u", "the window end"),
         (r"^\.tran\s+\S+\s+(\S+)\s+\S+", f"{start + bits:g}u", "the run end"),
-        (r"^\.tran\s+\S+\s+\S+\s+(\S+)", f"{start - 0.1:g}u", "the first written time"),
+        (r"^\.tran\s+\S+\s+\S+\s+(\S+)", f"{rise - 0.1:g}u", "the first written time"),
     ]
     for pattern, value, what in edits:
         match = one(pattern, deck, what)
@@ -88,8 +96,8 @@ def move_mv(figures, reference):
 # One run
 # ---------------------------------------------------------------------------
 
-def run_one(source, target, cards, ramp, start):
-    deck = rewrite((source / "run.sp").read_text(), ramp, start)
+def run_one(source, target, cards, ramp, rise, start):
+    deck = rewrite((source / "run.sp").read_text(), ramp, rise, start)
     if cards is not None:
         deck = standin.rewrite_deck(deck, cards)
     if target.exists():
@@ -103,6 +111,7 @@ def run_one(source, target, cards, ramp, start):
     seconds = time.monotonic() - began
 
     with MEASURE:
+        swing.WINDOW_START = rise * 1e-6
         swing.START = start * 1e-6
         try:
             figures = swing.measure(*swing.read_waves(str(target / swing.WAVES)))
@@ -120,8 +129,8 @@ def main():
     parser.add_argument("--signoff", default="build/signoff/link", type=Path)
     parser.add_argument("--out", default="build/window", type=Path)
     parser.add_argument("--corners", default=",".join(budget.CORNERS))
-    parser.add_argument("--windows", default="1:2,0.4:0.8",
-                        help="RAMP:START in us, comma-separated; the first is the reference")
+    parser.add_argument("--windows", default="0.1:1.1:2,0.1:0.6:1.5",
+                        help="RAMP:RISE:START in us, comma-separated; the first is the reference")
     parser.add_argument("--cards", choices=("standin", "signoff"), default="standin")
     parser.add_argument("--jobs", type=int, default=len(os.sched_getaffinity(0)))
     args = parser.parse_args()
@@ -135,7 +144,7 @@ def main():
         with concurrent.futures.ThreadPoolExecutor(max_workers=args.jobs) as pool:
             jobs = {(corner, window): pool.submit(
                         run_one, args.signoff / "spec" / "link" / corner,
-                        out / f"{corner}_{window[0]:g}_{window[1]:g}", cards, *window)
+                        out / f"{corner}_{label(window).replace(':', '_')}", cards, *window)
                     for corner in corners for window in windows}
             results = {key: job.result() for key, job in jobs.items()}
     except (WindowError, budget.BudgetError, standin.StandinError, OSError) as error:
@@ -143,18 +152,17 @@ def main():
         return 1
 
     print(f"cards: {args.cards}; levels in V, moves in mV against window "
-          f"{windows[0][0]:g}:{windows[0][1]:g} us")
-    print(f"{'corner':<8} {'window us':<9} {'held':>7} {'least':>7} {'great':>7} {'low':>7} "
+          f"{label(windows[0])} us")
+    print(f"{'corner':<8} {'window us':<12} {'held':>7} {'least':>7} {'great':>7} {'low':>7} "
           f"{'move mV':>7} {'run s':>6}")
     for corner in corners:
         reference, _ = results[(corner, windows[0])]
         for window in windows:
             figures, seconds = results[(corner, window)]
             move = move_mv(figures, reference)
-            print(f"{corner:<8} {window[0]:g}:{window[1]:g}{'':<{9 - len(f'{window[0]:g}:{window[1]:g}')}} "
-                  f"{figures['powerup_v']:7.4f} {figures['swing_min_v']:7.4f} "
-                  f"{figures['swing_max_v']:7.4f} {figures['levels_low_max_v']:7.4f} "
-                  f"{move:7.2f} {seconds:6.0f}")
+            print(f"{corner:<8} {label(window):<12} {figures['powerup_v']:7.4f} "
+                  f"{figures['swing_min_v']:7.4f} {figures['swing_max_v']:7.4f} "
+                  f"{figures['levels_low_max_v']:7.4f} {move:7.2f} {seconds:6.0f}")
     return 0
 
 

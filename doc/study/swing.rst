@@ -456,9 +456,11 @@ the new sizes.
 5 Power-up and a held low input
 ===============================
 
-The link bench ramps VDD from 0 to the corner's supply in 1 us with the input
-low and keeps the input low until 2 us, and then sends 32 bits of 5 ns, so the
-power-up takes 2 us of the 2.16 us of every run. The bias starts once VDD
+Until commit 49c7997 the link bench ramped VDD from 0 to the corner's supply
+in 1 us with the input low and kept the input low until 2 us, and then sent
+32 bits of 5 ns, so the power-up took 2 us of the 2.16 us of every run. This
+section describes the attempt 7 power-up in that window. Section 5.2 gives
+the present window. The bias starts once VDD
 passes about 1.0 V, the clamp holds ``vb`` low until then, and the OTA then
 raises ``vb`` at about 1 V/us. ``powerup_v`` lies 2 mV below to 8 mV above the
 tap at the nine corners (section 4.1). The followers hold the bond node for as
@@ -545,6 +547,64 @@ to 72 s, each on one thread with the study's three workers and up to five
 other ngspice runs on the machine's 8 cores, so a window of 0.4 : 0.8 would
 have halved the run time of each link deck. The time of ``make check`` on
 2 cores is given in section 9.
+
+5.2 Window with a long high input
+---------------------------------
+
+The link bench now ramps VDD in 100 ns, holds the input low until 1.1 us,
+holds it high from 1.1 us to 2 us, which holds the bond node low, and then
+sends the 32 bits from a low first bit. ``powerup_v`` is sampled at the end
+of the low hold, and the first high level after the long low run of the
+bond node is judged at every corner and sample by the swing rows. The run
+still ends at 2.16 us. ``benches/swing.py`` fails a waveform whose input is
+not low at the power-up sample, not high through the window or not low on
+the first data bit. The source's window is made of XSPICE digital
+primitives in ``benches/prbs.sp``.
+
+The 100 ns ramp was chosen by scratch runs of the link bench on the
+sign-off's schematic corner decks with the stand-in cards: with the input
+held low, the bond node at 1.1 us lies within 4 mV of its level at 2 us at
+every corner, where a 0.5 us ramp left it up to 135 mV high at 1 us
+(ff_hot). A window from 1.0 us read the power-up sample 1.5 mV to 2 mV away
+from the one from 1.1 us and moved no other level by more than 0.1 mV (tt
+and ss_cold, ``benches/study/window.py --windows 0.1:1.1:2,0.1:1:2``).
+In paired runs on one core each, the new bench took 691 s over the nine
+corners against 663 s for the old one, and the waveform file grows from
+about 190 kB to about 780 kB.
+
+``python3 benches/standin.py`` on the sign-off's extracted decks of attempt
+7 with this bench, written by ``signoff sim signoff/link.toml link
+--samples 40`` and stopped once they were written, gave the levels of the
+following table in V.
+
+==========  ==========  =========  ============  ========
+Corner      Power-up    Least      Greatest      Low
+==========  ==========  =========  ============  ========
+tt          0.611       0.611      0.638         0.051
+ss_cold     0.582       0.582      0.654         0.100
+ss_hot      0.585       0.560      0.604         0.219
+ff_cold     0.646       0.646      0.671         0.003
+ff_hot      0.654       0.644      0.667         0.052
+sf_cold     0.585       0.585      0.651         0.028
+sf_hot      0.598       0.570      0.606         0.112
+fs_cold     0.641       0.641      0.674         0.018
+fs_hot      0.648       0.639      0.667         0.128
+==========  ==========  =========  ============  ========
+
+Attempt 7 misses ``swing_max`` at ff_cold, ff_hot, fs_cold and fs_hot, by up
+to 14 mV, which is finding F-1 of the design review table (section 4) in the sign-off
+bench: after the
+long low run of the bond node, ``hd`` has fallen to VSS, and its recharge on
+the first pulse kicks ``vb`` upwards by 32 mV at tt and 57 mV at ss_cold on
+schematic, which the OTA does not restore within the 160 ns of data. The
+low level at the end of a low bit reaches 0.219 V at ss_hot, against the
+60 mV of the guide. In the 40 samples at tt the least level is 0.592 V
+(tt_sample_24), the greatest 0.661 V (tt_sample_13), just above the band,
+and the greatest low level 0.056 V. The 49 runs took 969 s on 6 workers.
+The planted fault of ``tests/faults/enable_inverter.patch``, extracted and
+run with this bench by ``benches/study/budget.py`` at ss_hot and sf_hot,
+gave a least level of 0.530 V at ss_hot and 0.558 V at sf_hot, so the fault
+is still caught with the long high input.
 
 6 Crossings
 ===========
@@ -1006,18 +1066,108 @@ source at its static level ends the first bit at 0.564 V instead of
 were taken on step 16, and the simulated levels are those of step 15,
 which lie within 1 mV.
 
-8.7 Open work on the form
+8.7 Attempt 8 after layout
+--------------------------
+
+Step 16 was laid out with the generator of attempt 7 (``layout/lsdown.tcl``)
+and its device rows rewritten. The compensation capacitor has its body on
+``g16``, so it stands in an n-well of its own to the right of the P row,
+1.5 um from the row's well. Every step of the following table was built by
+``make netlists layout`` in a copy of the tree and extracted by ``signoff
+extract signoff/link.toml link``. ``signoff run signoff/link.toml --only
+drc,lvs,pex`` passed drc, lvs and pex for steps 20, 21 and 25. It was not
+run for steps 22 to 24. The levels of step 20 are those of ``python3
+benches/standin.py`` on the sign-off's extracted corner decks, written by
+``signoff sim signoff/link.toml link --samples 40`` and stopped once they
+were written, so no sample ran. The other steps ran ``python3
+benches/study/budget.py --cells build/extracted/link.spice`` with probes on
+``vb``, ``vg``, ``pulse``, ``hd``, ``g16`` and ``en`` on the corner decks of
+section 8, with the stand-in cards. The least and greatest levels are listed
+in the following table in V.
+
+====  ===========================================  =======  ============  ============  ============  ============
+Step  Change                                       tt       ss_cold       ss_hot        sf_cold       ff_hot
+====  ===========================================  =======  ============  ============  ============  ============
+20    step 16 as drawn, drive logic at the right   0.526    0.098         0.121         0.099         0.610, 0.653
+      end of each row
+21    P row placed over the N row                  0.191    0.098         0.122         not run       0.582, 0.653
+22    chain at L = 0.7 um                          0.565    0.432         0.435         not run       not run
+23    chain devices that re-arm it at L = 0.35     0.566    0.484, 0.639  0.512         0.535         0.620, 0.653
+      um, the others at L = 1.0 um
+24    input inverter 4 and 2 um, NAND 2 and 2 um,  not run  0.481, 0.640  0.531         0.549         not run
+      pulse inverter 6 and 3 um, M16 buffer 6
+      and 8 um
+25    20 strong followers and 20 pulsed sink       0.587    0.507, 0.659  0.549         0.572         0.630, 0.667
+      units
+====  ===========================================  =======  ============  ============  ============  ============
+
+Where one figure is given, the greatest level is inside the band. The chain
+at L = 0.85 um in place of step 22 gave 0.558 V at tt, 0.104 V at ss_cold and
+0.152 V at ss_hot, and the slow devices of step 23 at L = 1.25 um moved no
+level by more than 3 mV. Step 20 gave 0.599 V at ff_cold, 0.139 V at sf_hot,
+0.552 V at fs_cold and 0.528 V at fs_hot at the least, and no corner above
+0.653 V. Step 23 gave 0.594 V and 0.648 V at ff_cold, 0.550 V and 0.603 V at
+sf_hot, 0.551 V and 0.645 V at fs_cold and 0.572 V and 0.647 V at fs_hot.
+Step 25 gave 0.604 V and 0.649 V at ff_cold, 0.570 V and 0.623 V at sf_hot, 0.558 V and 0.645 V at
+fs_cold and 0.599 V and 0.647 V at fs_hot. Step 25 is kept as
+``doc/study/attempts/attempt8_layout.patch`` against ``cells/lsdown.spice``,
+``design/sizes.toml`` and ``layout/lsdown.tcl`` of commit 49c7997. Its cell
+measures 290.39 um by 40.76 um.
+
+The schematic runs of section 8.3 were optimistic, because the schematic
+devices carry no drain and source areas and no wiring. After extraction each
+chain node carries 10 fF to 13 fF of wiring in step 23 (8 fF to 9 fF in step
+25, by the coupling capacitors of ``signoff extract`` summed per net), about as much as the gate load of
+the next stage, because every net of the generator has a met3 column over the
+height of the cell. The chain delay at tt rose from about 3 ns to about 8.5
+ns, longer than a high bit, so ``en`` did not return high within a single
+high bit and no pulse followed the next falling input (step 20). Placing the
+P row over the N row shortened the tracks but not the columns (step 21). A
+shorter symmetric chain also shortened the pulse (step 22). In step 23 the
+devices that re-arm the chain after a rising input are at the least length,
+so ``en`` returns within a bit and the slow devices set the pulse alone. At
+ss_hot the pulse then rose 1.5 ns after the input edge and ``g16`` fell 0.7
+ns later, because ``pulse`` carries 37 fF and ``g16`` 31 fF of wiring in
+step 23
+besides their gates, so M16 charged the pad for less than half of the bit.
+Wider drive logic (step 24) and a third more follower current (step 25)
+brought ss_hot to 0.549 V.
+
+At ss_cold ``vb`` falls from 0.527 V to 0.437 V within the first four pulses
+of the pattern and recovers at about 0.4 mV/ns. Every pulse charges the gate
+line, 52 fF of wiring in step 25 and the gates of the strong followers, from VSS
+to ``vb`` through the transmission gate, and the OTA replaces that charge
+only over about 100 ns. This is finding E-1 of the design review table
+(section 6) on the extracted cell. With an ideal unity buffer of ``vb`` on
+the gate line in the extracted netlist of step 25, as a what-if, ss_cold
+holds 0.585 V at the least but reaches 0.682 V, and ss_hot stays at 0.549
+V, as the review found on schematic. An ideal 5 pF capacitor from ``vb`` to
+VSS in the same netlist, a second what-if, left ``vb`` short of its level at
+2 us, with the pad held at 0.311 V at ss_cold and 0.422 V at fs_cold, so a
+larger decoupling of ``vb`` needs a faster start of the OTA as well (E-9).
+Doubling the transmission gate besides did not change that. At ff_hot the
+level creeps from 0.654 V
+to 0.667 V over a long low input after the pulse.
+
+Step 25 misses the band at ss_cold (0.507 V) and ff_hot (0.667 V), where
+attempt 7 meets it with the stand-in (0.543 V and 0.651 V at the least and
+greatest), so ``cells/lsdown.spice`` keeps attempt 7. The next step is a
+buffered drive of the gate line with its own current (E-1), together with
+E-2 and E-4.
+
+8.8 Open work on the form
 -------------------------
 
-Attempt 8 is not laid out. A fresh review of it on schematic (design review
-table, section 6) found that 100 MHz toggling walks the level out of the
-band at ss_cold, fs_cold and ss_hot, because every pulse leaves charge on
-``vb``, and that the gate line, the end of the pulse, the pulse width at the
-slow corners, the mismatch margin at fs_hot and ss_hot, the power at tt and
-the power-up at the hot corners need changes before layout. The window with
-a long high input and the first PRBS bit at 0, a judged toggle phase, the
-low level in the stand-in's printout, the planted fault in the new chain
-and the saving at tt and ff_hot are open as well.
+A fresh review of attempt 8 on schematic (design review table, section 6)
+found that 100 MHz toggling walks the level out of the band at ss_cold,
+fs_cold and ss_hot, because every pulse leaves charge on ``vb``, and that the
+gate line, the end of the pulse, the pulse width at the slow corners, the
+mismatch margin at fs_hot and ss_hot, the power at tt and the power-up at
+the hot corners need changes. Section 8.7 confirms E-1 on the extracted
+cell. The product cell, the window with a long high input and the first
+PRBS bit at 0 in the sign-off runs of the product, a judged toggle phase,
+the low level in the stand-in's printout, the planted fault in the new chain,
+the saving at tt and ff_hot and the mismatch runs after extraction are open.
 
 9 Run times
 ===========

@@ -18,7 +18,7 @@ The sign-off is made by `signoff`, a command that is installed on the machine an
 
 Three studies run outside CI after a sign-off run: `make crossings` runs the link bench on the extracted link at the crossings of the specification's ranges, `make static` measures the static VDD current of the extracted link with the bond node high and low at tt and ff_hot, and the scripts in `benches/study/` measure the swing budget, the power against a tapered driver and the level after a long low run. The swing study in `doc/study/` names the command behind each of its figures.
 
-The sign-off's model set gives the two pad clamp diodes a series resistance of picoohms, and ngspice then errs by microamperes at the bond node. `make standin` therefore reruns the sign-off's own decks of the link bench with those two cards copied from the kit's file and their series resistance scaled as in the kit's ngspice library, and prints the least and greatest level at every corner and sample. It then reruns the sign-off's corner decks of each planted fault the same way and fails unless the fault takes the least level below the swing band. The swing rows and the fault row carry `tool:` rows on the pending list that name it.
+The sign-off's model set gives the two pad clamp diodes a series resistance of picoohms, and ngspice then errs by microamperes at the bond node. `make standin` therefore reruns the sign-off's own decks of the link bench with those two cards copied from the kit's file and their series resistance scaled as in the kit's ngspice library, and prints the least and greatest level at every corner and sample, and the greatest low level at the end of a low bit against a guide of 60 mV, a tenth of the swing. It then reruns the sign-off's corner decks of each planted fault the same way and fails unless the fault takes the least level below the swing band. The swing rows and the fault row carry `tool:` rows on the pending list that name it.
 
 `make layout` runs the Magic generators in `layout/` with the kit's device generators, so it needs Magic and the SKY130 kit under `$PDK_ROOT`. `make devices` needs the kit too, because it fails on a model name that the kit's ngspice libraries do not define. The benches run in ngspice, and the sign-off also uses netgen and KLayout. The tests need Python 3.11 or later with the packages listed in `pyproject.toml`.
 
