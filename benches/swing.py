@@ -39,9 +39,14 @@ def read_waves(path):
     if [name.lower() for name in header] != COLUMNS:
         raise MeasureError(f"{path}:1: columns {header}, expected {COLUMNS}")
 
+    return [list(column) for column in zip(*read_rows(path, lines, len(COLUMNS)))]
+
+
+def read_rows(path, lines, width, error=MeasureError):
+    """Rows of numbers after the header line, in time order."""
     # A file cut mid-row ends without a newline
     if lines[-1].strip():
-        raise MeasureError(f"{path}:{len(lines)}: last row has no line end")
+        raise error(f"{path}:{len(lines)}: last row has no line end")
 
     rows = []
     for number, line in enumerate(lines[1:], start=2):
@@ -51,16 +56,16 @@ def read_waves(path):
         try:
             values = [float(field) for field in fields]
         except ValueError:
-            raise MeasureError(f"{path}:{number}: not a number in '{line.strip()}'")
-        if len(values) != len(COLUMNS) or not all(math.isfinite(v) for v in values):
-            raise MeasureError(f"{path}:{number}: bad row '{line.strip()}'")
+            raise error(f"{path}:{number}: not a number in '{line.strip()}'") from None
+        if len(values) != width or not all(math.isfinite(v) for v in values):
+            raise error(f"{path}:{number}: bad row '{line.strip()}'")
         if rows and values[0] < rows[-1][0]:
-            raise MeasureError(f"{path}:{number}: time runs backwards")
+            raise error(f"{path}:{number}: time runs backwards")
         rows.append(values)
 
     if len(rows) < 2:
-        raise MeasureError(f"{path}: fewer than two rows")
-    return [list(column) for column in zip(*rows)]
+        raise error(f"{path}: fewer than two rows")
+    return rows
 
 
 def value_at(times, values, when):

@@ -18,11 +18,23 @@ import standin  # noqa: E402
 FIGURES = ("held_v", "peak_v", "first_bit_v", "after_50ns_v", "after_100ns_v")
 
 
-def run_corner(corner, signoff, cells, folder, cards):
-    body = (ROOT / "benches" / "study" / "longlow.sp").read_text().split("\n", 1)[1]
-    deck = f"longlow {corner}\n" + budget.header(signoff, corner, cards) + cells + "\n" + body
-    return budget.printed(budget.run_deck(folder, deck), FIGURES, folder / "run.log")
+# ---------------------------------------------------------------------------
+# One corner
+# ---------------------------------------------------------------------------
 
+def corner_deck(corner, signoff, cells, cards):
+    body = budget.read_text(ROOT / "benches" / "study" / "longlow.sp").split("\n", 1)[1]
+    return f"longlow {corner}\n" + budget.header(signoff, corner, cards) + cells + "\n" + body
+
+
+def run_corner(corner, signoff, cells, folder, cards):
+    log = budget.run_deck(folder, corner_deck(corner, signoff, cells, cards))
+    return budget.printed(log, FIGURES, folder / "run.log")
+
+
+# ---------------------------------------------------------------------------
+# Command line
+# ---------------------------------------------------------------------------
 
 def main():
     parser = argparse.ArgumentParser(description="high level after a long low run at the nine corners")
@@ -33,10 +45,10 @@ def main():
     args = parser.parse_args()
 
     try:
+        cells = budget.read_text(args.cells)
         out = args.out.resolve()
         out.mkdir(parents=True, exist_ok=True)
         cards = budget.stand_in_cards(args.signoff, out)
-        cells = args.cells.read_text()
         with concurrent.futures.ThreadPoolExecutor(max_workers=max(1, args.jobs)) as pool:
             jobs = {corner: pool.submit(run_corner, corner, args.signoff, cells, out / corner, cards)
                     for corner in budget.CORNERS}

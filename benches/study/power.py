@@ -21,41 +21,82 @@ FIGURES = ("p_link_uw", "p_ref_uw", "saving_pct")
 # Supply split of lsdown
 # ---------------------------------------------------------------------------
 
-def split_supply(cells, groups):
-    """Feed the chosen devices of lsdown from VDD through sources of their own.
-
-    A group is NAME=item,item: instance names, or net names prefixed by a
-    colon, which take every device with a terminal on one of those nets."""
+def parse_groups(groups):
+    """Groups as (name, instances, nets), from NAME=item,item texts."""
     parsed = []
     for text in groups:
         name, _, items = text.partition("=")
-        if not name or not items:
+        names = items.split(",")
+        if not re.fullmatch(r"\w+", name) or \
+                not all(re.fullmatch(r":?[^\s,:=]+", item) for item in names):
             raise budget.BudgetError(f"group '{text}' is not NAME=item,item")
-        parsed.append((name, items.split(",")))
+        if name in [earlier for earlier, _, _ in parsed]:
+            raise budget.BudgetError(f"group {name} given twice")
+        parsed.append((name,
+                       [item.lower() for item in names if not item.startswith(":")],
+                       [item[1:] for item in names if item.startswith(":")]))
+    return parsed
 
-    lines, inside, used = [], False, set()
+
+def split_supply(cells, groups, strict=False):
+    """Feed the chosen devices of lsdown from VDD through sources of their own.
+
+    A group is NAME=item,item: instance names, or net names prefixed by a
+    colon, which take every device with a terminal on one of those nets.
+    Groups that feed nothing from VDD are left out, or fail when strict."""
+    parsed = parse_groups(groups)
+    lines, inside, found, fed = [], False, 0, set()
     for line in cells.split("\n"):
         fields = line.split()
         if re.match(r"\.subckt\s+lsdown\b", line, re.IGNORECASE):
             inside = True
+            found += 1
         elif inside and re.match(r"\.ends", line, re.IGNORECASE):
-            lines += [f"vsplit_{name} VDD VDD_{name} 0" for name, _ in parsed if name in used]
+            lines += [f"vsplit_{name} VDD VDD_{name} 0" for name, _, _ in parsed if name in fed]
             inside = False
         elif inside and fields and fields[0][0] in "Xx" and "VDD" in fields[1:5]:
+            device = fields[0].lower()
             terminals = fields[1:5] if "fet" in line else fields[1:3]
-            for name, items in parsed:
-                if fields[0].lower() in [i.lower() for i in items if not i.startswith(":")] or \
-                        set(terminals) & {i[1:] for i in items if i.startswith(":")}:
-                    count = len(terminals)
-                    fields = [fields[0]] + [f"VDD_{name}" if value == "VDD" and k <= count else value
-                                            for k, value in enumerate(fields[1:], start=1)]
-                    line = " ".join(fields)
-                    used.add(name)
-                    break
+            owners = [(name, instances, nets) for name, instances, nets in parsed
+                      if device in instances or set(terminals) & set(nets)]
+            if len(owners) > 1:
+                raise budget.BudgetError(f"{fields[0]} is in groups {owners[0][0]} and {owners[1][0]}")
+            if owners:
+                name, instances, nets = owners[0]
+                if "VDD" not in terminals:
+                    raise budget.BudgetError(f"{fields[0]} of group {name} has no VDD terminal")
+                count = len(terminals)
+                fields = [fields[0]] + [f"VDD_{name}" if value == "VDD" and k <= count else value
+                                        for k, value in enumerate(fields[1:], start=1)]
+                line = " ".join(fields)
+                fed |= {name} | {(name, item) for item in instances if item == device}
+                fed |= {(name, ":" + net) for net in set(terminals) & set(nets)}
         lines.append(line)
     if inside:
         raise budget.BudgetError("no end of the lsdown subcircuit")
-    return "\n".join(lines), [name for name, _ in parsed if name in used]
+    if found != 1:
+        raise budget.BudgetError(f"{found} lsdown subcircuits in the netlist, expected 1")
+
+    # A misspelt item feeds nothing, so a strict caller fails on it
+    if strict:
+        for name, instances, nets in parsed:
+            for item in instances + [":" + net for net in nets]:
+                if (name, item) not in fed:
+                    raise budget.BudgetError(f"group {name}: {item} feeds no device of lsdown from VDD")
+    return "\n".join(lines), [name for name, _, _ in parsed if name in fed]
+
+
+def power_deck(deck, groups):
+    """The power bench after its title, with the average power of each group."""
+    body = deck.split("\n", 1)[1]
+    measures = "\n".join(f"meas tran i_{name} avg i(v.xdut.xdrv.vsplit_{name}) "
+                         f"from=1.85u to=1.95u" for name in groups)
+    scaled = "\n".join(f"let g_{name} = i_{name} * supply * 1e6" for name in groups)
+    echoes = "\n".join(f'echo "{name}_uw = $&g_{name}"' for name in groups)
+    body = budget.replace_once(body, "meas tran supply find v(VDD)  at=1.9u",
+                               "meas tran supply find v(VDD)  at=1.9u\n" + measures, "power.sp")
+    return budget.replace_once(body, 'echo "pad_peak_v = $&v_high"',
+                               'echo "pad_peak_v = $&v_high"\n' + scaled + "\n" + echoes, "power.sp")
 
 
 # ---------------------------------------------------------------------------
@@ -73,20 +114,12 @@ def main():
     args = parser.parse_args()
 
     try:
+        cells, groups = split_supply(budget.read_text(args.cells), args.group, strict=True)
+        deck = power_deck(budget.read_text(ROOT / "benches" / "study" / "power.sp"), groups)
         out = args.out.resolve()
         out.mkdir(parents=True, exist_ok=True)
         cards = budget.stand_in_cards(args.signoff, out)
 
-        cells, groups = split_supply(args.cells.read_text(), args.group)
-        deck = (ROOT / "benches" / "study" / "power.sp").read_text().split("\n", 1)[1]
-        measures = "\n".join(f"meas tran i_{name} avg i(v.xdut.xdrv.vsplit_{name}) "
-                             f"from=1.85u to=1.95u" for name in groups)
-        scaled = "\n".join(f"let g_{name} = i_{name} * supply * 1e6" for name in groups)
-        echoes = "\n".join(f'echo "{name}_uw = $&g_{name}"' for name in groups)
-        deck = deck.replace("meas tran supply find v(VDD)  at=1.9u",
-                            "meas tran supply find v(VDD)  at=1.9u\n" + measures)
-        deck = deck.replace('echo "pad_peak_v = $&v_high"',
-                            'echo "pad_peak_v = $&v_high"\n' + scaled + "\n" + echoes)
         text = f"power {args.corner}\n" + budget.header(args.signoff, args.corner, cards) + cells + "\n" + deck
         log = budget.run_deck(out, text)
         names = list(FIGURES) + [f"{group}_uw" for group in groups]
