@@ -298,7 +298,10 @@ attempt 6 unless they name attempt 7.
      - medium
      - Open. The mismatch rows are judged at tt only, where the 40 samples
        stay inside the band. Larger pair, loads and replica units would
-       widen the margin.
+       widen the margin. With the long high input of the link bench's
+       window, ten fixed-seed samples of the extracted attempt 7 give
+       0.542 V at the least at ss_hot and 0.679 V at fs_hot, seven of
+       ten above the band (swing study, section 5.2).
      - The mismatch rows of the sign-off and the stand-in.
    * - F-4
      - The static current is 16.4 uA at tt with the bond node high, of
@@ -557,6 +560,8 @@ the wiring to E-11. ``cells/lsdown.spice`` keeps attempt 7.
      - high
      - Open. Step 16 draws 125.83 uW (22.4 %). Every gate of the pulse
        path is counted in the power budget (swing study, section 8.5).
+       After layout, step 25 draws 181.86 uW at tt, a saving of -12.2 %
+       (section 8.7).
      - ``benches/study/power.py`` at tt, ff_hot and ss_cold, then the
        power bench.
    * - E-8

@@ -71,6 +71,11 @@ def test_no_groups_leave_the_netlist():
     assert power.split_supply(CELLS, []) == (CELLS, [])
 
 
+def test_flat_netlist_without_groups_passes():
+    flat = CELLS.replace(".subckt lsdown", ".subckt link", 1)
+    assert power.split_supply(flat, []) == (flat, [])
+
+
 # ---------------------------------------------------------------------------
 # Groups that must fail
 # ---------------------------------------------------------------------------

@@ -74,7 +74,8 @@ def split_supply(cells, groups, strict=False):
         lines.append(line)
     if inside:
         raise budget.BudgetError("no end of the lsdown subcircuit")
-    if found != 1:
+    # A flat extracted link has no lsdown, which is fine without groups
+    if parsed and found != 1:
         raise budget.BudgetError(f"{found} lsdown subcircuits in the netlist, expected 1")
 
     # A misspelt item feeds nothing, so a strict caller fails on it

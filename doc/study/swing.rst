@@ -313,6 +313,23 @@ extracted pad. The saving is 22.6 %, short of the 25 % that the
 specification asks, by 2.4 %, or 3.9 uW. The power row stays on the
 pending list with this figure.
 
+The same script on the extracted ``link`` and ``sigpad`` of commit b84cca4
+(attempt 7, the same cell), with the corner headers of the schematic decks
+of section 8, gives the savings of the following table. The tt figure
+repeats the one above to the hundredth of a microwatt.
+
+==========  ==========  ===============  ==========
+Corner      Link (uW)   Reference (uW)   Saving (%)
+==========  ==========  ===============  ==========
+tt          125.35      162.03           22.6
+ff_hot      147.58      178.69           17.4
+ss_cold     109.48      153.29           28.6
+==========  ==========  ===============  ==========
+
+The saving misses the specification's 25 % at tt and ff_hot. These runs
+have no supply groups, so the parts that draw more at ff_hot were not
+measured.
+
 Attempt 6 drew 120.2 uW (25.8 %) with its drive NMOS and M17 at
 L = 0.15 um. At L = 0.35 um the same drive strength needs about 2.3 times
 the width, and the widths of attempt 7 add about 4 um² of gate area in the
@@ -605,6 +622,12 @@ The planted fault of ``tests/faults/enable_inverter.patch``, extracted and
 run with this bench by ``benches/study/budget.py`` at ss_hot and sf_hot,
 gave a least level of 0.530 V at ss_hot and 0.558 V at sf_hot, so the fault
 is still caught with the long high input.
+
+The ten mismatch decks each at ss_hot and fs_hot of section 8.4 (seeds 101
+to 110), run the same way by ``benches/study/budget.py`` on the extracted
+attempt 7 with this bench, give a least level of 0.542 V at ss_hot, with no
+sample under the band, and a greatest level of 0.679 V at fs_hot, with seven
+of the ten samples above 0.660 V.
 
 6 Crossings
 ===========
@@ -1148,6 +1171,16 @@ larger decoupling of ``vb`` needs a faster start of the OTA as well (E-9).
 Doubling the transmission gate besides did not change that. At ff_hot the
 level creeps from 0.654 V
 to 0.667 V over a long low input after the pulse.
+
+The power of step 25 from ``python3 benches/study/power.py`` on its
+extracted ``link`` and the extracted ``sigpad``, under the 100 MHz square
+wave, is 181.86 uW at tt, 231.52 uW at ff_hot and 144.93 uW at ss_cold,
+against 162.03 uW, 178.69 uW and 153.29 uW for the tapered driver, a saving
+of -12.2 %, -29.6 % and 5.5 %. In the link bench the pulse of step 25 lasts
+about 4.5 ns at tt, which nearly fills the 5 ns half period of the square
+wave and makes an overlap of M16 and M17 likely (E-5), and at ff_hot the off
+M16 leaks through the strong followers (E-8). The power bench was not probed
+and has no supply groups here, so neither cause was measured.
 
 Step 25 misses the band at ss_cold (0.507 V) and ff_hot (0.667 V), where
 attempt 7 meets it with the stand-in (0.543 V and 0.651 V at the least and
