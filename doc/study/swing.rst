@@ -585,9 +585,10 @@ every corner, where a 0.5 us ramp left it up to 135 mV high at 1 us
 (ff_hot). A window from 1.0 us read the power-up sample 1.5 mV to 2 mV away
 from the one from 1.1 us and moved no other level by more than 0.1 mV (tt
 and ss_cold, ``benches/study/window.py --windows 0.1:1.1:2,0.1:1:2``).
-In paired runs on one core each, the new bench took 691 s over the nine
-corners against 663 s for the old one, and the waveform file grows from
-about 190 kB to about 780 kB.
+In the same scratch runs, paired on one core each, the new bench took 691 s
+over the nine corners against 663 s for the old one, and the waveform file
+grows from about 190 kB to about 780 kB. The runner of these scratch runs is
+not kept in the repository.
 
 ``python3 benches/standin.py`` on the sign-off's extracted decks of attempt
 7 with this bench, written by ``signoff sim signoff/link.toml link
@@ -609,15 +610,21 @@ fs_hot      0.648       0.639      0.667         0.128
 ==========  ==========  =========  ============  ========
 
 Attempt 7 misses ``swing_max`` at ff_cold, ff_hot, fs_cold and fs_hot, by up
-to 14 mV, which is finding F-1 of the design review table (section 4) in the sign-off
-bench: after the
-long low run of the bond node, ``hd`` has fallen to VSS, and its recharge on
-the first pulse kicks ``vb`` upwards by 32 mV at tt and 57 mV at ss_cold on
-schematic, which the OTA does not restore within the 160 ns of data. The
+to 14 mV, which is finding F-1 of the design review table (section 4) in
+the sign-off bench. In a scratch run of the new bench on the schematic
+decks with probes, after the long low run of the bond node ``hd`` has
+fallen to VSS, and its recharge on the first pulse kicks ``vb`` upwards by
+32 mV at tt and 57 mV at ss_cold, which the OTA does not restore within the
+160 ns of data. The
 low level at the end of a low bit reaches 0.219 V at ss_hot, against the
 60 mV of the guide. In the 40 samples at tt the least level is 0.592 V
 (tt_sample_24), the greatest 0.661 V (tt_sample_13), just above the band,
 and the greatest low level 0.056 V. The 49 runs took 969 s on 6 workers.
+The stand-in of the clean-clone CI run of commit d0dbe3c gave the same
+least and greatest levels within 0.1 mV and caught the planted fault at
+0.5299 V at ss_hot. In that run the sign-off's own clamp cards left ss_hot
+unfinished at the sign-off's 30-minute time-out and stopped 7 of 40
+samples.
 The planted fault of ``tests/faults/enable_inverter.patch``, extracted and
 run with this bench by ``benches/study/budget.py`` at ss_hot and sf_hot,
 gave a least level of 0.530 V at ss_hot and 0.558 V at sf_hot, so the fault
