@@ -7,7 +7,7 @@ PYTHON  ?= python3
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 ROOT    := $(CURDIR)
 
-.PHONY: all netlists layout devices signoff standin crossings static test check clean
+.PHONY: all netlists layout devices signoff standin longrun crossings static test check clean
 
 all: netlists layout signoff
 
@@ -49,19 +49,39 @@ signoff: netlists layout
 FAULTS := enable_inverter
 
 standin:
-	$(PYTHON) benches/standin.py
-	for fault in $(FAULTS); do \
+	$(call timed,standin-link,$(PYTHON) benches/standin.py)
+	$(call timed,standin-faults,for fault in $(FAULTS); do \
 	    $(PYTHON) benches/standin.py --fault $$fault --out build/standin_faults/$$fault || exit 1; \
-	done
+	done)
 
-check: test devices signoff
-	$(MAKE) standin
+# Every phase prints its time, which the run-time table of the swing study
+# reads from the log of .ci/run
+define timed
+	@echo "=== phase $(1)"; start=$$(date +%s); $(2) || exit $$?; \
+	    echo "=== phase $(1) took $$(( $$(date +%s) - start )) s"
+endef
 
-# Outside CI: the link bench at the crossings of the specification's ranges,
+check:
+	$(call timed,test,$(MAKE) --no-print-directory test)
+	$(call timed,devices,$(MAKE) --no-print-directory devices)
+	$(call timed,signoff,$(MAKE) --no-print-directory signoff)
+	$(call timed,standin,$(MAKE) --no-print-directory standin)
+	$(call timed,longrun,$(MAKE) --no-print-directory longrun)
+
+# Power-up, held level and 100 MHz toggling at the nine corners, and the
+# 10 us ramp at ss_cold and sf_cold, on the extracted link with the stand-in
+# diode cards, after a sign-off run, whose corner decks give the headers
+longrun: netlists layout
+	signoff extract signoff/link.toml link
+	$(PYTHON) benches/longrun.py --cells build/extracted/link.spice \
+	    --signoff build/signoff/link --out build/longrun
+
+# Outside CI: the link bench and the long-run bench at the crossings of the
+# specification's ranges, and the long-run bench in the 40 mismatch samples,
 # on the extracted link with the stand-in diode cards, after a sign-off run
 crossings: netlists layout
 	signoff extract signoff/link.toml link
-	$(PYTHON) benches/study/crossings.py build/extracted/link.spice
+	$(PYTHON) benches/study/crossings.py build/extracted/link.spice --longrun
 
 # Outside CI: static VDD current of the extracted link with the bond node
 # high and low, after a sign-off run, whose corner decks give the headers

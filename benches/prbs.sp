@@ -50,8 +50,11 @@ afeedback  [q6 q7]  d1  exclusive
 
 * The data cross mid-swing upwards at window_start and downwards at
 * window_end, so each step leads by half an edge. The window is empty unless
-* window_end lies after window_start.
-vopen    opening  0  pwl({window_start - edge/2 - 5p} 0 {window_start - edge/2 + 5p} 1)
+* window_end lies after window_start. A window_start of zero opens it from
+* time zero, so the operating point sees the data high.
+.param open_level = {window_start > 0 ? 0 : 1}
+.param open_at    = {max(window_start - edge/2 - 5p, 1p)}
+vopen    opening  0  pwl(0 {open_level} {open_at} {open_level} {open_at + 10p} 1)
 vclose   closing  0  pwl({window_end - edge/2 - 5p} 0 {window_end - edge/2 + 5p} 1)
 aedges   [opening closing]  [opened closed]  threshold
 awindow  [opened ~closed]  window  both

@@ -24,7 +24,7 @@ CARDS = {
     "sky130_fd_pr__diode_pw2nd_05v5": 981,
 }
 DIODE_FILE = "models_diodes.spice"
-FIGURES    = ("powerup_v", "swing_min_v", "swing_max_v", "droop_mv", "levels_low_max_v")
+FIGURES    = ("held_v", "swing_min_v", "swing_max_v", "droop_mv", "levels_low_max_v")
 
 # Low level guide at the end of a low bit, a tenth of the swing
 LOW_GUIDE  = 0.060
@@ -152,7 +152,7 @@ def run_one(source, target, cards, spiceinit, post):
     target.mkdir(parents=True)
     for item in source.iterdir():
         if item.is_file() and item.suffix in (".spice", ".sp", ".txt", ".data") \
-                and item.name not in ("run.sp", "link_waves.txt"):
+                and item.name not in ("run.sp", "link_waves.txt", "link_held.txt"):
             shutil.copy2(item, target / item.name)
     (target / "run.sp").write_text(deck)
     shutil.copy2(spiceinit, target / ".spiceinit")
@@ -222,11 +222,11 @@ def fault_caught(results, limits):
 
 def report(results, limits, kinds=("corner", "sample")):
     lines = []
-    head = (f"{'run':<14} {'power-up V':>10} {'least V':>9} {'greatest V':>10} {'droop mV':>9} "
+    head = (f"{'run':<14} {'held V':>10} {'least V':>9} {'greatest V':>10} {'droop mV':>9} "
             f"{'low V':>7}  verdict")
     lines += [head, "-" * len(head)]
     for name, _, figures in results:
-        lines.append(f"{name:<14} {figures['powerup_v']:>10.4f} {figures['swing_min_v']:>9.4f} "
+        lines.append(f"{name:<14} {figures['held_v']:>10.4f} {figures['swing_min_v']:>9.4f} "
                      f"{figures['swing_max_v']:>10.4f} {figures['droop_mv']:>9.2f} "
                      f"{figures['levels_low_max_v']:>7.4f}  "
                      f"{verdict(figures['swing_min_v'], figures['swing_max_v'], limits)}")

@@ -5,20 +5,21 @@
 
 import math
 import os
+import re
 import sys
 
 # ---------------------------------------------------------------------------
 # Bit timing shared with benches/link.sp
 # ---------------------------------------------------------------------------
 
-WAVES        = "link_waves.txt"
-COLUMNS      = ["time", "v(pad)", "v(in)", "v(vdd)"]
-WINDOW_START = 1.1e-6
-START        = 2.0e-6
-UNIT         = 5.0e-9
-BITS         = 32
-LEAD         = 0.1e-9
-TOLERANCE    = 0.2e-9
+WAVES     = "link_waves.txt"
+HELD      = "link_held.txt"
+COLUMNS   = ["time", "v(pad)", "v(in)", "v(vdd)"]
+START     = 20.0e-9
+UNIT      = 5.0e-9
+BITS      = 32
+LEAD      = 0.1e-9
+TOLERANCE = 0.2e-9
 
 
 class MeasureError(Exception):
@@ -29,17 +30,41 @@ class MeasureError(Exception):
 # Waveform file
 # ---------------------------------------------------------------------------
 
-def read_waves(path):
+def read_waves(path, columns=COLUMNS, error=MeasureError):
     if not os.path.isfile(path):
-        raise MeasureError(f"{path}: no such file")
+        raise error(f"{path}: no such file")
     with open(path) as handle:
         lines = handle.read().split("\n")
 
     header = lines[0].split()
-    if [name.lower() for name in header] != COLUMNS:
-        raise MeasureError(f"{path}:1: columns {header}, expected {COLUMNS}")
+    if [name.lower() for name in header] != columns:
+        raise error(f"{path}:1: columns {header}, expected {columns}")
 
-    return [list(column) for column in zip(*read_rows(path, lines, len(COLUMNS)))]
+    return [list(column) for column in zip(*read_rows(path, lines, len(columns), error))]
+
+
+def read_held(path, name="held_v", what="held level", error=MeasureError):
+    """Pad level of an operating point, with the plot that made it."""
+    if not os.path.isfile(path):
+        raise error(f"{path}: no such file, so no {what}")
+    with open(path) as handle:
+        lines = [line.strip() for line in handle.read().split("\n") if line.strip()]
+    if len(lines) != 2:
+        raise error(f"{path}: {len(lines)} lines, expected the plot and the {what}")
+    plot = lines[0].split()
+    if len(plot) != 2 or plot[0] != "plot" or not re.fullmatch(r"op\d+", plot[1]):
+        raise error(f"{path}:1: '{lines[0]}' is not an operating point plot, "
+                    f"so the operating point did not converge")
+    label, _, value = lines[1].partition("=")
+    if label.strip() != name:
+        raise error(f"{path}:2: cannot read '{lines[1]}'")
+    try:
+        level = float(value)
+    except ValueError:
+        raise error(f"{path}:2: not a number in '{lines[1]}'") from None
+    if not math.isfinite(level):
+        raise error(f"{path}:2: not finite in '{lines[1]}'")
+    return level
 
 
 def read_rows(path, lines, width, error=MeasureError):
@@ -103,14 +128,15 @@ def input_edges(times, data, supply):
     return edges
 
 
-def check_window(edges):
-    """The input edges of the data bits, after the one edge of the window."""
+def check_lead(times, data, supply, edges):
+    """The input is high from the operating point until the data start."""
+    if supply[0] <= 0 or data[0] < 0.5 * supply[0]:
+        raise MeasureError("the input is not high at the operating point")
     early = [edge for edge in edges if edge < START - TOLERANCE]
-    if len(early) != 1 or abs(early[0] - WINDOW_START) > TOLERANCE:
-        found = ", ".join(f"{edge:.4e} s" for edge in early) or "none"
-        raise MeasureError(f"the input is not high through the window from {WINDOW_START:.4e} s "
-                           f"to {START:.4e} s (edges before the data: {found})")
-    return edges[1:]
+    if early:
+        found = ", ".join(f"{edge:.4e} s" for edge in early)
+        raise MeasureError(f"the input is not high from the operating point to {START:.4e} s "
+                           f"(edges before the data: {found})")
 
 
 def check_grid(edges):
@@ -131,24 +157,21 @@ def check_grid(edges):
 # Settled levels and droop
 # ---------------------------------------------------------------------------
 
-def measure(times, pad, data, supply):
+def measure(times, pad, data, supply, held):
     end = START + BITS * UNIT
-    before = WINDOW_START - LEAD
-    if times[0] > before:
-        raise MeasureError(f"file starts at {times[0]:.4e} s, after the power-up sample")
+    if times[0] != 0:
+        raise MeasureError(f"file starts at {times[0]:.4e} s, not at the operating point")
     if times[-1] < end - 1e-12:
         bits = max(0, math.floor((times[-1] - START) / UNIT))
         raise MeasureError(f"file ends at {times[-1]:.4e} s, {bits} of {BITS} bits")
 
-    # Power-up sample, the long high input, then a low first bit
-    if value_at(times, data, before) > 0.5 * value_at(times, supply, before):
-        raise MeasureError("the input is not low at the end of the power-up hold")
-    edges = check_window(input_edges(times, data, supply))
+    # Input high from the operating point, then a low first bit
+    edges = input_edges(times, data, supply)
+    check_lead(times, data, supply, edges)
     first = START + 0.5 * UNIT
     if value_at(times, data, first) > 0.5 * value_at(times, supply, first):
         raise MeasureError("the input is not low on the first data bit")
     check_grid(edges)
-    powerup = value_at(times, pad, before)
 
     high_levels = []
     low_levels = []
@@ -180,14 +203,20 @@ def measure(times, pad, data, supply):
 
     levels = dict(high_levels)
     droop = levels[best_start + best_length - 1] - levels[best_start]
-    settled = [powerup] + [level for _, level in high_levels]
+    settled = [held] + [level for _, level in high_levels]
     return {
-        "powerup_v":        f"{powerup:.5f}",
+        "held_v":           f"{held:.5f}",
         "swing_min_v":      f"{min(settled):.5f}",
         "swing_max_v":      f"{max(settled):.5f}",
         "droop_mv":         f"{droop * 1e3:.3f}",
         "levels_low_max_v": f"{max(level for _, level in low_levels):.5f}",
     }
+
+
+def measure_folder(folder):
+    """Figures of one run folder, from its waves and its held level."""
+    held = read_held(os.path.join(folder, HELD))
+    return measure(*read_waves(os.path.join(folder, WAVES)), held)
 
 
 # ---------------------------------------------------------------------------
@@ -200,7 +229,7 @@ def main():
         print("swing.py: SIGNOFF_DIR is not set", file=sys.stderr)
         return 1
     try:
-        figures = measure(*read_waves(os.path.join(folder, WAVES)))
+        figures = measure_folder(folder)
     except MeasureError as error:
         print(f"swing.py: {error}", file=sys.stderr)
         return 1

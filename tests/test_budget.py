@@ -30,22 +30,23 @@ PATTERN = "0010000000" + "1" + "0" * 21
 SINGLE  = "001" + "0" * 29
 FIRST   = dict(peak=0.75, rise=1.25, off=1.6)
 SECOND  = dict(peak=0.66, rise=1.65, off=2.3)
-LEVELS  = {"powerup_v": "0.58000", "swing_min_v": "0.58000", "swing_max_v": "0.60000"}
+LEVELS  = {"held_v": "0.58000", "swing_min_v": "0.58000", "swing_max_v": "0.60000"}
 
 
 # ---------------------------------------------------------------------------
 # Synthetic run folders
 # ---------------------------------------------------------------------------
 
-def run_folder(folder, charges, pattern=PATTERN, target=0.6, powerup=0.58):
-    """Link and probe waves of straight segments, charges as bit: shape."""
-    # The pad stays at its power-up level through the high window, so that
-    # bit 0 is no charge from a low pad and only the named bits are
-    opened = swing.WINDOW_START
-    pad = {opened - 100 * NS: powerup, swing.START: powerup}
-    data = {opened - 100 * NS: 0.0, opened - 0.05 * NS: 0.0, opened + 0.05 * NS: VDD}
-    gate = {opened - 100 * NS: VDD}
-    level, previous = powerup, "1"
+def run_folder(folder, charges, pattern=PATTERN, target=0.6, held=0.58, lead=None):
+    """Waves of straight segments from the operating point, charges as bit: shape."""
+    # The pad stays at the held level until the data start unless a lead
+    # level is given, so that bit 0 is no charge from a low pad and only the
+    # named bits are
+    lead = held if lead is None else lead
+    pad = {0.0: lead, swing.START: lead}
+    data = {0.0: VDD}
+    gate = {0.0: VDD}
+    level, previous = lead, "1"
     for k, bit in enumerate(pattern):
         edge = swing.START + k * swing.UNIT
         if bit != previous:
@@ -72,6 +73,7 @@ def run_folder(folder, charges, pattern=PATTERN, target=0.6, powerup=0.58):
     folder.mkdir(parents=True, exist_ok=True)
     write(folder / "link_waves.txt", "time v(pad) v(in) v(VDD)", waves)
     write(folder / "probe_waves.txt", "time " + " ".join(f"v({probe})" for probe in PROBES), probes)
+    (folder / "link_held.txt").write_text(f"plot op1\nheld_v = {held:.10e}\n")
     return folder
 
 
@@ -204,7 +206,7 @@ def test_no_crossing_gives_none():
 def test_terms_by_hand(tmp_path):
     # 0 to 0.75 V in 1.25 ns passes 0.6 V at 1.00 ns, and the gate is back at 1.6 ns
     figures, terms = budget.measure(run_folder(tmp_path / "tt", {3: FIRST}, SINGLE), PROBES)
-    assert figures["powerup_v"] == "0.58000"
+    assert figures["held_v"] == "0.58000"
     assert [entry["bit"] for entry in terms] == [3]
     assert terms[0]["trip_ns"] == pytest.approx(1.00, abs=1e-6)
     assert terms[0]["loop_ns"] == pytest.approx(0.60, abs=1e-6)
@@ -224,6 +226,23 @@ def test_worst_terms_in_both_orders(tmp_path, charges):
     assert (row["held"], row["least"], row["great"]) == pytest.approx((0.58, 0.58, 0.60))
 
 
+def test_first_bit_charges_from_a_low_lead(tmp_path):
+    # The input is high from the operating point, so the pad is low before bit 0
+    folder = run_folder(tmp_path / "tt", {0: SECOND, 3: FIRST}, SINGLE, lead=0.0)
+    _, terms = budget.measure(folder, PROBES)
+    assert [entry["bit"] for entry in terms] == [0, 3]
+    assert terms[0]["trip_ns"] == pytest.approx(1.50, abs=1e-6)
+    assert terms[1]["trip_ns"] == pytest.approx(1.00, abs=1e-6)
+
+
+@pytest.mark.parametrize("held, least, great", [(0.58, 0.58, 0.60), (0.62, 0.60, 0.62)])
+def test_held_level_below_and_above_the_bits(tmp_path, held, least, great):
+    # Every pad-high bit settles at 0.6 V, so only the held level moves the least or greatest
+    folder = run_folder(tmp_path / "tt", {3: FIRST, 11: SECOND}, held=held, lead=0.6)
+    row = budget.worst(*budget.measure(folder, PROBES))
+    assert (row["held"], row["least"], row["great"]) == pytest.approx((held, least, great))
+
+
 def test_target_never_reached_is_shown(tmp_path):
     folder = run_folder(tmp_path / "tt", {3: FIRST, 11: SECOND}, target=0.8)
     row = budget.worst(*budget.measure(folder, PROBES))
@@ -240,6 +259,44 @@ def test_missing_link_waves_fail(tmp_path):
     folder = run_folder(tmp_path / "tt", {3: FIRST})
     (folder / "link_waves.txt").unlink()
     with pytest.raises(budget.BudgetError, match="no such file"):
+        budget.measure(folder, PROBES)
+
+
+def test_missing_held_level_fails(tmp_path):
+    folder = run_folder(tmp_path / "tt", {3: FIRST})
+    (folder / "link_held.txt").unlink()
+    with pytest.raises(budget.BudgetError, match="no held level"):
+        budget.measure(folder, PROBES)
+
+
+@pytest.mark.parametrize("text, message", [
+    ("plot op1\nheld_v = 5.8x000e-01\n", "not a number"),
+    ("plot op1\nheld_v = nan\n", "not finite"),
+    ("plot tran1\nheld_v = 5.8e-01\n", "did not converge"),
+    ("plot op1\n", "expected the plot and the held level"),
+])
+def test_garbled_held_level_fails(tmp_path, text, message):
+    folder = run_folder(tmp_path / "tt", {3: FIRST})
+    (folder / "link_held.txt").write_text(text)
+    with pytest.raises(budget.BudgetError, match=message):
+        budget.measure(folder, PROBES)
+
+
+def test_waves_after_the_operating_point_fail(tmp_path):
+    folder = run_folder(tmp_path / "tt", {3: FIRST})
+    lines = (folder / "link_waves.txt").read_text().split("\n")
+    (folder / "link_waves.txt").write_text("\n".join(lines[:1] + lines[2:]))
+    with pytest.raises(budget.BudgetError, match="not at the operating point"):
+        budget.measure(folder, PROBES)
+
+
+def test_input_low_at_the_operating_point_fails(tmp_path):
+    folder = run_folder(tmp_path / "tt", {3: FIRST})
+    lines = (folder / "link_waves.txt").read_text().split("\n")
+    fields = lines[1].split()
+    lines[1] = " ".join(fields[:2] + [f"{0.0: .10e}"] + fields[3:]) + " "
+    (folder / "link_waves.txt").write_text("\n".join(lines))
+    with pytest.raises(budget.BudgetError, match="not high at the operating point"):
         budget.measure(folder, PROBES)
 
 
@@ -332,8 +389,15 @@ def test_missing_kit_file_fails(tmp_path):
 
 def test_bench_writes_the_probes():
     body = budget.bench_body(PROBES)
-    assert body.count("wrdata probe_waves.txt v(xdut.xdrv.tgt) v(xdut.xdrv.g16)") == 1
-    assert ".include prbs.sp" not in body
+    probes = "wrdata probe_waves.txt v(xdut.xdrv.tgt) v(xdut.xdrv.g16)"
+    assert body.count(probes) == 1
+    assert ".include prbs.sp" not in body and ".subckt prbs7 data" in body
+
+    # The probes come from the transient run, before the held operating point
+    held = ['echo "plot $curplot" > link_held.txt', "print held_v >> link_held.txt"]
+    assert all(body.count(line) == 1 for line in held)
+    order = [body.index(text) for text in ("\nrun\n", probes, "alter ein gain=0", *held)]
+    assert order == sorted(order)
 
 
 def test_bench_without_its_wave_line_fails(tmp_path, monkeypatch):
@@ -344,6 +408,17 @@ def test_bench_without_its_wave_line_fails(tmp_path, monkeypatch):
         (tmp_path / "benches" / name).write_text(text)
     monkeypatch.setattr(budget, "ROOT", tmp_path)
     with pytest.raises(budget.BudgetError, match="0 lines 'wrdata link_waves.txt"):
+        budget.bench_body(PROBES)
+
+
+def test_bench_with_two_source_includes_fails(tmp_path, monkeypatch):
+    (tmp_path / "benches").mkdir()
+    for name in ("link.sp", "prbs.sp"):
+        text = (ROOT / "benches" / name).read_text()
+        text = text.replace(".include prbs.sp", ".include prbs.sp\n.include prbs.sp")
+        (tmp_path / "benches" / name).write_text(text)
+    monkeypatch.setattr(budget, "ROOT", tmp_path)
+    with pytest.raises(budget.BudgetError, match="2 lines '.include prbs.sp'"):
         budget.bench_body(PROBES)
 
 

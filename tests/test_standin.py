@@ -19,6 +19,7 @@ LIMITS = CASES / "standin_limits.toml"
 
 sys.path.insert(0, str(ROOT / "benches"))
 import standin  # noqa: E402
+import swing    # noqa: E402
 
 spec = importlib.util.spec_from_file_location("swing_cases", ROOT / "tests" / "test_swing.py")
 swing_cases = importlib.util.module_from_spec(spec)
@@ -36,7 +37,9 @@ def pwl(times, values):
     return f"pwl({points})"
 
 
-def deck(high=None, waves=True, include=True, extra=""):
+def deck(high=None, held=0.600, waves=True, include=True, extra=""):
+    """A run deck that writes its waves and, unless held is None, a held level
+    from an operating point as the link bench does."""
     rows = swing_cases.waves(high=high or {})
     times, pad, data = rows[:, 0], rows[:, 1], rows[:, 2]
     lines = ["* run at tt, 1.2 V, 27 C"]
@@ -47,8 +50,9 @@ def deck(high=None, waves=True, include=True, extra=""):
         f"vpad pad 0 {pwl(times, pad)}",
         f"vin in 0 {pwl(times, data)}",
         "vdd VDD 0 1.2",
+        f"vheld held 0 {held if held is not None else 0}",
         extra,
-        ".tran 1n 2.16u 1u 1n",
+        ".tran 1n 185n 0 1n",
         ".control",
         "set wr_singlescale",
         "set wr_vecnames",
@@ -56,6 +60,11 @@ def deck(high=None, waves=True, include=True, extra=""):
     ]
     if waves:
         lines.append("wrdata link_waves.txt v(pad) v(in) v(VDD)")
+    if held is not None:
+        lines += ["op",
+                  "let held_v = v(held)",
+                  'echo "plot $curplot" > link_held.txt',
+                  "print held_v >> link_held.txt"]
     lines += [".endc", ".end", ""]
     return "\n".join(lines)
 
@@ -107,8 +116,9 @@ def test_replays_every_run(tmp_path):
     assert "continuous/models_diodes.spice" not in rerun
 
 
-def test_band_miss_is_printed_not_failed(tmp_path):
-    decks = normal_decks(hot=deck(high={23: 0.6605}))
+@pytest.mark.parametrize("changed", [dict(high={23: 0.6605}), dict(held=0.6605)])
+def test_band_miss_is_printed_not_failed(tmp_path, changed):
+    decks = normal_decks(hot=deck(**changed))
     result, _ = run_main(tmp_path, folder(tmp_path, decks))
     assert result.returncode == 0, result.stderr
     assert re.search(r"greatest 0\.6605 V at hot .*MISS", result.stdout)
@@ -125,7 +135,8 @@ def test_missing_run_folder(tmp_path):
 @pytest.mark.parametrize("run, changed, message", [
     ("hot", dict(include=False), "0 includes of models_diodes.spice"),
     ("tt_sample_1", dict(extra="xbad pad in nosuchcell"), "tt_sample_1: "),
-    ("tt", dict(waves=False), "no such file"),
+    ("tt", dict(waves=False), "link_waves.txt: no such file"),
+    ("hot", dict(held=None), "link_held.txt: no such file, so no held level"),
 ])
 def test_bad_run_fails(tmp_path, run, changed, message):
     decks = normal_decks(**{run: deck(**changed)})
@@ -138,11 +149,19 @@ def test_garbled_waveform_file(tmp_path):
     garbled = deck().replace(
         "wrdata link_waves.txt v(pad) v(in) v(VDD)",
         'echo "time v(pad) v(in) v(vdd)" > link_waves.txt\n'
-        'echo "1.9e-6 0.6 x 1.2" >> link_waves.txt\n'
-        'echo "2.2e-6 0.6 0 1.2" >> link_waves.txt')
+        'echo "0 0.6 x 1.2" >> link_waves.txt\n'
+        'echo "185e-9 0.6 0 1.2" >> link_waves.txt')
     result, _ = run_main(tmp_path, folder(tmp_path, normal_decks(hot=garbled)))
     assert result.returncode != 0
     assert "not a number" in result.stderr
+
+
+def test_garbled_held_file(tmp_path):
+    garbled = deck().replace("print held_v >> link_held.txt",
+                             'echo "held_v: 0.6" >> link_held.txt')
+    result, _ = run_main(tmp_path, folder(tmp_path, normal_decks(tt=garbled)))
+    assert result.returncode != 0
+    assert "link_held.txt:2: cannot read 'held_v: 0.6'" in result.stderr
 
 
 def test_missing_spiceinit(tmp_path):
@@ -150,6 +169,46 @@ def test_missing_spiceinit(tmp_path):
     (signoff / "spice" / ".spiceinit").unlink()
     result, _ = run_main(tmp_path, signoff)
     assert result.returncode != 0 and ".spiceinit: missing" in result.stderr
+
+
+# ---------------------------------------------------------------------------
+# Files of a run folder
+# ---------------------------------------------------------------------------
+
+POST = [sys.executable, "benches/swing.py"]
+
+
+def stale_run(tmp_path, text):
+    """One run folder whose deck is text, beside waves and a held level of
+    0.5 V left over from an earlier run."""
+    signoff = folder(tmp_path, {"tt": text})
+    source = signoff / "spec" / "link" / "tt"
+    swing_cases.write(source, swing_cases.waves(), held=0.500)
+    cards = tmp_path / "models_diodes.spice"
+    cards.write_text("* stand-in cards\n")
+    return source, tmp_path / "out" / "tt", cards, signoff / "spice" / ".spiceinit"
+
+
+def test_stale_held_level_is_not_copied(tmp_path):
+    source, target, cards, spiceinit = stale_run(tmp_path, deck(held=None))
+    with pytest.raises(standin.StandinError, match="link_held.txt: no such file, so no held level"):
+        standin.run_one(source, target, cards, spiceinit, POST)
+    assert not (target / "link_held.txt").exists()
+    assert (target / "cells.spice").is_file()
+
+
+def test_stale_waves_are_not_copied(tmp_path):
+    source, target, cards, spiceinit = stale_run(tmp_path, deck(waves=False))
+    with pytest.raises(standin.StandinError, match="link_waves.txt: no such file"):
+        standin.run_one(source, target, cards, spiceinit, POST)
+
+
+def test_held_level_of_the_rerun(tmp_path):
+    source, target, cards, spiceinit = stale_run(tmp_path, deck(held=0.604))
+    figures = standin.run_one(source, target, cards, spiceinit, POST)
+    assert figures["held_v"] == 0.604
+    assert (target / "link_held.txt").read_text() == "plot op1\nheld_v = 6.040000e-01\n"
+    assert "held_v = 5.0" in (source / "link_held.txt").read_text()
 
 
 # ---------------------------------------------------------------------------
@@ -177,13 +236,26 @@ def test_two_diode_includes():
         standin.rewrite_deck(text, Path("/x/models_diodes.spice"))
 
 
-@pytest.mark.parametrize("text", ["swing_min_v = 0.6\nswing_max_v = 0.6\ndroop_mv = 1\n",
-                                  "powerup_v = 0.6\nswing_min_v = 0.6x\nswing_max_v = 0.6\ndroop_mv = 1\n",
-                                  "powerup_v = 0.6\nswing_min_v: 0.6\nswing_max_v = 0.6\ndroop_mv = 1\n",
-                                  "powerup_v = 0.6\nswing_min_v = nan\nswing_max_v = 0.6\ndroop_mv = 1\n"])
-def test_bad_figure_lines(text):
-    with pytest.raises(standin.StandinError):
+REST = "droop_mv = 1\nlevels_low_max_v = 0.01\n"
+
+
+@pytest.mark.parametrize("text, message", [
+    ("swing_min_v = 0.6\nswing_max_v = 0.6\n" + REST,                   "no figure held_v"),
+    ("powerup_v = 0.6\nswing_min_v = 0.6\nswing_max_v = 0.6\n" + REST, "no figure held_v"),
+    ("held_v = 0.6\nswing_min_v = 0.6x\nswing_max_v = 0.6\n" + REST,   "not a number"),
+    ("held_v = 0.6\nswing_min_v: 0.6\nswing_max_v = 0.6\n" + REST,     "cannot read"),
+    ("held_v = nan\nswing_min_v = 0.6\nswing_max_v = 0.6\n" + REST,    "not finite"),
+    ("held_v = 0.6\nswing_min_v = nan\nswing_max_v = 0.6\n" + REST,    "not finite"),
+])
+def test_bad_figure_lines(text, message):
+    with pytest.raises(standin.StandinError, match=message):
         standin.read_figures(text, "post.log")
+
+
+def test_figure_lines_read():
+    text = "held_v = 0.61944\nswing_min_v = 0.6\nswing_max_v = 0.62\n" + REST
+    figures = standin.read_figures(text, "post.log")
+    assert figures["held_v"] == 0.61944 and figures["levels_low_max_v"] == 0.01
 
 
 # ---------------------------------------------------------------------------
@@ -214,7 +286,7 @@ def test_greatest_low_in_both_orders(first, second, expected):
 
 @pytest.mark.parametrize("low, word", [(0.0599, "met"), (0.0601, "MISS")])
 def test_low_guide_just_inside_and_past(low, word):
-    figures = {"powerup_v": 0.6, "swing_min_v": 0.6, "swing_max_v": 0.6, "droop_mv": 0.0,
+    figures = {"held_v": 0.6, "swing_min_v": 0.6, "swing_max_v": 0.6, "droop_mv": 0.0,
                "levels_low_max_v": low}
     text = standin.report([("a", "corner", figures)], LIMIT_VALUES, ("corner",))
     assert f"low      {low:.4f} V at a" in text
@@ -222,7 +294,7 @@ def test_low_guide_just_inside_and_past(low, word):
 
 
 def test_no_low_figure_fails():
-    text = "powerup_v = 0.6\nswing_min_v = 0.6\nswing_max_v = 0.6\ndroop_mv = 1\n"
+    text = "held_v = 0.6\nswing_min_v = 0.6\nswing_max_v = 0.6\ndroop_mv = 1\n"
     with pytest.raises(standin.StandinError, match="no figure levels_low_max_v"):
         standin.read_figures(text, "post.log")
 
@@ -232,6 +304,22 @@ def test_no_low_figure_fails():
                                                        (0.6000, 0.6601, "MISS")])
 def test_limits_just_inside_and_past(least, greatest, expected):
     assert standin.verdict(least, greatest, LIMIT_VALUES) == expected
+
+
+@pytest.mark.parametrize("held, expected", [(0.5401, "met"), (0.5399, "MISS"),
+                                             (0.6599, "met"), (0.6601, "MISS")])
+def test_held_level_just_inside_and_past(held, expected):
+    rows = swing_cases.waves()
+    figures = swing.measure(*(list(column) for column in rows.T), held)
+    figures = {name: float(value) for name, value in figures.items()}
+    assert figures["held_v"] == held
+    assert standin.verdict(figures["swing_min_v"], figures["swing_max_v"],
+                           LIMIT_VALUES) == expected
+    text = standin.report([("a", "corner", figures)], LIMIT_VALUES, ("corner",))
+    row = text.splitlines()[2]
+    assert row.split()[:2] == ["a", f"{held:.4f}"] and row.endswith(f"  {expected}")
+    side = "least   " if held < 0.6 else "greatest"
+    assert re.search(rf"{side} {held:.4f} V at a .* {expected}\n", text)
 
 
 def test_margins_as_share_of_band():
@@ -335,7 +423,7 @@ def test_held_level_against_divider_solution(tmp_path):
     netlists = [(tmp_path / "netlist" / f"{cell}.spice").read_text()
                 for cell in ("lsdown", "sigpad", "link")]
 
-    # Link bench at tt, the held level before the first data edge
+    # Link bench at tt, the held level from its second operating point
     bench = tmp_path / "bench"
     bench.mkdir()
     body = (ROOT / "benches" / "link.sp").read_text().split("\n", 1)[1]
@@ -344,7 +432,8 @@ def test_held_level_against_divider_solution(tmp_path):
     measure = subprocess.run([sys.executable, "benches/swing.py"], cwd=ROOT, capture_output=True,
                              text=True, env=dict(os.environ, SIGNOFF_DIR=str(bench)))
     assert measure.returncode == 0, measure.stderr
-    held = float(re.search(r"^powerup_v = (\S+)", measure.stdout, re.MULTILINE).group(1))
+    assert (bench / "link_held.txt").read_text().startswith("plot op")
+    held = float(re.search(r"^held_v = (\S+)", measure.stdout, re.MULTILINE).group(1))
 
     # DC solution of the target divider alone, whose tap the replica loop
     # copies onto the bond node
@@ -374,16 +463,18 @@ def run_fault(tmp_path, signoff, name="enable_inverter"):
     return result
 
 
-def test_fault_just_past_the_limit_is_caught(tmp_path):
-    decks = {"tt": deck(high={3: 0.571}), "hot": deck(high={3: 0.5399})}
+@pytest.mark.parametrize("changed", [dict(high={3: 0.5399}), dict(held=0.5399)])
+def test_fault_just_past_the_limit_is_caught(tmp_path, changed):
+    decks = {"tt": deck(high={3: 0.571}), "hot": deck(**changed)}
     result = run_fault(tmp_path, fault_folder(tmp_path, decks))
     assert result.returncode == 0, result.stderr
     assert "fault enable_inverter: least 0.5399 V at hot against 0.540 V, caught" in result.stdout
     assert "sample rows" not in result.stdout
 
 
-def test_fault_just_inside_the_limit_fails(tmp_path):
-    decks = {"tt": deck(high={3: 0.571}), "hot": deck(high={3: 0.5401})}
+@pytest.mark.parametrize("changed", [dict(high={3: 0.5401}), dict(held=0.5401)])
+def test_fault_just_inside_the_limit_fails(tmp_path, changed):
+    decks = {"tt": deck(high={3: 0.571}), "hot": deck(**changed)}
     result = run_fault(tmp_path, fault_folder(tmp_path, decks))
     assert result.returncode != 0
     assert "NOT caught" in result.stdout

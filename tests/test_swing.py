@@ -12,13 +12,12 @@ import pytest
 
 ROOT    = pathlib.Path(__file__).resolve().parents[1]
 SCRIPT  = ROOT / "benches" / "swing.py"
-WINDOW  = 1.1e-6
-START   = 2.0e-6
+START   = 20.0e-9
 UNIT    = 5.0e-9
 BITS    = 32
+END     = START + BITS * UNIT
 VDD     = 1.2
 RAMP    = 0.1e-9
-LEAD    = 0.1e-9
 PATTERN = "00101010111111100000010000011000"
 
 # Bits 15 to 20 are the longest pad-high run, bits 22 to 26 the next
@@ -30,21 +29,20 @@ SECOND  = range(22, 27)
 # Synthetic bench output
 # ---------------------------------------------------------------------------
 
-def waves(pattern=PATTERN, high=None, low=None, powerup=0.600, shift=0.0,
-          end=START + BITS * UNIT, begin=WINDOW - 100e-9, toggles=(WINDOW, START)):
+def waves(pattern=PATTERN, high=None, low=None, shift=0.0, end=END, begin=0.0,
+          initial="1", toggles=(START,), lead_level=0.002, supply=((0.0, VDD),)):
     """Rows of time, pad, input and supply for one pattern.
 
-    The input starts low at begin and toggles at each time in toggles, which
-    by default make the high window before the data."""
+    The input starts at the initial level at begin and toggles at each time
+    in toggles, which by default ends the high lead with the low first bit."""
     high = high or {}
     low = low or {}
     levels = [low.get(k, 0.002) if bit == "1" else high.get(k, 0.600)
               for k, bit in enumerate(pattern)]
 
-    pad = [(begin, powerup), (WINDOW - 0.05e-9, powerup),
-           (WINDOW + 1e-9, 0.002), (START - 0.05e-9, 0.002)]
-    data = [(begin, 0.0)]
-    previous = "0"
+    pad = [(begin, lead_level), (START - 0.05e-9, lead_level)]
+    data = [(begin, VDD * int(initial))]
+    previous = initial
     for crossing in toggles:
         after = "1" if previous == "0" else "0"
         data += [(crossing - RAMP / 2, VDD * int(previous)),
@@ -63,19 +61,27 @@ def waves(pattern=PATTERN, high=None, low=None, powerup=0.600, shift=0.0,
         previous = bit
     data.append((START + len(pattern) * UNIT, VDD * int(previous)))
 
-    times = sorted({t for t, _ in pad + data} | {START + k * UNIT for k in range(len(pattern) + 1)})
+    times = sorted({t for t, _ in pad + data + list(supply)}
+                   | {START + k * UNIT for k in range(len(pattern) + 1)})
     times = numpy.array([t for t in times if begin <= t <= end])
     columns = [times,
                numpy.interp(times, *zip(*pad)),
                numpy.interp(times, *zip(*data)),
-               numpy.full(len(times), VDD)]
+               numpy.interp(times, *zip(*supply))]
     return numpy.column_stack(columns)
 
 
-def write(folder, rows):
+def held_text(held):
+    return f"plot op1\nheld_v = {held:.10e}\n"
+
+
+def write(folder, rows, held=0.600):
+    """Waves and, unless held is None, the held level beside them."""
     text = " time              v(pad)            v(in)             v(VDD)\n"
     text += "".join(" ".join(f"{value: .10e}" for value in row) + " \n" for row in rows)
     (folder / "link_waves.txt").write_text(text)
+    if held is not None:
+        (folder / "link_held.txt").write_text(held_text(held))
     return text
 
 
@@ -85,8 +91,8 @@ def run(folder):
                           capture_output=True, text=True)
 
 
-def figures(folder, rows):
-    write(folder, rows)
+def figures(folder, rows, held=0.600):
+    write(folder, rows, held)
     result = run(folder)
     assert result.returncode == 0, result.stderr
     values = {}
@@ -108,15 +114,24 @@ def close(value, expected):
     return abs(value - expected) < 0.05e-3
 
 
+def garble(folder, row, column, text):
+    """Waves with one field of one data row replaced."""
+    lines = write(folder, waves()).splitlines(keepends=True)
+    fields = lines[row].split()
+    fields[column] = text
+    lines[row] = " ".join(fields) + "\n"
+    (folder / "link_waves.txt").write_text("".join(lines))
+
+
 # ---------------------------------------------------------------------------
 # Figures
 # ---------------------------------------------------------------------------
 
 def test_nominal_pattern(tmp_path):
     values = figures(tmp_path, waves())
-    assert sorted(values) == ["droop_mv", "levels_low_max_v", "powerup_v",
+    assert sorted(values) == ["droop_mv", "held_v", "levels_low_max_v",
                               "swing_max_v", "swing_min_v"]
-    assert close(values["powerup_v"], 0.600)
+    assert close(values["held_v"], 0.600)
     assert close(values["swing_min_v"], 0.600)
     assert close(values["swing_max_v"], 0.600)
     assert abs(values["droop_mv"]) < 0.05
@@ -144,13 +159,44 @@ def test_least_and_greatest_in_both_orders(tmp_path, least, greatest):
     assert close(values["swing_max_v"], 0.634)
 
 
-@pytest.mark.parametrize("powerup, least, greatest", [(0.512, 0.512, 0.600),
-                                                      (0.688, 0.600, 0.688)])
-def test_powerup_level_counts(tmp_path, powerup, least, greatest):
-    values = figures(tmp_path, waves(powerup=powerup))
-    assert close(values["powerup_v"], powerup)
-    assert close(values["swing_min_v"], least)
-    assert close(values["swing_max_v"], greatest)
+@pytest.mark.parametrize("held, figure, inside", [(0.5401, "swing_min_v", True),
+                                                  (0.5399, "swing_min_v", False),
+                                                  (0.6599, "swing_max_v", True),
+                                                  (0.6601, "swing_max_v", False)])
+def test_held_level_at_each_band_limit(tmp_path, held, figure, inside):
+    values = figures(tmp_path, waves(), held=held)
+    assert values["held_v"] == held
+    assert values[figure] == held
+    assert (0.540 <= values[figure] <= 0.660) == inside
+
+
+@pytest.mark.parametrize("held, high, least, greatest", [
+    (0.5710, {3: 0.5712, 30: 0.6340}, 0.5710, 0.6340),
+    (0.5712, {3: 0.5710, 30: 0.6340}, 0.5710, 0.6340),
+    (0.6340, {3: 0.5710, 30: 0.6338}, 0.5710, 0.6340),
+    (0.6338, {3: 0.5710, 30: 0.6340}, 0.5710, 0.6340),
+])
+def test_held_level_or_a_bit_is_the_extreme(tmp_path, held, high, least, greatest):
+    values = figures(tmp_path, waves(high=high), held=held)
+    assert values["held_v"] == held
+    assert values["swing_min_v"] == least
+    assert values["swing_max_v"] == greatest
+
+
+def test_held_level_comes_from_its_own_file(tmp_path):
+    values = figures(tmp_path, waves(lead_level=0.700), held=0.604)
+    assert values["held_v"] == 0.604
+    assert close(values["swing_min_v"], 0.600)
+    assert close(values["swing_max_v"], 0.604)
+    assert close(values["levels_low_max_v"], 0.002)
+
+
+def test_held_line_as_ngspice_prints_it(tmp_path):
+    write(tmp_path, waves())
+    (tmp_path / "link_held.txt").write_text("plot op2\nheld_v = 6.1944309918e-01\n")
+    result = run(tmp_path)
+    assert result.returncode == 0, result.stderr
+    assert "held_v = 0.61944\n" in result.stdout
 
 
 @pytest.mark.parametrize("first, last", [(0.590, 0.617), (0.617, 0.590)])
@@ -185,11 +231,12 @@ def test_edge_within_grid_tolerance(tmp_path):
 
 
 # ---------------------------------------------------------------------------
-# Bad input
+# Bad waveform file
 # ---------------------------------------------------------------------------
 
 def test_missing_file(tmp_path):
-    assert "no such file" in fails(tmp_path)
+    (tmp_path / "link_held.txt").write_text(held_text(0.600))
+    assert "link_waves.txt: no such file" in fails(tmp_path)
 
 
 def test_missing_folder_variable(tmp_path):
@@ -201,9 +248,7 @@ def test_missing_folder_variable(tmp_path):
 
 
 def test_garbled_line(tmp_path):
-    lines = write(tmp_path, waves()).splitlines(keepends=True)
-    lines[100] = lines[100].replace("e-06", "e-0x", 1)
-    (tmp_path / "link_waves.txt").write_text("".join(lines))
+    garble(tmp_path, 100, 1, "6.0e-0x")
     assert "not a number" in fails(tmp_path)
 
 
@@ -221,6 +266,7 @@ def test_wrong_columns(tmp_path):
 
 
 def test_empty_file(tmp_path):
+    write(tmp_path, waves())
     (tmp_path / "link_waves.txt").write_text("")
     fails(tmp_path)
 
@@ -252,76 +298,89 @@ def test_edge_off_grid(tmp_path):
 
 
 # ---------------------------------------------------------------------------
-# Power-up sample and high window
+# Bad held level file
 # ---------------------------------------------------------------------------
 
-def test_powerup_sampled_before_the_window(tmp_path):
-    values = figures(tmp_path, waves(powerup=0.617))
-    assert close(values["powerup_v"], 0.617)
-    assert close(values["swing_max_v"], 0.617)
+def test_missing_held_file(tmp_path):
+    write(tmp_path, waves(), held=None)
+    assert "link_held.txt: no such file, so no held level" in fails(tmp_path)
 
 
-def test_first_high_bit_after_the_window_counts(tmp_path):
+@pytest.mark.parametrize("text, message", [
+    ("plot op1\nheld_v = 0.6x\n",              "not a number"),
+    ("plot op1\nheld_v = \n",                  "not a number"),
+    ("plot op1\nheld_v: 0.6\n",                "cannot read"),
+    ("plot op1\nswing_v = 0.6\n",              "cannot read"),
+    ("plot op1\nheld_v = 0.6\nheld_v = 0.6\n", "3 lines"),
+    ("plot op1\n",                             "1 lines"),
+    ("",                                       "0 lines"),
+    ("held_v = 0.6\nplot op1\n",               "not an operating point plot"),
+    ("plot tran1\nheld_v = 0.6\n",             "did not converge"),
+    ("op1\nheld_v = 0.6\n",                    "not an operating point plot"),
+    ("plot op1\nheld_v = nan\n",               "not finite"),
+    ("plot op1\nheld_v = inf\n",               "not finite"),
+])
+def test_bad_held_file(tmp_path, text, message):
+    write(tmp_path, waves())
+    (tmp_path / "link_held.txt").write_text(text)
+    assert message in fails(tmp_path)
+
+
+# ---------------------------------------------------------------------------
+# High input from the operating point to the data
+# ---------------------------------------------------------------------------
+
+def test_first_high_bit_after_the_lead_counts(tmp_path):
     values = figures(tmp_path, waves(high={0: 0.5395}))
     assert close(values["swing_min_v"], 0.5395)
 
 
-def test_file_starts_just_before_the_sample(tmp_path):
-    values = figures(tmp_path, waves(begin=WINDOW - LEAD - 1e-12))
-    assert close(values["powerup_v"], 0.600)
+@pytest.mark.parametrize("begin", [1e-12, -1e-12])
+def test_file_does_not_start_at_zero(tmp_path, begin):
+    write(tmp_path, waves(begin=begin))
+    assert "not at the operating point" in fails(tmp_path)
 
 
-def test_file_starts_after_the_sample(tmp_path):
-    write(tmp_path, waves(begin=WINDOW - LEAD + 1e-12))
-    assert "after the power-up sample" in fails(tmp_path)
+@pytest.mark.parametrize("fall", [START - 0.15e-9, START + 0.15e-9])
+def test_lead_end_within_tolerance(tmp_path, fall):
+    values = figures(tmp_path, waves(toggles=(fall,)))
+    assert close(values["swing_min_v"], 0.600)
 
 
-@pytest.mark.parametrize("rise, fall", [(WINDOW + 0.15e-9, START),
-                                        (WINDOW, START - 0.15e-9),
-                                        (WINDOW, START + 0.15e-9)])
-def test_window_edges_within_tolerance(tmp_path, rise, fall):
-    values = figures(tmp_path, waves(toggles=(rise, fall)))
-    assert close(values["powerup_v"], 0.600)
+def test_lead_ends_early(tmp_path):
+    write(tmp_path, waves(toggles=(START - 0.25e-9,)))
+    assert "not high from the operating point" in fails(tmp_path)
 
 
-def test_window_opens_late(tmp_path):
-    write(tmp_path, waves(toggles=(WINDOW + 0.25e-9, START)))
-    assert "not high through the window" in fails(tmp_path)
-
-
-def test_window_opens_before_the_sample(tmp_path):
-    write(tmp_path, waves(toggles=(WINDOW - 0.25e-9, START)))
-    assert "not low at the end of the power-up hold" in fails(tmp_path)
-
-
-def test_window_closes_early(tmp_path):
-    write(tmp_path, waves(toggles=(WINDOW, START - 0.25e-9)))
-    assert "not high through the window" in fails(tmp_path)
-
-
-def test_window_closes_late(tmp_path):
-    write(tmp_path, waves(toggles=(WINDOW, START + 0.25e-9)))
+def test_lead_ends_late(tmp_path):
+    write(tmp_path, waves(toggles=(START + 0.25e-9,)))
     assert "off the bit grid" in fails(tmp_path)
 
 
-@pytest.mark.parametrize("toggles", [(), (WINDOW, 1.5e-6, 1.5e-6 + 10e-9, START)])
-def test_window_missing_or_broken(tmp_path, toggles):
+@pytest.mark.parametrize("toggles", [(), (5e-9, START)])
+def test_input_low_at_the_operating_point(tmp_path, toggles):
+    write(tmp_path, waves(initial="0", toggles=toggles))
+    assert "not high at the operating point" in fails(tmp_path)
+
+
+@pytest.mark.parametrize("toggles", [(5e-9, 10e-9, START), (0.5e-9, 1.5e-9, START)])
+def test_edge_before_the_data(tmp_path, toggles):
     write(tmp_path, waves(toggles=toggles))
-    assert "not high through the window" in fails(tmp_path)
-
-
-def test_input_high_during_hold(tmp_path):
-    write(tmp_path, waves(toggles=(0.95e-6, START)))
-    assert "not low at the end of the power-up hold" in fails(tmp_path)
+    message = fails(tmp_path)
+    assert "not high from the operating point" in message
+    assert f"{toggles[0]:.4e} s, {toggles[1]:.4e} s)" in message
 
 
 def test_first_data_bit_high(tmp_path):
-    write(tmp_path, waves(pattern="1" + PATTERN[1:], toggles=(WINDOW,)))
+    write(tmp_path, waves(pattern="1" + PATTERN[1:], toggles=()))
     assert "not low on the first data bit" in fails(tmp_path)
 
 
-def test_garbled_line_in_the_window(tmp_path):
-    lines = write(tmp_path, waves()).splitlines(keepends=True)
-    lines[4] = lines[4].replace("e-06", "e-0x", 1)
-    (tmp_path / "link_waves.txt").write_text("".join(lines))
+def test_garbled_line_at_the_operating_point(tmp_path):
+    garble(tmp_path, 1, 2, "1.2x")
     assert "not a number" in fails(tmp_path)
+
+
+def test_input_low_with_the_supply_at_zero(tmp_path):
+    write(tmp_path, waves(initial="0", toggles=(), supply=((0.0, 0.0), (1e-9, VDD))))
+    assert "not high at the operating point" in fails(tmp_path)

@@ -163,8 +163,9 @@ def measure(folder, probes):
 
 
 def terms_of(folder, probes):
-    times, pad, data, supply = swing.read_waves(folder / "link_waves.txt")
-    figures = swing.measure(times, pad, data, supply)
+    times, pad, data, supply = swing.read_waves(folder / swing.WAVES)
+    held = swing.read_held(folder / swing.HELD)
+    figures = swing.measure(times, pad, data, supply, held)
     ptimes, waves = read_probes(folder / "probe_waves.txt", probes)
     ref, gate = waves[probes[0]], waves[probes[1]]
 
@@ -202,7 +203,7 @@ def worst(figures, terms):
     trips = [term["trip_ns"] for term in terms]
     loops = [term["loop_ns"] for term in terms]
     return {
-        "held":      float(figures["powerup_v"]),
+        "held":      float(figures["held_v"]),
         "least":     float(figures["swing_min_v"]),
         "great":     float(figures["swing_max_v"]),
         "ref":       terms[0]["ref"],

@@ -14,6 +14,7 @@ ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT / "benches"))
 sys.path.insert(0, str(ROOT / "benches" / "study"))
 import budget   # noqa: E402
+import longrun  # noqa: E402
 import standin  # noqa: E402
 import swing    # noqa: E402
 
@@ -73,7 +74,70 @@ def run_crossing(item, signoff, cells, out, cards):
         if not Path(path).is_file():
             raise budget.BudgetError(f"{name}: no model file {path}")
     budget.run_deck(folder, f"crossing {name}\n" + head + cells + "\n" + budget.bench_body(["pad"]))
-    return swing.measure(*swing.read_waves(folder / "link_waves.txt"))
+    return swing.measure_folder(folder)
+
+
+# ---------------------------------------------------------------------------
+# Long-run bench at the crossings and in the mismatch samples
+# ---------------------------------------------------------------------------
+
+def longrun_arguments(parser):
+    parser.add_argument("--longrun", nargs="?", const="also", choices=["also", "only"],
+                        help="also run the long-run bench at the crossings and in the tt "
+                             "mismatch samples, or only that")
+
+
+def longrun_plan(samples):
+    """Runs as name, sign-off deck, crossing or None, and ramp.
+
+    Crossings taken from a corner with a long ramp get it too."""
+    runs = []
+    for item in CROSSINGS:
+        runs.append((item[0], item[1], item, longrun.RAMP))
+        if item[1] in longrun.LONG_RUNS:
+            runs.append((f"{item[0]}_ramp{longrun.time_text(longrun.LONG_RAMP)}", item[1], item,
+                         longrun.LONG_RAMP))
+    return runs + [(f"tt_sample_{k}", f"tt_sample_{k}", None, longrun.RAMP)
+                   for k in range(1, samples + 1)]
+
+
+def longrun_header(signoff, deck, item, cards):
+    """Header of a sign-off deck, moved to a crossing when one is given."""
+    head = budget.header(signoff, deck, cards)
+    if item is None:
+        return head
+    name, _, passives, vdd, temp = item
+    head = crossing_header(head, passives, vdd, temp)
+    for path in re.findall(r"^\.include (\S+)$", head, re.MULTILINE):
+        if not Path(path).is_file():
+            raise budget.BudgetError(f"{name}: no model file {path}")
+    return head
+
+
+def run_longruns(args):
+    """The long-run bench over the plan; the exit status."""
+    try:
+        limits = standin.read_limits(args.limits)
+        runs = longrun_plan(limits["samples"])
+        out = args.out.resolve() / "longrun"
+        out.mkdir(parents=True, exist_ok=True)
+        cells = budget.read_text(args.cells)
+        cards = budget.stand_in_cards(args.signoff, out)
+        headers = {name: longrun_header(args.signoff, deck, item, cards)
+                   for name, deck, item, _ in runs}
+    except (budget.BudgetError, standin.StandinError, OSError) as error:
+        print(f"crossings.py: {error}", file=sys.stderr)
+        print("LONGRUN FAILED")
+        return 1
+
+    results, errors = longrun.run_all(args.jobs, [
+        (name, lambda name=name, ramp=ramp:
+         longrun.run_one(name, headers[name], cells, ramp, out / name, limits))
+        for name, _, _, ramp in runs])
+    lines, passed = longrun.report([name for name, _, _, _ in runs], results, errors, limits)
+    print("\n" + "\n".join(lines))
+    print("LONGRUN DONE" if passed else "LONGRUN FAILED")
+    return 0 if passed else 1
 
 
 def main():
@@ -83,7 +147,10 @@ def main():
     parser.add_argument("--out", default="build/crossings", type=Path)
     parser.add_argument("--limits", default=ROOT / "signoff" / "link.limits.toml", type=Path)
     parser.add_argument("--jobs", type=int, default=len(os.sched_getaffinity(0)))
+    longrun_arguments(parser)
     args = parser.parse_args()
+    if args.longrun == "only":
+        return run_longruns(args)
 
     try:
         limits = standin.read_limits(args.limits)
@@ -99,15 +166,17 @@ def main():
         print(f"crossings.py: {error}", file=sys.stderr)
         return 1
 
-    print(f"{'crossing':<17} {'power-up V':>10} {'least V':>8} {'greatest V':>10} {'droop mV':>9}  verdict")
+    print(f"{'crossing':<17} {'held V':>10} {'least V':>8} {'greatest V':>10} {'droop mV':>9}  verdict")
     misses = 0
     for name, figures in results:
         least, greatest = float(figures["swing_min_v"]), float(figures["swing_max_v"])
         verdict = standin.verdict(least, greatest, limits)
         misses += verdict == "MISS"
-        print(f"{name:<17} {float(figures['powerup_v']):10.4f} {least:8.4f} {greatest:10.4f} "
+        print(f"{name:<17} {float(figures['held_v']):10.4f} {least:8.4f} {greatest:10.4f} "
               f"{float(figures['droop_mv']):9.2f}  {verdict}")
     print(f"\n{len(results)} crossings, {misses} outside {limits['low']:.3f} V to {limits['high']:.3f} V")
+    if args.longrun:
+        return run_longruns(args)
     return 0
 
 

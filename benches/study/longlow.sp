@@ -3,7 +3,7 @@ longlow study  first high bits after the bond node has been low for 1 us
 * longlow.sp  High level after a long low run of the bond node
 * ===========================================================================
 
-* VDD ramps as in the link bench and the input stays low until 1.5 us, so the
+* VDD ramps in 1 us and the input stays low until 1.5 us, so the
 * bond node is held first. The input is then high for 1 us, which holds the
 * bond node low, and low again for 100 ns.
 

@@ -636,6 +636,162 @@ attempt 7 with this bench, give a least level of 0.542 V at ss_hot, with no
 sample under the band, and a greatest level of 0.679 V at fs_hot, with seven
 of the ten samples above 0.660 V.
 
+5.3 Link bench from its operating points
+----------------------------------------
+
+The link bench now starts from a DC operating point with VDD at the
+corner's value and the input high, which is the state after an input held
+high without limit, the worst case of the long high input of section 5.2.
+The 32 bits follow from a low first bit at 20 ns, and the transient ends at
+185 ns. After the transient the input source is set to zero by ``alter`` and
+a second operating point gives the held level with the input low, which the
+deck writes with the name of its plot. Both analyses come from one parse of
+the deck, so a mismatch sample keeps its draw (review finding DR-26).
+``benches/swing.py`` prints the held level as ``held_v`` and counts it in
+``swing_min_v`` and ``swing_max_v`` as it counted the power-up sample. It
+fails when the held level is missing, garbled or taken from a plot that is
+not an operating point, when the input is not high at the operating point
+or has an edge before 20 ns, and when the first data bit is not low. The
+power-up and sustained toggling are judged by the long-run bench of
+section 5.4.
+
+The new bench was compared with the window bench of commit baceb87 on the
+extracted link of that commit's cells with the stand-in cards, at the four
+corners of the following table. Both decks of each corner were made from
+the sign-off's corner header of ``signoff sim signoff/link.toml link
+--samples 40`` with the stand-in diode file of ``benches/study/budget.py``,
+the extracted link and the bench of each commit, and each was measured by
+its own ``benches/swing.py``. The runner of these scratch runs is not kept
+in the repository. The table gives each level of the window bench, then
+that of the new bench, in mV. The held level of the window bench is its
+power-up sample at 1.1 us.
+
+==========  ===============  ===============  ===============  =============  ===============
+Corner      Held             Least            Greatest         Low            First high run
+==========  ===============  ===============  ===============  =============  ===============
+tt          611.10, 619.44   611.10, 619.44   637.92, 638.00   50.77, 50.79   628.60, 628.95
+ss_hot      585.26, 589.81   560.47, 562.08   604.12, 604.89   218.73, 219.22 583.70, 585.32
+ff_hot      653.61, 651.71   643.76, 643.98   667.34, 667.41   52.11, 52.11   652.97, 653.18
+fs_cold     640.61, 647.17   640.61, 647.17   673.72, 673.62   17.75, 17.75   670.97, 670.86
+==========  ===============  ===============  ===============  =============  ===============
+
+Every level of the data bits agrees within 1.61 mV. The greatest level of
+the first high run after the long high input (bits 0 and 1 at every corner)
+comes out 0.11 mV lower to 1.61 mV higher on the new bench, inside the
+2 mV that the comparison allows. The held level moves by -1.90 mV to
++8.34 mV, because the power-up sample at 1.1 us had not settled. At tt and
+fs_cold this moves the least level by the same amount, since the held level
+is the least level there. The droop agrees within 0.1 mV.
+
+For finding DR-26 the new bench of sample 13 (``.param MC_MM_SWITCH=1``,
+``.option seed=13``) was extended in a scratch deck by a second input source
+in series, switched by ``alter`` after the held operating point, and a third
+analysis in the same parse: a transient from the input-high operating point
+with the input low from 20 ns to 6.02 us. The pad at 6.02 us is 641.2742 mV
+and the held level 641.2742 mV, within 0.001 mV, and the pad at 5.02 us
+equals that at 6.02 us. A further operating point after that transient gives
+the same held level, so no analysis drew new mismatch parameters, and the
+level differs from the 619.44 mV of tt, so the draw is active.
+
+The run time on the sign-off's own diode cards was measured on the
+sign-off's decks of tt and of sample 1 of the same ``signoff sim`` run,
+with the sign-off's ``.spiceinit``, and on the same decks with the window
+bench in place of the new one, the four runs started together on an
+otherwise idle machine with one thread each. The window bench took 67.7 s
+(tt) and 57.4 s (sample 1), the new bench 4.8 s and 5.1 s, so the new bench
+is 11 to 14 times faster on these cards. On the stand-in cards the four
+corners above took 24.6 s to 32.8 s with the window bench and 3.3 s to 4.5 s
+with the new bench, three runs at a time. On the sign-off's cards the
+window bench's power-up sample was 812 mV at tt and 908 mV in sample 1, and
+the new bench's held level is 597.9 mV and 594.9 mV, against 619.4 mV at tt
+with the stand-in cards.
+
+With the new bench, ``signoff run signoff/link.toml`` on this machine's
+8 cores took 77 s in all, 59 s of it in the specification rows, all 40
+samples ran, and the planted fault was caught by the sign-off on its own
+cards (17 s). ``python3 benches/standin.py`` on the decks of that run then
+gave the levels of the following table in V, 49 runs in 45 s on 8 workers.
+
+==========  ========  =========  ============  ========
+Corner      Held      Least      Greatest      Low
+==========  ========  =========  ============  ========
+tt          0.619     0.619      0.638         0.051
+ss_cold     0.588     0.588      0.654         0.101
+ss_hot      0.590     0.562      0.605         0.219
+ff_cold     0.650     0.650      0.671         0.003
+ff_hot      0.652     0.644      0.667         0.052
+sf_cold     0.589     0.589      0.651         0.028
+sf_hot      0.592     0.571      0.606         0.112
+fs_cold     0.647     0.647      0.674         0.018
+fs_hot      0.651     0.639      0.667         0.128
+==========  ========  =========  ============  ========
+
+Attempt 7 still misses ``swing_max`` at ff_cold, ff_hot, fs_cold and fs_hot,
+by up to 13.6 mV at fs_cold, and the greatest low level is 0.219 V at
+ss_hot. In the 40 samples the least level is 0.600 V (sample 24) and the
+greatest 0.661 V (sample 13), 0.9 mV above the band. The planted fault of
+``tests/faults/enable_inverter.patch``, rerun from the sign-off's fault decks
+by ``python3 benches/standin.py --fault enable_inverter``, gives a least
+level of 0.531 V at ss_hot, so ``make standin`` still catches it.
+
+5.4 Long-run bench
+------------------
+
+The power-up and sustained toggling are judged by ``benches/longrun.sp``
+with ``benches/longrun.py`` (``make longrun``, run by ``make check`` after
+the stand-in), on the extracted link with the stand-in cards and the
+sign-off's corner headers. VDD ramps in 100 ns with the input low, and
+again in 10 us at ss_cold and sf_cold. The input is held low for 4 us after
+the ramp, and 50 periods of a 100 MHz square wave follow, from a rising
+input edge. An operating point with the input low is taken after the
+transient from the same parse of the deck. The script prints the held level
+0.1 ns before the first input edge, the operating point, their difference,
+the time at which the bond node enters the swing band for the last time
+before that edge, and the least and greatest settled high level over the
+periods, each 0.1 ns before the input rises. It fails when the bond node
+never enters the band during the hold, which shows a bias that has not
+started, when the held level differs from the operating point by more than
+5 mV (review finding DR-23), and when a file or a figure is missing,
+garbled or from a plot that is not an operating point. A level outside the
+band is printed as MISS and does not fail the run.
+
+The step limit was chosen by scratch runs of the deck at tt, ss_hot, ff_hot,
+sf_cold and ss_cold against a limit of 100 ps (the runner is not kept in the
+repository). A limit of 200 ps moved no level by more than 0.78 mV (ff_hot)
+in about half the run time, and 50 ps moved the levels at tt by at most
+0.15 mV against 100 ps. Without a limit the toggled levels moved by 5.8 mV to
+7.2 mV, although nothing switches during the hold, so 200 ps is kept.
+
+``make longrun`` after the sign-off run of section 5.3 gave the figures of
+the following table, 11 runs on 8 workers in 132 s. The entry time is
+counted from the start of the ramp. Every held level equals its operating
+point within 0.01 mV.
+
+================  ==========  ========  ========  =========  ============
+Run               Entry (us)  Held (V)  OP (V)    Least (V)  Greatest (V)
+================  ==========  ========  ========  =========  ============
+tt                0.429       0.6194    0.6194    0.6040     0.6122
+ss_cold           0.664       0.5880    0.5880    0.5696     0.5912
+ss_hot            0.674       0.5898    0.5898    0.5555     0.5608
+ff_cold           0.324       0.6497    0.6497    0.6433     0.6531
+ff_hot            1.011       0.6517    0.6517    0.6361     0.6429
+sf_cold           0.586       0.5888    0.5888    0.5731     0.5956
+sf_hot            0.799       0.5916    0.5916    0.5636     0.5696
+fs_cold           0.242       0.6472    0.6472    0.6382     0.6505
+fs_hot            0.919       0.6506    0.6506    0.6300     0.6364
+ss_cold, 10 us    9.334       0.5880    0.5880    0.5696     0.5912
+sf_cold, 10 us    9.306       0.5888    0.5888    0.5731     0.5956
+================  ==========  ========  ========  =========  ============
+
+Every level of the long-run bench lies in the band. The toggled levels lie
+below the levels of the link bench's first high run, because under a
+square wave the bond node is low for only 5 ns before each high half
+period. In the scratch runs of the step study the bond node followed VDD
+up to 1.13 V to 1.26 V during the 100 ns ramp and fell into the band within
+0.24 us to 1.0 us after it, and with the 10 us ramp it peaked at 0.86 V to
+0.90 V near 7.7 us. The bench judges the level once the hold has settled
+and does not judge this overshoot, which no locked row reads.
+
 6 Crossings
 ===========
 

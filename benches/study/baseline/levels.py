@@ -38,8 +38,9 @@ def gate_pulses(times, gate, supply):
 
 
 def read_run(folder, probe):
-    times, pad, data, supply = swing.read_waves(folder / "link_waves.txt")
-    figures = swing.measure(times, pad, data, supply)
+    times, pad, data, supply = swing.read_waves(folder / swing.WAVES)
+    held = swing.read_held(folder / swing.HELD)
+    figures = swing.measure(times, pad, data, supply, held)
     ptimes, waves = budget.read_probes(folder / "probe_waves.txt", [probe, probe])
     psupply = [swing.value_at(times, supply, t) for t in ptimes]
     widths = gate_pulses(ptimes, waves[probe], psupply)
@@ -87,12 +88,12 @@ def main():
         print(f"levels: {error}", file=sys.stderr)
         return 1
 
-    print(f"{'run':<13} {'power-up':>8} {'least':>7} {'great':>7} {'charged':>7} "
+    print(f"{'run':<13} {'held':>8} {'least':>7} {'great':>7} {'charged':>7} "
           f"{'low max':>7} {'droop mV':>8} {'pulse ns':>8} {'band':>5}")
     for name in names:
         row = rows[name]
         inside = LOW <= row["swing_min_v"] and row["swing_max_v"] <= HIGH
-        print(f"{name:<13} {row['powerup_v']:8.4f} {row['swing_min_v']:7.4f} "
+        print(f"{name:<13} {row['held_v']:8.4f} {row['swing_min_v']:7.4f} "
               f"{row['swing_max_v']:7.4f} {row['charged_v']:7.4f} "
               f"{row['levels_low_max_v']:7.4f} {row['droop_mv']:8.2f} "
               f"{row['pulse_ns']:8.3f} {'in' if inside else 'out':>5}")
