@@ -430,14 +430,15 @@ finding is answered in the following table.
        cards, and ``make check`` was estimated at about 80 minutes on a
        2-core machine, against the 60 minutes that CI has.
      - high
-     - Open. The window study (swing study, section 5.1) shows that the
-       power-up needs the whole 2 us window: data from 1.6 us on, after
-       the same 1 us ramp, move the levels by 9 mV to 46 mV, and a 0.4 us
-       ramp with data from 0.8 us by 12 mV to 218 mV, so the window was
-       not shortened. The timed run of attempt 7 on 2 cores is in the swing
-       study, section 9.
+     - The link bench starts from its operating points and simulates
+       185 ns instead of 2.16 us (swing study, section 5.3). On the
+       sign-off's own cards a corner deck took 4.8 s against 67.7 s with
+       the window, and a sample deck 5.1 s against 57.4 s. A clean-clone
+       ``.ci/run`` of commit 4a1de2f on 2 cores spent 646 s in
+       ``make check``, 183 s of it in the specification rows and 263 s in
+       the long-run bench, against 55 minutes (section 9).
      - The timed run of ``.ci/run`` on 2 cores in the swing study,
-       section 9, and the window study of section 5.1.
+       section 9, whose phases ``make check`` prints.
    * - DR-21
      - ``lsdown`` had seven ``nfet_01v8_lvt`` at L = 0.15 um, and
        ``lsup_v1`` to ``lsup_v3`` used ``pfet_01v8_hvt``, ``pfet_01v8`` and
@@ -584,12 +585,17 @@ the wiring to E-11. ``cells/lsdown.spice`` keeps attempt 7.
      - The link bench holds neither the long high input of DR-18 nor a
        toggle phase, so E-1 and E-2 show only in review decks.
      - medium
-     - Open for the toggle. The long high input is in the link bench's
-       window (swing study, section 5.2), ahead of a design that passes
-       it, because the specification's rows must judge it. A judged
-       toggle phase is not built.
-     - ``tests/test_swing.py`` and a sign-off run at every corner for the
-       long high input; nothing yet for the toggle.
+     - The link bench starts from the operating point with the input
+       high, the state after an input held high without limit, so the
+       swing rows judge the first high run after it at every corner and
+       sample (swing study, section 5.3). The long-run bench toggles the
+       input for 50 periods of 100 MHz after the power-up and judges every
+       settled high level against the band (section 5.4). Both run on
+       attempt 7, the cell on main. E-1 and E-2 concern attempt 8, which
+       is not in the cells, so neither bench has run on it yet.
+     - ``tests/test_swing.py`` and the sign-off's link decks with
+       ``make standin`` for the long high input, ``make longrun`` and
+       ``tests/test_longrun.py`` for the toggle.
    * - E-11
      - No failing case on schematic. ``xcc`` has its body on ``g16`` and
        needs a well of its own, wiring on ``vg`` draws more charge from
@@ -602,3 +608,88 @@ the wiring to E-11. ``cells/lsdown.spice`` keeps attempt 7.
        8 fF to 13 fF of wiring on each chain node and 48 fF to 52 fF on
        ``vg`` in steps 23 and 25 (swing study, section 8.7). The divider question is not answered.
      - ``make devices`` and the extracted link at the cold corners.
+
+7 Review of the operating-point bench and the long-run bench
+============================================================
+
+The review of the plan for the link bench from its operating points, the
+long-run bench and the layout practice raised findings DR-22 to DR-26.
+DR-25 concerns the layout of the level-down shifter, which is not redrawn
+yet. Every finding is answered in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 24 8 34 28
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - DR-22
+     - Once the link bench starts from its operating points, no row
+       judges the held level or the power-up, and the bit-error row
+       counts from a power-up that no bench simulates.
+     - high
+     - The held level of the input-low operating point is printed as
+       ``held_v`` and counted in ``swing_min_v`` and ``swing_max_v`` at
+       every corner and sample. The long-run bench judges the held level
+       after the ramp, the entry into the band and the toggled levels
+       (swing study, sections 5.3 and 5.4). The bit-error row has no bench
+       yet, and its counting from the first bit after the operating point
+       is left to the checker of the level-up work.
+     - ``tests/test_swing.py`` (held level just inside and outside each
+       limit, the held level as least and as greatest in both orders, a
+       missing, garbled or non-converged held file), ``make standin``,
+       ``make longrun`` and ``tests/test_longrun.py``.
+   * - DR-23
+     - The operating-point start was shown only on the always-on
+       follower, and a sample whose bias stays off after a ramp passes
+       because the gmin-stepped operating point lands in the on state.
+     - high
+     - The long-run bench fails when the bond node never enters the band
+       during the hold or when the held level differs from the input-low
+       operating point of the same deck by more than 5 mV, and the cold
+       corners run a 10 us ramp as well. At the nine corners and both long
+       ramps of attempt 7 the two agree within 0.01 mV (swing study,
+       section 5.4). ``make crossings`` runs the bench at the crossings
+       and in the 40 samples. The comparison with the window is to be
+       repeated on each new level-down topology.
+     - ``make longrun`` in ``make check``, ``tests/test_longrun.py``
+       (difference just inside and past 5 mV in both signs, a pad that
+       never enters the band, a non-converged operating point) and
+       ``tests/test_crossings_longrun.py``.
+   * - DR-24
+     - The CI budget needed a factor of 4.4 from about 4 hours on
+       2 cores, and the speed-up of the operating-point start had been
+       measured on the stand-in cards only.
+     - high
+     - The run time on the sign-off's own cards was measured first: 11 to
+       14 times faster per deck (swing study, section 5.3). ``make check``
+       prints the time of every phase, and the 2-core clean-clone run of
+       commit 4a1de2f took 646 s, with the long-run bench the largest
+       phase (swing study, section 9).
+     - The timed run of ``.ci/run`` on 2 cores in the swing study,
+       section 9, and the phase lines of ``make check``.
+   * - DR-25
+     - A native dummy tied the usual way on the pad's diffusion conducts
+       tens of microamperes at a gate voltage of zero.
+     - high
+     - Open. The layout of ``lsdown`` has no dummies yet. The layout
+       practice of the architecture, section 9.1, is the next piece of
+       work.
+     - Nothing yet. The per-net wiring report, LVS and the static-current
+       bench are to cover it.
+   * - DR-26
+     - A second operating point taken after a reset or an alterparam can
+       draw new mismatch parameters, so ``held_v`` and the pattern come
+       from two parts.
+     - medium
+     - The held level is taken by ``alter`` of the input source and an
+       ``op`` in the same parse as the transient. In sample 13 a third
+       analysis of the same deck, a transient with the input low for
+       6 us, ends within 0.001 mV of the held level, and an operating
+       point after it repeats the held level (swing study, section 5.3).
+     - The scratch deck of sample 13 in the swing study, section 5.3, and
+       ``tests/test_standin.py`` (the held level of the bench against a DC
+       solution of the divider, and two samples that differ and repeat).

@@ -1435,3 +1435,31 @@ in the specification rows, 490 s in the fault run, 524 s in the stand-in and
 This commit was not run on 2 cores, so the 2-core time of
 ``make check`` is still the estimate of about 4 hours above, against the
 55 minutes asked.
+
+A run of ``.ci/run`` on a clean clone of commit 4a1de2f (the link bench from
+its operating points and the long-run bench), limited to two cores with
+``taskset -c 0,1``, an empty HOME and a copy of the shared folder beside the
+clone, ended with status 0 after 646 s in ``make check``, against the
+55 minutes asked. Two helpers' scripts and layout runs used cores 2 to 7 of
+the machine during the run, at a load average under 2. The phases, as
+``make check`` now prints them, are listed in the following table.
+
+==============================  ========
+Phase                           Time (s)
+==============================  ========
+Unit tests (484)                36
+Device check                    0
+Sign-off, layout checks         13
+Sign-off, specification rows    183
+Sign-off, fault run             38
+Stand-in, link decks            103
+Stand-in, fault decks           19
+Long-run bench                  263
+Whole ``make check``            646
+==============================  ========
+
+The sign-off's phase total was 225 s, of which the table gives the checks
+that the sign-off timed. The largest phase is now the long-run bench, whose
+two 10 us ramps take about 90 s each. The speed-up of the specification rows
+comes from the operating-point start of section 5.3, whose run time on the
+sign-off's own cards was measured there before it was counted.
