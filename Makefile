@@ -7,7 +7,7 @@ PYTHON  ?= python3
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 ROOT    := $(CURDIR)
 
-.PHONY: all netlists layout devices signoff standin longrun crossings static test check clean
+.PHONY: all netlists layout devices wiring signoff standin longrun crossings static test check clean
 
 all: netlists layout signoff
 
@@ -30,6 +30,24 @@ build/gds/%.gds: layout/%.tcl layout/common.tcl build/sizes.tcl
 	    -rcfile $(MAGICRC) $(ROOT)/layout/$*.tcl < /dev/null > magic.log 2>&1 \
 	    || { tail -n 40 magic.log; exit 1; }
 	test -s $@
+
+# Extracted wiring beside the gate load of every net of each cell, with the
+# switching nets of lsdown, alone and inside link, totalled
+LSDOWN_LOGIC := in,nor1,n1,g16,nand1,na1,g17
+LINK_LOGIC   := in,xdrv_nor1,xdrv_n1,xdrv_g16,xdrv_nand1,xdrv_na1,xdrv_g17
+
+wiring: netlists layout
+	signoff extract signoff/link.toml $(CELLS)
+	mkdir -p build/wiring
+	$(PYTHON) benches/wiring.py --cell sigpad --extracted build/extracted/sigpad.spice \
+	    --schematic $(CELLS:%=build/netlist/%.spice) --out build/wiring/sigpad.txt
+	$(PYTHON) benches/wiring.py --cell lsdown --extracted build/extracted/lsdown.spice \
+	    --schematic $(CELLS:%=build/netlist/%.spice) --logic $(LSDOWN_LOGIC) \
+	    --out build/wiring/lsdown.txt
+	$(PYTHON) benches/wiring.py --cell link --extracted build/extracted/link.spice \
+	    --schematic $(CELLS:%=build/netlist/%.spice) --logic $(LINK_LOGIC) \
+	    --out build/wiring/link.txt
+	cat build/wiring/lsdown.txt build/wiring/link.txt
 
 # ---------------------------------------------------------------------------
 # Tests and sign-off
@@ -65,6 +83,7 @@ check:
 	$(call timed,test,$(MAKE) --no-print-directory test)
 	$(call timed,devices,$(MAKE) --no-print-directory devices)
 	$(call timed,signoff,$(MAKE) --no-print-directory signoff)
+	$(call timed,wiring,$(MAKE) --no-print-directory wiring)
 	$(call timed,standin,$(MAKE) --no-print-directory standin)
 	$(call timed,longrun,$(MAKE) --no-print-directory longrun)
 

@@ -66,10 +66,12 @@ def kit_names(environ):
 # Netlist
 # ---------------------------------------------------------------------------
 
-def logical_lines(text):
+def logical_lines(text, lower=True):
     lines = []
     for number, raw in enumerate(text.splitlines(), start=1):
-        line = COMMENT.sub("", raw).strip().lower()
+        line = COMMENT.sub("", raw).strip()
+        if lower:
+            line = line.lower()
         if not line or line.startswith("*"):
             continue
         if line.startswith("+"):

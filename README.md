@@ -10,7 +10,8 @@ The commands below are run from the repository root. A fresh machine needs only 
 |---|---|
 | `make` | builds every view into `build/` and runs the main job, the sign-off |
 | `make devices` | lists every device of the cells as filled from the design sizes and fails on a transistor outside the specification's device set |
-| `make check` | runs the unit tests, the device check, the whole sign-off run, the stand-in run of the link decks and the long-run bench, and prints the time of each phase |
+| `make check` | runs the unit tests, the device check, the whole sign-off run, the wiring report, the stand-in run of the link decks and the long-run bench, and prints the time of each phase |
+| `make wiring` | extracts every cell and lists, for each net, its extracted wiring capacitance beside the gate load of the filled schematic, with the switching nets of `lsdown` totalled |
 | `make longrun` | runs the long-run bench on the extracted link with the stand-in diode cards at the nine corners, after a sign-off run |
 
 `make check` is the test command of CI. The script `.ci/run` installs the Debian and Python packages it uses, runs `make check` and prints `signoff/pending` at the end.
