@@ -51,6 +51,12 @@ xmf13 hd    vb    out  VSS  sky130_fd_pr__nfet_03v3_nvt  w=${fol_w}   l=${fol_l}
 xmf14 hd    vb    out  VSS  sky130_fd_pr__nfet_03v3_nvt  w=${fol_w}   l=${fol_l}
 xmf15 hd    vb    out  VSS  sky130_fd_pr__nfet_03v3_nvt  w=${fol_w}   l=${fol_l}
 xmf16 hd    vb    out  VSS  sky130_fd_pr__nfet_03v3_nvt  w=${fol_w}   l=${fol_l}
+
+* Follower bank end dummies. A native device conducts at a gate voltage of
+* zero, so each is tied whole to the net it abuts.
+xmfd1 out   out   out  VSS  sky130_fd_pr__nfet_03v3_nvt  w=${fol_w}   l=${fol_l}
+xmfd2 out   out   out  VSS  sky130_fd_pr__nfet_03v3_nvt  w=${fol_w}   l=${fol_l}
+
 xm17  out   g17   VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w=${m17_w}   l=${logic_ln}
 
 * Pad sink, one unit for every follower unit
@@ -71,6 +77,10 @@ xms14 out   vbn   VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w=${sink_w}  l=${unit_l
 xms15 out   vbn   VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w=${sink_w}  l=${unit_l}
 xms16 out   vbn   VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w=${sink_w}  l=${unit_l}
 
+* Sink bank end dummies
+xmsd1 VSS   VSS   VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w=${sink_w}  l=${unit_l}
+xmsd2 VSS   VSS   VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w=${sink_w}  l=${unit_l}
+
 * ---------------------------------------------------------------------------
 * Replica of one follower unit and one sink unit
 * ---------------------------------------------------------------------------
@@ -78,6 +88,13 @@ xms16 out   vbn   VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w=${sink_w}  l=${unit_l
 xmrh  rh    VSS   VDD  VDD  sky130_fd_pr__pfet_01v8_lvt  w=${reph_w}  l=0.35
 xmr   rh    vb    rs   VSS  sky130_fd_pr__nfet_03v3_nvt  w=${fol_w}   l=${fol_l}
 xmrs  rs    vbn   VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w=${sink_w}  l=${unit_l}
+
+* Dummies beside the replica units in their banks, each tied to the net it
+* abuts
+xmrd1 rh    rh    rh   VSS  sky130_fd_pr__nfet_03v3_nvt  w=${fol_w}   l=${fol_l}
+xmrd2 rs    rs    rs   VSS  sky130_fd_pr__nfet_03v3_nvt  w=${fol_w}   l=${fol_l}
+xmsd3 VSS   VSS   VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w=${sink_w}  l=${unit_l}
+xmsd4 rs    rs    rs   VSS  sky130_fd_pr__nfet_01v8_lvt  w=${sink_w}  l=${unit_l}
 
 * ---------------------------------------------------------------------------
 * Target divider, tap at 0.515 of VDD

@@ -42,47 +42,6 @@ set row_n {
     ma2    d2     rs     ta     amp_w  amp_l
     mo5    dn     dn     VSS    out_w  out_l
     mo6    vb     dn     VSS    out_w  out_l
-    mrs    rs     vbn    VSS    sink_w unit_l
-    mr     rh     vb     rs     fol_w  fol_l
-    ms1    out    vbn    VSS    sink_w unit_l
-    ms2    out    vbn    VSS    sink_w unit_l
-    ms3    out    vbn    VSS    sink_w unit_l
-    ms4    out    vbn    VSS    sink_w unit_l
-    ms5    out    vbn    VSS    sink_w unit_l
-    ms6    out    vbn    VSS    sink_w unit_l
-    ms7    out    vbn    VSS    sink_w unit_l
-    ms8    out    vbn    VSS    sink_w unit_l
-    ms9    out    vbn    VSS    sink_w unit_l
-    ms10   out    vbn    VSS    sink_w unit_l
-    ms11   out    vbn    VSS    sink_w unit_l
-    ms12   out    vbn    VSS    sink_w unit_l
-    ms13   out    vbn    VSS    sink_w unit_l
-    ms14   out    vbn    VSS    sink_w unit_l
-    ms15   out    vbn    VSS    sink_w unit_l
-    ms16   out    vbn    VSS    sink_w unit_l
-    mf1    hd     vb     out    fol_w  fol_l
-    mf2    hd     vb     out    fol_w  fol_l
-    mf3    hd     vb     out    fol_w  fol_l
-    mf4    hd     vb     out    fol_w  fol_l
-    mf5    hd     vb     out    fol_w  fol_l
-    mf6    hd     vb     out    fol_w  fol_l
-    mf7    hd     vb     out    fol_w  fol_l
-    mf8    hd     vb     out    fol_w  fol_l
-    mf9    hd     vb     out    fol_w  fol_l
-    mf10   hd     vb     out    fol_w  fol_l
-    mf11   hd     vb     out    fol_w  fol_l
-    mf12   hd     vb     out    fol_w  fol_l
-    mf13   hd     vb     out    fol_w  fol_l
-    mf14   hd     vb     out    fol_w  fol_l
-    mf15   hd     vb     out    fol_w  fol_l
-    mf16   hd     vb     out    fol_w  fol_l
-    m17    out    g17    VSS    m17_w  logic_ln
-    md2    g17    nand1  VSS    drv_wn logic_ln
-    a4     na1    g16    VSS    nand_wn logic_ln
-    a3     nand1  in     na1    nand_wn logic_ln
-    m15    g16    nor1   VSS    buf_wn logic_ln
-    n4     nor1   g17    VSS    nor_wn logic_ln
-    n3     nor1   in     VSS    nor_wn logic_ln
 }
 
 set row_p {
@@ -97,29 +56,43 @@ set row_p {
     mo3    dn     d2     VDD    load_w load_l
     mo4    dn     d2     VDD    load_w load_l
     mrh    rh     VSS    VDD    reph_w 0.35
-    m16    hd     g16    VDD    m16_w  0.35
-    md1    g17    nand1  VDD    drv_wp 0.35
-    a2     nand1  g16    VDD    nand_wp 0.35
-    a1     nand1  in     VDD    nand_wp 0.35
-    m14    g16    nor1   VDD    buf_wp 0.35
-    n2     nor1   g17    n1     nor_wp 0.35
-    n1     n1     in     VDD    nor_wp 0.35
 }
 
-# Devices of the N row that start under a device of the P row, so that the
-# nets of the drive logic stay short
-set facing {
-    m17    m16
-    md2    md1
-    a4     a2
-    a3     a1
-    m15    m14
-    n4     n2
-    n3     n1
+# ---------------------------------------------------------------------------
+# Drive block
+# ---------------------------------------------------------------------------
+
+# Logic strip, stages left to right in signal order. Each row is its
+# diffusion read left to right (net, gate, net, ...), then the size of each
+# device and the fingers it is split into. A gate of both rows at the same
+# place is one poly line.
+set stages {
+    nor   {VDD in n1 g17 nor1}                 nor_wp  1   {nor1 in VSS g17 nor1}   nor_wn  1
+    buf   {VDD nor1 g16 nor1 VDD}              buf_wp  2   {VSS nor1 g16 nor1 VSS}  buf_wn  2
+    nand  {nand1 g16 VDD in nand1}             nand_wp 1   {VSS g16 na1 in nand1}   nand_wn 1
+    drv   {VDD nand1 g17}                      drv_wp  1   {VSS nand1 g17}          drv_wn  1
+    out   {VDD g16 hd g16 VDD g16 hd g16 VDD}  m16_w   4   {VSS g17 out g17 VSS}    m17_w   2
 }
 
-# Native follower units and their replica, drawn as nfet_03v3_nvt
-set native {mf1 mf2 mf3 mf4 mf5 mf6 mf7 mf8 mf9 mf10 mf11 mf12 mf13 mf14 mf15 mf16 mr}
+# Gate nets that run along the strip in metal1, tracks from the pad row down
+set strip_tracks {g16 in g17}
+
+# Matched banks, islands of shared diffusion left to right: kit device, w,
+# l, nets of the diffusion strips, and gates. A gate =NET is a dummy, tied
+# to the net it abuts.
+set follower_row {
+    sky130_fd_pr__nfet_03v3_nvt fol_w  fol_l  {out out hd out hd out hd out hd out} {=out vb vb vb vb vb vb vb vb}
+    sky130_fd_pr__nfet_03v3_nvt fol_w  fol_l  {rh rh rs rs}                         {=rh vb =rs}
+    sky130_fd_pr__nfet_03v3_nvt fol_w  fol_l  {out hd out hd out hd out hd out out} {vb vb vb vb vb vb vb vb =out}
+}
+set sink_row {
+    sky130_fd_pr__nfet_01v8_lvt sink_w unit_l {VSS VSS out VSS out VSS out VSS out VSS} {=VSS vbn vbn vbn vbn vbn vbn vbn vbn}
+    sky130_fd_pr__nfet_01v8_lvt sink_w unit_l {VSS VSS rs rs}                         {=VSS vbn =rs}
+    sky130_fd_pr__nfet_01v8_lvt sink_w unit_l {VSS out VSS out VSS out VSS out VSS VSS} {vbn vbn vbn vbn vbn vbn vbn vbn =VSS}
+}
+
+# Nets that leave the drive block to the amplifier and bias, by lane
+set lanes {vb vbn rs rh}
 
 # Resistor chains, each resistor a kit device: name, upper node, lower node, l.
 # The target divider (rt, rb) is res_xhigh_po, the bias resistor res_high_po.
@@ -252,19 +225,10 @@ proc transistor {device name drain gate source w l x y gates} {
     return [list $name $bbox $strips $bar]
 }
 
-proc place_row {table device x y gates {above {}}} {
+proc place_row {table device x y gates} {
     set records {}
     foreach {name drain gate source w l} $table {
-        # A device named in the alignment table starts no further left
-        # than the device of the other row that it faces
-        if {[dict exists $::facing $name] && [dict exists $above [dict get $::facing $name]]} {
-            set x [expr {max($x, [dict get $above [dict get $::facing $name]])}]
-        }
-        set kind $device
-        if {$name in $::native} {
-            set kind sky130_fd_pr__nfet_03v3_nvt
-        }
-        set record [transistor $kind $name $drain $gate $source [value $w] [value $l] $x $y $gates]
+        set record [transistor $device $name $drain $gate $source [value $w] [value $l] $x $y $gates]
         lappend records $record
         set x [expr {[lindex $record 1 2] + $::device_gap}]
     }
@@ -305,11 +269,7 @@ set x_block [expr {$res_x1 + $block_gap}]
 # The P row waits well below the N row, so that probes see one device only
 set records_p [place_row $row_p sky130_fd_pr__pfet_01v8_lvt $x_block -200 bottom]
 
-set p_left {}
-foreach record $records_p {
-    dict set p_left [lindex $record 0] [lindex $record 1 0]
-}
-set records_n [place_row $row_n sky130_fd_pr__nfet_01v8_lvt $x_block 0 top $p_left]
+set records_n [place_row $row_n sky130_fd_pr__nfet_01v8_lvt $x_block 0 top]
 
 proc span {records} {
     set x0 1e9
@@ -335,8 +295,142 @@ set tap_n [list p   [expr {$n_x0 - $tap_reach}] [expr {$n_x1 + $tap_reach}]]
 set tap_p [list n   [expr {$p_x0 - $tap_reach}] [expr {$p_x1 + $tap_reach}]]
 
 set devices_x1 [expr {max($n_x1, $p_x1) + $tap_reach}]
-set out_x [layout::grid [expr {$devices_x1 + $column_space + $out_column_w / 2.0 + 0.5}]]
-set cell_w [layout::grid [expr {$out_x + $out_column_w / 2.0}]]
+
+# ---------------------------------------------------------------------------
+# Drive block geometry, in um from the block's lower left
+# ---------------------------------------------------------------------------
+
+# Rules of the hand-drawn strip
+set contact       0.17
+set gate_contact  0.1
+set column_pitch  [expr {0.35 + $contact + 2 * $gate_contact}]
+set diff_end      0.33
+set stage_gap     0.3
+set pad_space     0.24
+set pad_rows      0.6
+set strip_gap     1.3
+set tap_space     0.3
+set track_pitch   0.4
+
+# Rules of the banks
+set island_gap_s  0.6
+set island_gap_f  1.0
+set lane_pitch    0.7
+set lane_w        0.3
+
+set drive_x [layout::grid [expr {$devices_x1 + 2.0}]]
+
+proc finger_pitch {l} {
+    return [expr {$l + 0.29}]
+}
+
+proc island_width {nf l} {
+    return [expr {0.29 + $nf * [finger_pitch $l]}]
+}
+
+# Islands of a bank row: device w l strips gates x, islands spaced by gap
+proc bank_islands {row x gap} {
+    set islands {}
+    foreach {device w l strips gates} $row {
+        set nf [llength $gates]
+        if {[llength $strips] != $nf + 1} {
+            error "bank island with [llength $gates] gates needs [expr {$nf + 1}] strips"
+        }
+        lappend islands [list $device [value $w] [value $l] $strips $gates $x]
+        set x [expr {$x + [island_width $nf [value $l]] + $gap}]
+    }
+    return $islands
+}
+
+proc island_centre {island} {
+    lassign $island device w l strips gates x
+    return [expr {$x + [island_width [llength $gates] $l] / 2.0}]
+}
+
+proc island_end {island} {
+    lassign $island device w l strips gates x
+    return [expr {$x + [island_width [llength $gates] $l]}]
+}
+
+set sink_x0   0.6
+set islands_s [bank_islands $sink_row $sink_x0 $island_gap_s]
+set islands_f [bank_islands $follower_row 0 $island_gap_f]
+
+# The replica units stand one above the other at the centre of both banks
+set middle [expr {[llength $islands_f] / 2}]
+set shift [layout::grid [expr {[island_centre [lindex $islands_s $middle]] - [island_centre [lindex $islands_f $middle]]}]]
+set islands_f [bank_islands $follower_row $shift $island_gap_f]
+set sink_x1   [island_end [lindex $islands_s end]]
+set follow_x0 [lindex $islands_f 0 5]
+set follow_x1 [island_end [lindex $islands_f end]]
+set block_x1  [layout::grid [expr {$sink_x1 + 0.4}]]
+
+# Heights
+set sink_y0   0.95
+set sink_y1   [expr {$sink_y0 + [size sink_w]}]
+set out_bus   [list [expr {$sink_y1 + 0.6}] [expr {$sink_y1 + 1.6}]]
+set rs_bus    [list [expr {$sink_y1 + 1.8}] [expr {$sink_y1 + 2.1}]]
+set tap_y     [expr {$sink_y1 + 1.85}]
+set follow_y0 [expr {$tap_y + 1.0}]
+set follow_y1 [expr {$follow_y0 + [size fol_w]}]
+set rh_bus    [list [expr {$follow_y1 + 0.7}] [expr {$follow_y1 + 1.0}]]
+set hd_bus    [list [expr {$follow_y1 + 1.3}] [expr {$follow_y1 + 2.1}]]
+
+# Stages of the strip: name, x, P row and N row as {nets gates w}
+proc row_parse {sequence w fingers} {
+    set nets {}
+    set gates {}
+    foreach {net gate} $sequence {
+        lappend nets $net
+        if {$gate ne ""} {
+            lappend gates $gate
+        }
+    }
+    return [list $nets $gates [layout::grid [expr {[value $w] / double($fingers)}]]]
+}
+
+set strip_x0 [expr {$sink_x0 + 0.5}]
+set x $strip_x0
+set strip_stages {}
+set wp_max 0
+set wn_max 0
+foreach {name p wp fp n wn fn} $stages {
+    set row_p_stage [row_parse $p $wp $fp]
+    set row_n_stage [row_parse $n $wn $fn]
+    set columns [expr {max([llength [lindex $row_p_stage 1]], [llength [lindex $row_n_stage 1]])}]
+    lappend strip_stages [list $name $x $row_p_stage $row_n_stage]
+    set wp_max [expr {max($wp_max, [lindex $row_p_stage 2])}]
+    set wn_max [expr {max($wn_max, [lindex $row_n_stage 2])}]
+    set x [expr {$x + 0.29 + $columns * $column_pitch + $stage_gap}]
+}
+set strip_x1 [expr {$x - $stage_gap}]
+
+set strip_nb  [expr {$tap_y + 0.17 + $tap_space}]
+set strip_pb  [expr {$strip_nb + $wn_max + $strip_gap}]
+set strip_pt  [expr {$strip_pb + $wp_max}]
+set tapv_y    [expr {$strip_pt + $tap_space}]
+set pad_upper [expr {$strip_pb - $pad_space - $contact}]
+set pad_lower [expr {$pad_upper - $pad_rows}]
+set block_h   [layout::grid [expr {max([lindex $hd_bus 1] + 0.5, $tapv_y + 0.62)}]]
+
+if {$follow_x0 < $strip_x1 + 3.0} {
+    error "follower bank overlaps the logic strip"
+}
+set hd_y [expr {([lindex $hd_bus 0] + [lindex $hd_bus 1]) / 2.0}]
+if {$hd_y < $strip_pb + 0.4 || $hd_y > $strip_pt - 0.4} {
+    error "header drain bus misses the header"
+}
+
+# Lanes of the nets that leave the block, then the output column
+set lane_x {}
+set k 0
+foreach net $lanes {
+    dict set lane_x $net [layout::grid [expr {$block_x1 + 0.6 + $k * $lane_pitch}]]
+    incr k
+}
+set out_x0 [layout::grid [expr {$block_x1 + 0.6 + $k * $lane_pitch + 0.4}]]
+set out_x [expr {$drive_x + $out_x0 + $out_column_w / 2.0}]
+set cell_w [layout::grid [expr {$drive_x + $out_x0 + $out_column_w}]]
 
 # ---------------------------------------------------------------------------
 # Pins, as y offsets from the row they sit in
@@ -384,6 +478,13 @@ lassign $tap_p kind sx0 sx1
 pin VDD top [expr {$sx0 + 0.2}] tapp 0 0.23 1
 pin VDD top [expr {$sx1 - 0.2}] tapp 0 0.23 1
 
+# Lanes of the drive block reach the top channel from the block's top edge,
+# which lies just under the channel
+set block_top 0.67
+foreach net $lanes {
+    pin $net top [expr {$drive_x + [dict get $lane_x $net]}] p $block_top $lane_w
+}
+
 # ---------------------------------------------------------------------------
 # Channel routing
 # ---------------------------------------------------------------------------
@@ -414,14 +515,9 @@ foreach p $pins {
 # Vertical columns on met3 join a net across its channels
 array set column_x {}
 array set column_w {}
-set column_x(out) $out_x
-set column_w(out) $out_column_w
 foreach net [lsort [array names net_channels]] {
-    if {$net eq "out"} {
-        continue
-    }
     set reached $net_channels($net)
-    if {[llength $reached] < 2 && $net ne "in"} {
+    if {[llength $reached] < 2} {
         continue
     }
     set lo 0.5
@@ -530,13 +626,14 @@ set tapn_y      [layout::grid [expr {$bottom_edge + 0.2}]]
 set row_n_y     [layout::grid [expr {$tapn_y + 0.17 + $tap_gap}]]
 set ngate_edge  [layout::grid [expr {$row_n_y + $row_h}]]
 set pgate_low   [expr {$ngate_edge + $depth_ngate + $depth_pgate}]
-set row_p_top   [layout::grid [expr {max($row_n_y + $r_h, $pgate_low + $p_h)}]]
+set row_p_top   [layout::grid [expr {max($row_n_y + $r_h, $pgate_low + $p_h, $tapn_y + $block_h - $block_top)}]]
 set pgate_edge  [layout::grid [expr {$row_p_top - $p_h}]]
 set tapp_y      [layout::grid [expr {$row_p_top + $tap_gap}]]
 set top_edge    [layout::grid [expr {$tapp_y + 0.17 + 0.2}]]
 set cell_h      [layout::grid [expr {$top_edge + $depth_top + $track_space + $rail_w}]]
 
 array set row_y [list n $row_n_y p $row_p_top tapn $tapn_y tapp $tapp_y]
+set drive_y [layout::grid [expr {$row_p_top + $block_top - $block_h}]]
 
 proc track_y {channel t} {
     set offset [lindex [set ::offsets_$channel] $t]
@@ -655,18 +752,551 @@ foreach net [array names column_x] {
     }
     set y0 [expr {[tcl::mathfunc::min {*}$ys] - 0.25}]
     set y1 [expr {[tcl::mathfunc::max {*}$ys] + 0.25}]
-    if {$net in {in out}} {
-        set y0 0
-        set y1 $cell_h
-    }
     layout::rect m3 [expr {$xc - $cw / 2.0}] $y0 [expr {$xc + $cw / 2.0}] $y1
 }
+
+# ---------------------------------------------------------------------------
+# Drive block drawing
+# ---------------------------------------------------------------------------
+
+# Block coordinates to cell coordinates
+proc bx {x} {return [expr {$::drive_x + $x}]}
+proc by {y} {return [expr {$::drive_y + $y}]}
+
+proc r {layer x0 y0 x1 y1} {
+    layout::rect $layer [bx $x0] [by $y0] [bx $x1] [by $y1]
+}
+
+proc c {kind x0 y0 x1 y1} {
+    layout::contact $kind [bx $x0] [by $y0] [bx $x1] [by $y1]
+}
+
+proc via1_block {x y} {
+    c via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+}
+
+proc mcon_block {x y} {
+    c mcon [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
+}
+
+# Poly contact pad of a gate x0..x1, beyond the diffusion edge y on side
+proc gate_pad {side x0 x1 y} {
+    if {$side eq "top"} {
+        set p0 [expr {$y + 0.19}]
+        r poly $x0 $y $x1 [expr {$y + 0.44}]
+    } else {
+        set p0 [expr {$y - 0.36}]
+        r poly $x0 [expr {$y - 0.44}] $x1 $y
+    }
+    set p1 [expr {$p0 + 0.17}]
+    r pc [expr {$x0 + 0.08}] $p0 [expr {$x1 - 0.08}] $p1
+    r li $x0 $p0 $x1 $p1
+    return [list $p0 $p1]
+}
+
+# ---------------------------------------------------------------------------
+# Banks
+# ---------------------------------------------------------------------------
+
+# A bank row: islands as kit devices with their own gate pads. Strips go
+# to the via height of their net, or down to a rail; unit gates get pads on
+# the pad side and one li1 bar per net, dummies a pad on the far side tied
+# to their own strips.
+proc bank_row {islands name y0 pad_side via_y rail_top bar_end} {
+    global drive_x drive_y
+    set strips {}
+    set pads {}
+    set index 0
+    foreach island $islands {
+        lassign $island device w l nets gates x
+        set nf [llength $gates]
+        set pitch [finger_pitch $l]
+        set bbox [layout::device_at $device ${name}$index [bx $x] [by [expr {$y0 - 0.13}]] \
+                      w $w l $l nf $nf guard 0 topc 0 botc 0]
+        set want [island_width $nf $l]
+        if {abs([lindex $bbox 2] - [lindex $bbox 0] - $want) > 0.006} {
+            error "island ${name}$index is [expr {[lindex $bbox 2] - [lindex $bbox 0]}] um wide, not $want"
+        }
+        set y1 [expr {$y0 + $w}]
+        for {set k 0} {$k <= $nf} {incr k} {
+            lappend strips [list [lindex $nets $k] [expr {$x + 0.145 + $k * $pitch}]]
+        }
+        for {set k 0} {$k < $nf} {incr k} {
+            set gx0 [expr {$x + 0.29 + $k * $pitch}]
+            set gx1 [expr {$gx0 + $l}]
+            set gate [lindex $gates $k]
+            if {[string index $gate 0] eq "="} {
+                set far [expr {$pad_side eq "top" ? "bottom" : "top"}]
+                set edge [expr {$far eq "top" ? $y1 : $y0}]
+                lassign [gate_pad $far $gx0 $gx1 $edge] p0 p1
+                r mcon [expr {$gx0 + 0.08}] $p0 [expr {$gx1 - 0.08}] $p1
+                if {$far eq "top"} {
+                    r m1 [expr {$gx0 - 0.26}] [expr {$y1 - 0.05}] [expr {$gx1 + 0.26}] [expr {$p1 + 0.06}]
+                } else {
+                    r m1 [expr {$gx0 - 0.26}] [expr {$p0 - 0.06}] [expr {$gx1 + 0.26}] [expr {$y0 + 0.05}]
+                }
+                set left [lindex $nets $k]
+                set right [lindex $nets [expr {$k + 1}]]
+                if {"=$left" ne $gate || "=$right" ne $gate} {
+                    error "dummy $gate of ${name}$index abuts $left and $right"
+                }
+            } else {
+                set edge [expr {$pad_side eq "top" ? $y1 : $y0}]
+                lassign [gate_pad $pad_side $gx0 $gx1 $edge] p0 p1
+                lappend pads [list $gate $gx0 $gx1 $p0 $p1]
+            }
+        }
+        incr index
+    }
+
+    # Strips to their buses
+    foreach strip $strips {
+        lassign $strip net sx
+        if {$net eq "VSS" && $rail_top ne ""} {
+            r m1 [expr {$sx - 0.115}] [expr {$rail_top - 0.2}] [expr {$sx + 0.115}] $y0
+            continue
+        }
+        if {![dict exists $via_y $net]} {
+            error "no bus for net $net of bank $name"
+        }
+        set vy [dict get $via_y $net]
+        if {$vy > $y1} {
+            r m1 [expr {$sx - 0.115}] $y1 [expr {$sx + 0.115}] [expr {$vy + 0.1}]
+        } else {
+            r m1 [expr {$sx - 0.115}] [expr {$vy - 0.1}] [expr {$sx + 0.115}] $y0
+        }
+        via1_block $sx $vy
+    }
+
+    # Gate bars
+    set bars {}
+    foreach pad $pads {
+        lassign $pad net gx0 gx1 p0 p1
+        if {![dict exists $bars $net]} {
+            dict set bars $net [list $gx0 $gx1 $p0 $p1]
+        }
+        lassign [dict get $bars $net] b0 b1
+        dict set bars $net [list [expr {min($b0, $gx0)}] [expr {max($b1, $gx1)}] $p0 $p1]
+    }
+    if {[dict size $bars] != 1} {
+        error "bank $name has gates of [dict keys $bars], one net expected"
+    }
+    dict for {net bar} $bars {
+        lassign $bar b0 b1 p0 p1
+        r li $b0 $p0 [expr {max($b1, $bar_end + 0.085)}] $p1
+    }
+    return [list $strips $bars]
+}
+
+set sink_vias [dict create out [expr {[lindex $out_bus 0] + 0.2}] rs [expr {([lindex $rs_bus 0] + [lindex $rs_bus 1]) / 2.0}]]
+set follow_vias [dict create \
+    out [expr {[lindex $out_bus 1] - 0.2}] \
+    rs  [expr {([lindex $rs_bus 0] + [lindex $rs_bus 1]) / 2.0}] \
+    rh  [expr {([lindex $rh_bus 0] + [lindex $rh_bus 1]) / 2.0}] \
+    hd  $hd_y]
+
+lassign [bank_row $islands_s xs $sink_y0 bottom $sink_vias 0.48 [dict get $lane_x vbn]] strips_s bars_s
+lassign [bank_row $islands_f xf $follow_y0 bottom $follow_vias "" [dict get $lane_x vb]] strips_f bars_f
+
+# Crossings of the strips of the two rows between them
+foreach upper $strips_f {
+    lassign $upper net_f xf
+    if {$net_f ni {out rs}} {
+        continue
+    }
+    foreach lower $strips_s {
+        lassign $lower net_s xs
+        if {$net_s eq "rs" && abs($xs - $xf) < 0.45 && $net_f ne "rs"} {
+            error "replica sink strip at $xs meets a follower strip of $net_f"
+        }
+    }
+}
+
+# Sink rail and its tap
+r m1 [expr {$sink_x0 - 0.1}] 0 $block_x1 0.48
+layout::tap p [bx [expr {$sink_x0 + 0.2}]] [by 0.155] [bx [expr {$block_x1 - 0.3}]] [by 0.325]
+c mcon [expr {$sink_x0 + 0.2}] 0.155 [expr {$block_x1 - 0.3}] 0.325
+
+# Buses
+proc bus {layer x0 x1 span} {
+    lassign $span y0 y1
+    r $layer $x0 $y0 $x1 $y1
+}
+
+set out_xs {}
+foreach strip [concat $strips_s $strips_f] {
+    lassign $strip net sx
+    if {$net eq "out"} {
+        lappend out_xs $sx
+    }
+}
+set rs_xs {}
+foreach strip [concat $strips_s $strips_f] {
+    lassign $strip net sx
+    if {$net eq "rs"} {
+        lappend rs_xs $sx
+    }
+}
+set hd_xs {}
+set rh_xs {}
+foreach strip $strips_f {
+    lassign $strip net sx
+    if {$net eq "hd"} {lappend hd_xs $sx}
+    if {$net eq "rh"} {lappend rh_xs $sx}
+}
+bus m2 [expr {[tcl::mathfunc::min {*}$rs_xs] - 0.2}] [expr {[dict get $lane_x rs] + 0.2}] $rs_bus
+bus m2 [expr {[tcl::mathfunc::min {*}$rh_xs] - 0.2}] [expr {[dict get $lane_x rh] + 0.2}] $rh_bus
+
+# ---------------------------------------------------------------------------
+# Logic strip
+# ---------------------------------------------------------------------------
+
+# Nets of the strip that need a contact: rails, nets used twice or more,
+# and the outputs of the strip
+set used {}
+foreach stage $strip_stages {
+    lassign $stage name sx strip_p strip_n
+    foreach net [concat [lindex $strip_p 0] [lindex $strip_p 1] [lindex $strip_n 0] [lindex $strip_n 1]] {
+        dict incr used $net
+    }
+}
+proc contacted {net} {
+    return [expr {$net in {VDD VSS hd out} || [dict get $::used $net] > 1}]
+}
+
+proc column_x {stage_x k} {
+    return [expr {$stage_x + 0.145 + $k * $::column_pitch}]
+}
+proc gate_x {stage_x k} {
+    return [expr {$stage_x + $::diff_end + $k * $::column_pitch}]
+}
+
+set straps {}
+set pads {}
+set exits {}
+foreach stage $strip_stages {
+    lassign $stage name sx strip_p strip_n
+    set contacts {}
+    foreach side {p n} {
+        lassign [set strip_$side] nets gates w
+        set ng [llength $gates]
+        if {$side eq "p"} {
+            set y0 [expr {$strip_pt - $w}]
+            set y1 $strip_pt
+            lassign {pdiff pdiffc pfetlvt} diff cont fet
+        } else {
+            set y0 $strip_nb
+            set y1 [expr {$strip_nb + $w}]
+            lassign {ndiff ndiffc nfetlvt} diff cont fet
+        }
+        r $diff $sx $y0 [expr {$sx + 0.29 + $ng * $column_pitch}] $y1
+        for {set k 0} {$k < $ng} {incr k} {
+            set gx [gate_x $sx $k]
+            r poly $gx $y0 [expr {$gx + 0.35}] $y1
+            r $fet $gx $y0 [expr {$gx + 0.35}] $y1
+        }
+        for {set k 0} {$k <= $ng} {incr k} {
+            set net [lindex $nets $k]
+            if {![contacted $net]} {
+                continue
+            }
+            set cx [column_x $sx $k]
+            r $cont [expr {$cx - 0.085}] [expr {$y0 + 0.06}] [expr {$cx + 0.085}] [expr {$y1 - 0.06}]
+            r li [expr {$cx - 0.085}] [expr {$y0 - 0.02}] [expr {$cx + 0.085}] [expr {$y1 + 0.02}]
+            if {$net eq "VDD"} {
+                r li [expr {$cx - 0.085}] $y0 [expr {$cx + 0.085}] [expr {$tapv_y + 0.17}]
+            } elseif {$net eq "VSS"} {
+                r li [expr {$cx - 0.085}] $tap_y [expr {$cx + 0.085}] $y1
+            } else {
+                dict lappend contacts $net [list $side $k $cx $y0 $y1]
+            }
+        }
+    }
+
+    # Gates: one poly line where both rows share the gate, else a pad row each
+    lassign $strip_p nets_p gates_p
+    lassign $strip_n nets_n gates_n
+    set ng [expr {max([llength $gates_p], [llength $gates_n])}]
+    set runs {}
+    for {set k 0} {$k < $ng} {incr k} {
+        set gp [lindex $gates_p $k]
+        set gn [lindex $gates_n $k]
+        set gx [gate_x $sx $k]
+        if {$gp ne "" && $gp eq $gn} {
+            r poly $gx [expr {$strip_nb - 0.13}] [expr {$gx + 0.35}] [expr {$strip_pt + 0.13}]
+            lappend runs [list upper $gp $k]
+        } else {
+            if {$gp ne ""} {
+                r poly $gx [expr {$pad_upper - 0.08}] [expr {$gx + 0.35}] [expr {$strip_pt + 0.13}]
+                lappend runs [list upper $gp $k]
+            }
+            if {$gn ne ""} {
+                r poly $gx [expr {$strip_nb - 0.13}] [expr {$gx + 0.35}] [expr {$pad_lower + 0.25}]
+                lappend runs [list lower $gn $k]
+            }
+        }
+    }
+
+    # Gates of one net side by side share a poly bar and one pad
+    set done {}
+    foreach run $runs {
+        lassign $run row net k
+        if {[dict exists $done $row,$net]} {
+            lassign [dict get $done $row,$net] first last
+            if {$k != $last + 1} {
+                error "stage $name has gates of $net apart"
+            }
+            dict set done $row,$net [list $first $k]
+        } else {
+            dict set done $row,$net [list $k $k]
+        }
+    }
+    dict for {key span} $done {
+        lassign [split $key ,] row net
+        lassign $span first last
+        set p0 [expr {$row eq "upper" ? $pad_upper : $pad_lower}]
+        set gx0 [gate_x $sx $first]
+        set gx1 [expr {[gate_x $sx $last] + 0.35}]
+        r poly $gx0 [expr {$p0 - 0.08}] $gx1 [expr {$p0 + 0.25}]
+        set gc [expr {$gx0 + 0.175}]
+        r pc [expr {$gc - 0.085}] $p0 [expr {$gc + 0.085}] [expr {$p0 + 0.17}]
+        r li [expr {$gc - 0.085}] [expr {$p0 - 0.08}] [expr {$gc + 0.085}] [expr {$p0 + 0.25}]
+        lappend pads [list $name $net $row $gc]
+    }
+
+    # Outputs: a li1 strap where both rows meet in one column, a metal1
+    # jumper between contacts of one row
+    dict for {net list} $contacts {
+        set columns_p {}
+        set columns_n {}
+        foreach item $list {
+            lassign $item side k cx y0 y1
+            lappend columns_$side $k
+        }
+        set common {}
+        foreach k $columns_p {
+            if {$k in $columns_n} {
+                lappend common $k
+            }
+        }
+        if {$common ne ""} {
+            set k [lindex $common end]
+            set cx [column_x $sx $k]
+            r li [expr {$cx - 0.085}] [expr {$strip_nb + 0.2}] [expr {$cx + 0.085}] [expr {$strip_pt - 0.2}]
+            lappend straps [list $name $net $cx]
+        } elseif {$columns_p ne "" && $columns_n ne ""} {
+            error "stage $name: $net has no column in both rows"
+        }
+        foreach side {p n} {
+            set items {}
+            foreach item $list {
+                if {[lindex $item 0] eq $side} {
+                    lappend items $item
+                }
+            }
+            if {[llength $items] == 0 || ([llength $items] < 2 && $net ni {hd out})} {
+                continue
+            }
+            set xs {}
+            foreach item $items {
+                lassign $item s k cx y0 y1
+                set trim [expr {min(0.24, ($y1 - $y0 - 0.12 - 0.17) / 2.0)}]
+                set m0 [expr {$y0 + 0.06 + $trim}]
+                set m1 [expr {$y1 - 0.06 - $trim}]
+                r mcon [expr {$cx - 0.085}] $m0 [expr {$cx + 0.085}] $m1
+                r m1 [expr {$cx - 0.115}] [expr {$m0 - 0.06}] [expr {$cx + 0.115}] [expr {$m1 + 0.06}]
+                lappend xs $cx
+            }
+            set ym [expr {($m0 + $m1) / 2.0}]
+            if {$net eq "hd"} {
+                set ym $hd_y
+            }
+            if {[llength $xs] > 1} {
+                r m1 [expr {[tcl::mathfunc::min {*}$xs] - 0.115}] [expr {$ym - 0.145}] \
+                    [expr {[tcl::mathfunc::max {*}$xs] + 0.115}] [expr {$ym + 0.145}]
+            }
+            dict set exits $net [list $xs $ym]
+        }
+    }
+}
+
+# Links: a gate pad takes the strap of the stage before it in li1 at its row
+set linked {}
+set names {}
+foreach stage $strip_stages {
+    lappend names [lindex $stage 0]
+}
+foreach pad $pads {
+    lassign $pad stage net row gc
+    set before [lindex $names [expr {[lsearch $names $stage] - 1}]]
+    foreach strap $straps {
+        lassign $strap name snet cx
+        if {$name eq $before && $snet eq $net} {
+            set p0 [expr {$row eq "upper" ? $pad_upper : $pad_lower}]
+            foreach other $pads {
+                lassign $other ostage onet orow ogc
+                if {$orow eq $row && $ogc > $cx && $ogc < $gc} {
+                    error "link of $net to stage $stage crosses the pad of $onet"
+                }
+            }
+            r li [expr {$cx - 0.085}] $p0 [expr {$gc + 0.085}] [expr {$p0 + 0.17}]
+            lappend linked $stage,$net,$row
+        }
+    }
+}
+
+# Tracks: metal1 along the strip for the gate nets that links do not join
+set track_top [expr {$pad_upper + 0.085}]
+set track_points {}
+set t 0
+foreach net $strip_tracks {
+    set ty [expr {$track_top - $t * $track_pitch}]
+    set points {}
+    foreach strap $straps {
+        lassign $strap name snet cx
+        if {$snet eq $net} {
+            lappend points $cx
+        }
+    }
+    foreach pad $pads {
+        lassign $pad stage pnet row gc
+        if {$pnet ne $net || "$stage,$net,$row" in $linked} {
+            continue
+        }
+        if {$row ne "upper"} {
+            error "track of $net cannot reach the lower pad row"
+        }
+        if {$ty < $track_top} {
+            r li [expr {$gc - 0.085}] [expr {$ty - 0.085}] [expr {$gc + 0.085}] $pad_upper
+        }
+        lappend points $gc
+    }
+    if {[llength $points] < 2} {
+        error "track of $net joins [llength $points] point"
+    }
+    foreach px $points {
+        mcon_block $px $ty
+    }
+    r m1 [expr {[tcl::mathfunc::min {*}$points] - 0.145}] [expr {$ty - 0.115}] \
+        [expr {[tcl::mathfunc::max {*}$points] + 0.145}] [expr {$ty + 0.115}]
+    dict set track_points $net [list [lsort -real $points] $ty]
+    incr t
+}
+
+# Strip taps, rails and well
+layout::tap n [bx [expr {$strip_x0 - 0.1}]] [by $tapv_y] [bx [expr {$strip_x1 + 0.1}]] [by [expr {$tapv_y + 0.17}]]
+c mcon [expr {$strip_x0 - 0.1}] $tapv_y [expr {$strip_x1 + 0.1}] [expr {$tapv_y + 0.17}]
+r m1 [expr {$strip_x0 - 0.3}] [expr {$tapv_y + 0.085 - 0.24}] [expr {$strip_x1 + 0.3}] [expr {$tapv_y + 0.085 + 0.24}]
+r nwell [expr {$strip_x0 - 0.5}] [expr {$strip_pb - 0.3}] [expr {$strip_x1 + 0.5}] [expr {$tapv_y + 0.47}]
+
+layout::tap p [bx [expr {$strip_x0 - 0.1}]] [by $tap_y] [bx [expr {$follow_x1 + 0.2}]] [by [expr {$tap_y + 0.17}]]
+c mcon [expr {$strip_x0 - 0.1}] $tap_y [expr {$strip_x1 + 0.1}] [expr {$tap_y + 0.17}]
+r m1 [expr {$sink_x0 - 0.1}] [expr {$tap_y + 0.085 - 0.24}] [expr {$strip_x1 + 0.3}] [expr {$tap_y + 0.085 + 0.24}]
+
+# The strip rail reaches the sink rail through the first sink strip, and
+# the tap under the followers through a sink strip at the replica
+set first_vss [lindex $strips_s 0 1]
+r m1 [expr {$first_vss - 0.115}] $sink_y1 [expr {$first_vss + 0.115}] $tap_y
+set tie ""
+set centre [island_centre [lindex $islands_f $middle]]
+foreach strip $strips_s {
+    lassign $strip net sx
+    if {$net ne "VSS"} {
+        continue
+    }
+    set clear 1
+    foreach upper $strips_f {
+        lassign $upper net_f xf
+        if {$net_f in {out rs} && abs($xf - $sx) < 0.6} {
+            set clear 0
+        }
+    }
+    if {$clear && ($tie eq "" || abs($sx - $centre) < abs($tie - $centre))} {
+        set tie $sx
+    }
+}
+if {$tie eq ""} {
+    error "no sink strip can tie the follower tap"
+}
+r m1 [expr {$tie - 0.115}] $sink_y1 [expr {$tie + 0.115}] [expr {$tap_y + 0.23}]
+mcon_block $tie [expr {$tap_y + 0.085}]
+
+# ---------------------------------------------------------------------------
+# Strip exits and ports of the block
+# ---------------------------------------------------------------------------
+
+# Header drain to the follower drains
+lassign [dict get $exits hd] xs ym
+set hd_via [expr {$strip_x1 + 0.7}]
+r m1 [tcl::mathfunc::max {*}$xs] [expr {$ym - 0.145}] [expr {$hd_via + 0.18}] [expr {$ym + 0.145}]
+c via1 [expr {$hd_via - 0.13}] [expr {$ym - 0.3}] [expr {$hd_via + 0.13}] [expr {$ym + 0.3}]
+bus m2 [expr {$hd_via - 0.13}] [expr {[tcl::mathfunc::max {*}$hd_xs] + 0.2}] $hd_bus
+
+# Pull-down drain to the output bus
+lassign [dict get $exits out] xs ym
+set ox [lindex $xs 0]
+via1_block $ox $ym
+r m2 [expr {$ox - 0.18}] [expr {[lindex $out_bus 0] + 0.2}] [expr {$ox + 0.18}] [expr {$ym + 0.13}]
+lappend out_xs $ox
+bus m2 [expr {[tcl::mathfunc::min {*}$out_xs] - 0.2}] [expr {$out_x0 + $out_column_w}] $out_bus
+c via2 [expr {$out_x0 + 0.2}] [expr {[lindex $out_bus 0] + 0.1}] [expr {$out_x0 + $out_column_w - 0.2}] [expr {[lindex $out_bus 1] - 0.1}]
+
+# Lanes
+foreach {net feed} [list vb li vbn li rs m2 rh m2] {
+    set lx [dict get $lane_x $net]
+    switch $net {
+        vb  {set fy [expr {([lindex [dict get $bars_f vb] 2] + [lindex [dict get $bars_f vb] 3]) / 2.0}]}
+        vbn {set fy [expr {([lindex [dict get $bars_s vbn] 2] + [lindex [dict get $bars_s vbn] 3]) / 2.0}]}
+        rs  {set fy [expr {([lindex $rs_bus 0] + [lindex $rs_bus 1]) / 2.0}]}
+        rh  {set fy [expr {([lindex $rh_bus 0] + [lindex $rh_bus 1]) / 2.0}]}
+    }
+    if {$feed eq "li"} {
+        mcon_block $lx $fy
+    } else {
+        via1_block $lx $fy
+    }
+    r m1 [expr {$lx - $lane_w / 2.0}] [expr {$fy - 0.2}] [expr {$lx + $lane_w / 2.0}] $block_h
+}
+
+# Input: from its track to metal3 above the strip
+lassign [dict get $track_points in] points ty
+set in_x [lindex $points 0]
+via1_block $in_x $ty
+set in_top [expr {$tapv_y + 0.4}]
+r m2 [expr {$in_x - 0.15}] [expr {$ty - 0.18}] [expr {$in_x + 0.15}] [expr {$in_top + 0.2}]
+c via2 [expr {$in_x - 0.15}] [expr {$in_top - 0.15}] [expr {$in_x + 0.15}] [expr {$in_top + 0.15}]
+set in_x [bx $in_x]
+layout::rect m3 [expr {$in_x - 0.2}] [by [expr {$in_top - 0.175}]] [expr {$in_x + 0.2}] $cell_h
+
+# Supplies to the cell rails
+foreach x [list [expr {$strip_x0 + 0.5}] [expr {($strip_x0 + $strip_x1) / 2.0 + 0.4}] [expr {$strip_x1 - 0.5}]] {
+    set x [bx $x]
+    layout::rect m1 [expr {$x - 0.25}] [by $tapv_y] [expr {$x + 0.25}] [expr {$cell_h - 0.3}]
+    layout::contact via1 [expr {$x - 0.13}] [expr {$cell_h - 1.3}] [expr {$x + 0.13}] [expr {$cell_h - 0.2}]
+}
+for {set x [expr {$sink_x0 + 1.5}]} {$x < $block_x1 - 1.0} {set x [expr {$x + 10.0}]} {
+    set x [layout::grid $x]
+    set ok 1
+    foreach strip $strips_s {
+        if {abs([lindex $strip 1] - $x) < 0.6 && [lindex $strip 0] ne "VSS"} {
+            set ok 0
+        }
+    }
+    if {!$ok} {
+        continue
+    }
+    set xa [bx $x]
+    layout::rect m1 [expr {$xa - 0.25}] 0.2 [expr {$xa + 0.25}] [by 0.3]
+    layout::contact via1 [expr {$xa - 0.13}] 0.2 [expr {$xa + 0.13}] 1.3
+}
+
+# Output column
+layout::rect m3 [bx $out_x0] 0 [bx [expr {$out_x0 + $out_column_w}]] $cell_h
 
 # ---------------------------------------------------------------------------
 # Ports
 # ---------------------------------------------------------------------------
 
-set in_x $column_x(in)
 layout::pin in  1 m3 [expr {$in_x - 0.15}] [expr {$cell_h - 1.0}] [expr {$in_x + 0.15}] $cell_h
 layout::pin out 2 m3 [expr {$out_x - 1.0}] [expr {$cell_h / 2.0 - 1.0}] [expr {$out_x + 1.0}] [expr {$cell_h / 2.0 + 1.0}]
 layout::pin VDD 3 m2 [expr {$cell_w - 1.0}] [expr {$cell_h - $rail_w}] $cell_w $cell_h power
