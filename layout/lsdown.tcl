@@ -308,9 +308,8 @@ set diff_end      0.33
 set stage_gap     0.3
 set pad_space     0.24
 set pad_rows      0.6
-set strip_gap     1.3
 set tap_space     0.3
-set track_pitch   0.4
+set track_pitch   0.6
 
 # Rules of the banks
 set island_gap_s  0.6
@@ -406,7 +405,9 @@ foreach {name p wp fp n wn fn} $stages {
 set strip_x1 [expr {$x - $stage_gap}]
 
 set strip_nb  [expr {$tap_y + 0.17 + $tap_space}]
-set strip_pb  [expr {$strip_nb + $wn_max + $strip_gap}]
+set strip_gap [expr {max(1.3, 0.46 + ([llength $strip_tracks] - 1) * $track_pitch)}]
+set strip_nt  [expr {$strip_nb + $wn_max}]
+set strip_pb  [expr {$strip_nt + $strip_gap}]
 set strip_pt  [expr {$strip_pb + $wp_max}]
 set tapv_y    [expr {$strip_pt + $tap_space}]
 set pad_upper [expr {$strip_pb - $pad_space - $contact}]
@@ -981,14 +982,15 @@ foreach stage $strip_stages {
         lassign [set strip_$side] nets gates w
         set ng [llength $gates]
         if {$side eq "p"} {
-            set y0 [expr {$strip_pt - $w}]
-            set y1 $strip_pt
+            set y0 $strip_pb
+            set y1 [expr {$strip_pb + $w}]
             lassign {pdiff pdiffc pfetlvt} diff cont fet
         } else {
-            set y0 $strip_nb
-            set y1 [expr {$strip_nb + $w}]
+            set y0 [expr {$strip_nt - $w}]
+            set y1 $strip_nt
             lassign {ndiff ndiffc nfetlvt} diff cont fet
         }
+        set edge_$side [list $y0 $y1]
         r $diff $sx $y0 [expr {$sx + 0.29 + $ng * $column_pitch}] $y1
         for {set k 0} {$k < $ng} {incr k} {
             set gx [gate_x $sx $k]
@@ -1022,16 +1024,18 @@ foreach stage $strip_stages {
         set gp [lindex $gates_p $k]
         set gn [lindex $gates_n $k]
         set gx [gate_x $sx $k]
+        set poly_top [expr {[lindex $edge_p 1] + 0.13}]
+        set poly_bottom [expr {[lindex $edge_n 0] - 0.13}]
         if {$gp ne "" && $gp eq $gn} {
-            r poly $gx [expr {$strip_nb - 0.13}] [expr {$gx + 0.35}] [expr {$strip_pt + 0.13}]
+            r poly $gx $poly_bottom [expr {$gx + 0.35}] $poly_top
             lappend runs [list upper $gp $k]
         } else {
             if {$gp ne ""} {
-                r poly $gx [expr {$pad_upper - 0.08}] [expr {$gx + 0.35}] [expr {$strip_pt + 0.13}]
+                r poly $gx [expr {$pad_upper - 0.08}] [expr {$gx + 0.35}] $poly_top
                 lappend runs [list upper $gp $k]
             }
             if {$gn ne ""} {
-                r poly $gx [expr {$strip_nb - 0.13}] [expr {$gx + 0.35}] [expr {$pad_lower + 0.25}]
+                r poly $gx $poly_bottom [expr {$gx + 0.35}] [expr {$pad_lower + 0.25}]
                 lappend runs [list lower $gn $k]
             }
         }
@@ -1082,7 +1086,7 @@ foreach stage $strip_stages {
         if {$common ne ""} {
             set k [lindex $common end]
             set cx [column_x $sx $k]
-            r li [expr {$cx - 0.085}] [expr {$strip_nb + 0.2}] [expr {$cx + 0.085}] [expr {$strip_pt - 0.2}]
+            r li [expr {$cx - 0.085}] [expr {$strip_nt - 0.2}] [expr {$cx + 0.085}] [expr {$strip_pb + 0.2}]
             lappend straps [list $name $net $cx]
         } elseif {$columns_p ne "" && $columns_n ne ""} {
             error "stage $name: $net has no column in both rows"
@@ -1266,7 +1270,8 @@ set in_top [expr {$tapv_y + 0.4}]
 r m2 [expr {$in_x - 0.15}] [expr {$ty - 0.18}] [expr {$in_x + 0.15}] [expr {$in_top + 0.2}]
 c via2 [expr {$in_x - 0.15}] [expr {$in_top - 0.15}] [expr {$in_x + 0.15}] [expr {$in_top + 0.15}]
 set in_x [bx $in_x]
-layout::rect m3 [expr {$in_x - 0.2}] [by [expr {$in_top - 0.175}]] [expr {$in_x + 0.2}] $cell_h
+set in_y [by $in_top]
+layout::rect m3 [expr {$in_x - 0.25}] [expr {$in_y - 0.25}] [expr {$in_x + 0.25}] [expr {$in_y + 0.25}]
 
 # Supplies to the cell rails
 foreach x [list [expr {$strip_x0 + 0.5}] [expr {($strip_x0 + $strip_x1) / 2.0 + 0.4}] [expr {$strip_x1 - 0.5}]] {
@@ -1297,7 +1302,7 @@ layout::rect m3 [bx $out_x0] 0 [bx [expr {$out_x0 + $out_column_w}]] $cell_h
 # Ports
 # ---------------------------------------------------------------------------
 
-layout::pin in  1 m3 [expr {$in_x - 0.15}] [expr {$cell_h - 1.0}] [expr {$in_x + 0.15}] $cell_h
+layout::pin in  1 m3 [expr {$in_x - 0.2}] [expr {$in_y - 0.2}] [expr {$in_x + 0.2}] [expr {$in_y + 0.2}]
 layout::pin out 2 m3 [expr {$out_x - 1.0}] [expr {$cell_h / 2.0 - 1.0}] [expr {$out_x + 1.0}] [expr {$cell_h / 2.0 + 1.0}]
 layout::pin VDD 3 m2 [expr {$cell_w - 1.0}] [expr {$cell_h - $rail_w}] $cell_w $cell_h power
 layout::pin VSS 4 m2 [expr {$cell_w - 1.0}] 0 $cell_w $rail_w ground
