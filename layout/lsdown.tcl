@@ -71,7 +71,7 @@ set stages {
     buf   {VDD nor1 g16 nor1 VDD}              buf_wp  2   {VSS nor1 g16 nor1 VSS}  buf_wn  2
     nand  {nand1 g16 VDD in nand1}             nand_wp 1   {VSS g16 na1 in nand1}   nand_wn 1
     drv   {VDD nand1 g17}                      drv_wp  1   {VSS nand1 g17}          drv_wn  1
-    out   {VDD g16 hd g16 VDD g16 hd g16 VDD}  m16_w   4   {VSS g17 out g17 VSS}    m17_w   2
+    out   {VDD g16 hd g16 VDD}                 m16_w   2   {VSS g17 out g17 VSS}    m17_w   2
 }
 
 # Gate nets that run along the strip in metal1, tracks from the pad row down
@@ -1262,12 +1262,11 @@ foreach {net feed} [list vb li vbn li rs m2 rh m2] {
     r m1 [expr {$lx - $lane_w / 2.0}] [expr {$fy - 0.2}] [expr {$lx + $lane_w / 2.0}] $block_h
 }
 
-# Input: from its track to metal3 above the strip
+# Input: a via stack from its track to the metal3 port
 lassign [dict get $track_points in] points ty
 set in_x [lindex $points 0]
 via1_block $in_x $ty
-set in_top [expr {$tapv_y + 0.4}]
-r m2 [expr {$in_x - 0.15}] [expr {$ty - 0.18}] [expr {$in_x + 0.15}] [expr {$in_top + 0.2}]
+set in_top $ty
 c via2 [expr {$in_x - 0.15}] [expr {$in_top - 0.15}] [expr {$in_x + 0.15}] [expr {$in_top + 0.15}]
 set in_x [bx $in_x]
 set in_y [by $in_top]
