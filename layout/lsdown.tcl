@@ -385,7 +385,13 @@ proc row_parse {sequence w fingers} {
             lappend gates $gate
         }
     }
-    return [list $nets $gates [layout::grid [expr {[value $w] / double($fingers)}]]]
+    set finger [layout::grid [expr {[value $w] / double($fingers)}]]
+    # The kit's lvt models are binned from 0.42 um, and a narrower finger
+    # would only fail later in ngspice
+    if {$finger < 0.42} {
+        error "a finger of $w is $finger um wide, under the least width of 0.42 um"
+    }
+    return [list $nets $gates $finger]
 }
 
 set strip_x0 [expr {$sink_x0 + 0.5}]
