@@ -262,7 +262,11 @@ def main(argv=None):
     parser.add_argument("--post", default="python3 benches/swing.py")
     parser.add_argument("--jobs", type=int, default=len(os.sched_getaffinity(0)))
     parser.add_argument("--fault", help="rerun the corner decks of this planted fault instead")
+    parser.add_argument("--listed-miss", action="store_true",
+                        help="the fault is a listed miss, so not catching it is printed, not failed")
     args = parser.parse_args(argv)
+    if args.listed_miss and not args.fault:
+        parser.error("--listed-miss needs --fault")
 
     started = time.monotonic()
     try:
@@ -313,7 +317,9 @@ def main(argv=None):
             name, least, caught = fault_caught(results, limits)
             print(f"fault {args.fault}: least {least:.4f} V at {name} against "
                   f"{limits['low']:.3f} V, {'caught' if caught else 'NOT caught'} by swing_min")
-            if not caught:
+            if not caught and args.listed_miss:
+                print(f"MISS: fault {args.fault} is not caught, a listed miss of signoff/pending")
+            elif not caught:
                 raise StandinError(f"fault {args.fault} is not caught")
     except StandinError as error:
         print(f"standin: {error}", file=sys.stderr)

@@ -1118,8 +1118,14 @@ foreach stage $strip_stages {
                 lappend xs $cx
             }
             set ym [expr {($m0 + $m1) / 2.0}]
+            # The header drain leaves at the height of its bus, which a
+            # narrow header may not reach
             if {$net eq "hd"} {
                 set ym $hd_y
+                foreach cx $xs {
+                    r m1 [expr {$cx - 0.115}] [expr {min($m0 - 0.06, $ym - 0.145)}] \
+                        [expr {$cx + 0.115}] [expr {max($m1 + 0.06, $ym + 0.145)}]
+                }
             }
             if {[llength $xs] > 1} {
                 r m1 [expr {[tcl::mathfunc::min {*}$xs] - 0.115}] [expr {$ym - 0.145}] \

@@ -455,10 +455,11 @@ def fault_folder(tmp_path, decks, name="enable_inverter"):
     return folder(tmp_path, decks, fault=name)
 
 
-def run_fault(tmp_path, signoff, name="enable_inverter"):
+def run_fault(tmp_path, signoff, name="enable_inverter", extra=()):
     result = subprocess.run([sys.executable, str(ROOT / "benches" / "standin.py"),
                              "--signoff", str(signoff), "--limits", str(LIMITS),
-                             "--out", str(tmp_path / "out"), "--jobs", "2", "--fault", name],
+                             "--out", str(tmp_path / "out"), "--jobs", "2", "--fault", name,
+                             *extra],
                             cwd=ROOT, capture_output=True, text=True)
     return result
 
@@ -479,6 +480,34 @@ def test_fault_just_inside_the_limit_fails(tmp_path, changed):
     assert result.returncode != 0
     assert "NOT caught" in result.stdout
     assert "fault enable_inverter is not caught" in result.stderr
+
+
+def test_listed_miss_not_caught_is_printed(tmp_path):
+    decks = {"tt": deck(high={3: 0.571}), "hot": deck(high={3: 0.5401})}
+    result = run_fault(tmp_path, fault_folder(tmp_path, decks), extra=["--listed-miss"])
+    assert result.returncode == 0, result.stderr
+    assert "MISS: fault enable_inverter is not caught" in result.stdout
+
+
+def test_listed_miss_caught_is_printed(tmp_path):
+    decks = {"tt": deck(high={3: 0.571}), "hot": deck(high={3: 0.5399})}
+    result = run_fault(tmp_path, fault_folder(tmp_path, decks), extra=["--listed-miss"])
+    assert result.returncode == 0, result.stderr
+    assert "caught by swing_min" in result.stdout and "MISS: fault" not in result.stdout
+
+
+def test_listed_miss_missing_corner_fails(tmp_path):
+    result = run_fault(tmp_path, fault_folder(tmp_path, {"tt": deck(high={3: 0.5})}),
+                       extra=["--listed-miss"])
+    assert result.returncode != 0
+    assert "hot: missing" in result.stderr
+
+
+def test_listed_miss_without_fault_fails():
+    result = subprocess.run([sys.executable, str(ROOT / "benches" / "standin.py"), "--listed-miss"],
+                            cwd=ROOT, capture_output=True, text=True)
+    assert result.returncode != 0
+    assert "--listed-miss needs --fault" in result.stderr
 
 
 def test_fault_missing_corner_fails(tmp_path):
@@ -506,5 +535,16 @@ def test_makefile_names_every_fault():
     import tomllib
     configured = tomllib.loads((ROOT / "signoff" / "link.toml").read_text())
     names = sorted(fault["name"] for fault in configured.get("fault", []))
-    line = re.search(r"^FAULTS\s*:=\s*(.*)$", (ROOT / "Makefile").read_text(), re.MULTILINE)
-    assert line and sorted(line.group(1).split()) == names and names
+    makefile = (ROOT / "Makefile").read_text()
+    line = re.search(r"^FAULTS\s*:=\s*(.*)$", makefile, re.MULTILINE)
+    missed = re.search(r"^FAULTS_MISSED\s*:=\s*(.*)$", makefile, re.MULTILINE)
+    assert line and missed
+    assert sorted(line.group(1).split() + missed.group(1).split()) == names and names
+
+
+def test_every_listed_miss_has_a_pending_row():
+    makefile = (ROOT / "Makefile").read_text()
+    missed = re.search(r"^FAULTS_MISSED\s*:=\s*(.*)$", makefile, re.MULTILINE).group(1).split()
+    pending = (ROOT / "signoff" / "pending").read_text().split("\n")
+    keys = {line.split()[0] for line in pending if line.strip()}
+    assert all(f"link:faults:{name}" in keys for name in missed)
