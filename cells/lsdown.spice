@@ -173,6 +173,19 @@ xmo5  dn    dn    VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w=${out_w}   l=${out_l}
 xmo6  vb    dn    VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w=${out_w}   l=${out_l}
 xmbc  VDD   vb    VDD  VDD  sky130_fd_pr__pfet_01v8_lvt  w=${vbc_w}   l=${vbc_l}
 
+* Amplifier dummies, off at their rail. The two end fingers of the input
+* pair are one device here, and so are those of the bias PMOS pair below,
+* because their fingers are half the drawn width.
+xmad1 d1    VSS   VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w=${amp_w}   l=${amp_l}
+xmod1 dn    VSS   VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w=${out_w}   l=${out_l}
+xmod2 vb    VSS   VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w=${out_w}   l=${out_l}
+xmld1 vb    VDD   VDD  VDD  sky130_fd_pr__pfet_01v8_lvt  w=${load_w}  l=${load_l}
+xmld2 dn    VDD   VDD  VDD  sky130_fd_pr__pfet_01v8_lvt  w=${load_w}  l=${load_l}
+xmld3 d1    VDD   VDD  VDD  sky130_fd_pr__pfet_01v8_lvt  w=${load_w}  l=${load_l}
+xmld4 d2    VDD   VDD  VDD  sky130_fd_pr__pfet_01v8_lvt  w=${load_w}  l=${load_l}
+xmld5 dn    VDD   VDD  VDD  sky130_fd_pr__pfet_01v8_lvt  w=${load_w}  l=${load_l}
+xmld6 vb    VDD   VDD  VDD  sky130_fd_pr__pfet_01v8_lvt  w=${load_w}  l=${load_l}
+
 * ---------------------------------------------------------------------------
 * Bias current, weak-inversion beta multiplier
 * ---------------------------------------------------------------------------
@@ -188,6 +201,15 @@ xmk7  vbp   vbn   br   VSS  sky130_fd_pr__nfet_01v8_lvt  w=${unit_w}  l=${unit_l
 xmk8  vbp   vbn   br   VSS  sky130_fd_pr__nfet_01v8_lvt  w=${unit_w}  l=${unit_l}
 xmb3  vbn   vbp   VDD  VDD  sky130_fd_pr__pfet_01v8_lvt  w=${bias_wp} l=${bias_lp}
 xmb4  vbp   vbp   VDD  VDD  sky130_fd_pr__pfet_01v8_lvt  w=${bias_wp} l=${bias_lp}
+
+* Bias dummies, off at their rail
+xmkd1 br    VSS   VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w=${unit_w}  l=${unit_l}
+xmkd2 br    VSS   VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w=${unit_w}  l=${unit_l}
+xmkd3 br    VSS   VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w=${unit_w}  l=${unit_l}
+xmkd4 br    VSS   VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w=${unit_w}  l=${unit_l}
+xmbd1 vbn   VSS   VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w=${unit_w}  l=${unit_l}
+xmtd1 ta    VSS   VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w=${unit_w}  l=${unit_l}
+xmbd3 vbn   VDD   VDD  VDD  sky130_fd_pr__pfet_01v8_lvt  w=${bias_wp} l=${bias_lp}
 xrr1   br    rr1    VSS  sky130_fd_pr__res_high_po_0p35  l=${bias_r_l}
 xrr2   rr1   rr2    VSS  sky130_fd_pr__res_high_po_0p35  l=${bias_r_l}
 xrr3   rr2   rr3    VSS  sky130_fd_pr__res_high_po_0p35  l=${bias_r_l}

@@ -14,48 +14,78 @@ proc size {key} {
     return [layout::size lsdown $key]
 }
 
-# A literal number, or the name of a size
+# A literal number, the name of a size, or a size over a finger count
 proc value {item} {
     if {[string is double -strict $item]} {
         return $item
     }
+    if {[regexp {^(\w+)/(\d+)$} $item -> key count]} {
+        return [layout::grid [expr {[size $key] / double($count)}]]
+    }
     return [size $item]
 }
 
-# Transistors by row, left to right: name, drain, gate, source, w, l
+# Transistors outside the amplifier block by row, left to right: name,
+# drain, gate, source, w, l
 set row_n {
     mtc    VSS    tgt    VSS    tgtc_w tgtc_l
-    msb    sense  vbn    VSS    1.0    0.35
-    msu    vbp    sense  VSS    0.42   0.35
-    msc    vb     sense  VSS    0.42   0.35
-    mb1    vbn    vbn    VSS    unit_w unit_l
-    mk1    vbp    vbn    br     unit_w unit_l
-    mk2    vbp    vbn    br     unit_w unit_l
-    mk3    vbp    vbn    br     unit_w unit_l
-    mk4    vbp    vbn    br     unit_w unit_l
-    mk5    vbp    vbn    br     unit_w unit_l
-    mk6    vbp    vbn    br     unit_w unit_l
-    mk7    vbp    vbn    br     unit_w unit_l
-    mk8    vbp    vbn    br     unit_w unit_l
-    mt1    ta     vbn    VSS    unit_w unit_l
-    ma1    d1     tgt    ta     amp_w  amp_l
-    ma2    d2     rs     ta     amp_w  amp_l
-    mo5    dn     dn     VSS    out_w  out_l
-    mo6    vb     dn     VSS    out_w  out_l
 }
 
 set row_p {
-    mbc    VDD    vb     VDD    vbc_w  vbc_l
-    msa    sense  VSS    VDD    0.42   start_l
-    mb3    vbn    vbp    VDD    bias_wp bias_lp
-    mb4    vbp    vbp    VDD    bias_wp bias_lp
-    mp1    d1     d1     VDD    load_w load_l
-    mp2    d2     d2     VDD    load_w load_l
-    mo1    vb     d1     VDD    load_w load_l
-    mo2    vb     d1     VDD    load_w load_l
-    mo3    dn     d2     VDD    load_w load_l
-    mo4    dn     d2     VDD    load_w load_l
     mrh    rh     VSS    VDD    reph_w 0.35
+}
+
+# ---------------------------------------------------------------------------
+# Amplifier and bias block
+# ---------------------------------------------------------------------------
+
+# Islands of shared diffusion by row, left to right: kit device, finger w,
+# l, nets of the diffusion strips, and gates. A gate ~NET is a dummy tied
+# off to the rail NET, which one of its strips carries too.
+#   ma1 tgt, ma2 rs      input pair, ABBA
+#   mk1-8, mb1, mt1      bias mirror, mk in halves about mb1 and mt1
+#   mo5, mo6             output mirror, sharing its source
+#   mb3, mb4             bias PMOS pair, ABBA
+#   mo1-4, mp1, mp2      load mirrors, mo1+mo2 and mo3+mo4 about mp1 and mp2
+#   mbc                  decoupling of vb, beside the amplifier output
+set amp_row_n {
+    sky130_fd_pr__nfet_01v8_lvt unit_w  unit_l
+        {VSS br vbp br vbp br VSS vbn VSS ta VSS br vbp br vbp br VSS}
+        {~VSS vbn vbn vbn vbn ~VSS ~VSS vbn vbn ~VSS ~VSS vbn vbn vbn vbn ~VSS}
+    sky130_fd_pr__nfet_01v8_lvt amp_w/2 amp_l
+        {VSS d1 ta d2 ta d1 VSS}
+        {~VSS tgt rs rs tgt ~VSS}
+    sky130_fd_pr__nfet_01v8_lvt out_w   out_l
+        {VSS dn VSS vb VSS}
+        {~VSS dn dn ~VSS}
+    sky130_fd_pr__nfet_01v8_lvt 0.42    0.35
+        {vbp VSS vb}
+        {sense sense}
+    sky130_fd_pr__nfet_01v8_lvt 1.0     0.35
+        {VSS sense}
+        {vbn}
+}
+
+set amp_row_p {
+    sky130_fd_pr__pfet_01v8_lvt vbc_w/7 vbc_l
+        {VDD VDD VDD VDD VDD VDD VDD VDD}
+        {vb vb vb vb vb vb vb}
+    sky130_fd_pr__pfet_01v8_lvt bias_wp/2 bias_lp
+        {VDD vbn VDD vbp VDD vbn VDD}
+        {~VDD vbp vbp vbp vbp ~VDD}
+    sky130_fd_pr__pfet_01v8_lvt load_w  load_l
+        {VDD vb VDD dn VDD d1 VDD d2 VDD dn VDD vb VDD}
+        {~VDD d1 d2 ~VDD ~VDD d1 d2 ~VDD ~VDD d2 d1 ~VDD}
+    sky130_fd_pr__pfet_01v8_lvt 0.42    start_l
+        {VDD sense}
+        {VSS}
+}
+
+# Nets that leave the block upwards through the P row, by the island they
+# follow. The N row starts under the island after the first exits.
+set amp_exits {
+    0   {br tgt}
+    3   {vbn rs vb}
 }
 
 # ---------------------------------------------------------------------------
@@ -289,12 +319,243 @@ lassign [span $records_n] n_x0 n_x1 n_h
 lassign [span $records_p] p_x0 p_x1 p_h
 set row_h $n_h
 
+# ---------------------------------------------------------------------------
+# Amplifier block geometry, x in the cell, y from the N row
+# ---------------------------------------------------------------------------
+
+set amp_gap      1.0
+set amp_exit     0.8
+set amp_track    0.45
+set amp_track_w  0.23
+set amp_clear    0.42
+set amp_nb       0.2
+
+proc amp_pitch {l} {
+    return [expr {$l + 0.29}]
+}
+
+proc amp_width {nf l} {
+    return [expr {0.29 + $nf * [amp_pitch $l]}]
+}
+
+# Islands: device w l strips gates x, with room for exits after some
+proc amp_islands {row x {rooms {}}} {
+    set islands {}
+    set index 0
+    foreach {device w l strips gates} $row {
+        set w [value $w]
+        set l [value $l]
+        set nf [llength $gates]
+        if {[llength $strips] != $nf + 1} {
+            error "amplifier island with $nf gates needs [expr {$nf + 1}] strips"
+        }
+        lappend islands [list $device $w $l $strips $gates $x]
+        set x [expr {$x + [amp_width $nf $l] + $::amp_gap}]
+        if {[dict exists $rooms $index]} {
+            set x [expr {$x + [dict get $rooms $index]}]
+        }
+        incr index
+    }
+    return $islands
+}
+
+proc amp_end {islands} {
+    lassign [lindex $islands end] device w l strips gates x
+    return [expr {$x + [amp_width [llength $gates] $l]}]
+}
+
+set amp_x0 [layout::grid [expr {max($n_x1, $p_x1) + $block_gap}]]
+set rooms {}
+foreach {after nets} $amp_exits {
+    dict set rooms $after [expr {[llength $nets] * $amp_exit + 0.2}]
+}
+set amp_p [amp_islands $amp_row_p $amp_x0 $rooms]
+set amp_n [amp_islands $amp_row_n [lindex $amp_p [expr {[lindex $amp_exits 0] + 1}] 5]]
+set amp_x1 [expr {max([amp_end $amp_n], [amp_end $amp_p] + [dict get $rooms [expr {[llength $amp_p] - 1}]])}]
+set amp_centre [expr {($amp_x0 + $amp_x1) / 2.0}]
+
+# Gate runs of an island: net, first gate, last gate, riser x. Gates of one
+# net in a row, dummies aside, share one li1 bar. Where the gate is too
+# short for a metal1 riser between the strips, the bar runs past the
+# island's end to a riser there.
+proc amp_runs {island} {
+    lassign $island device w l strips gates x
+    set pitch [amp_pitch $l]
+    set runs {}
+    set current {}
+    set k 0
+    foreach gate $gates {
+        if {[string index $gate 0] ne "~"} {
+            if {$current ne "" && [lindex $current 0] eq $gate} {
+                lset current 2 $k
+            } else {
+                if {$current ne ""} {
+                    lappend runs $current
+                }
+                set current [list $gate $k $k]
+            }
+        }
+        incr k
+    }
+    if {$current ne ""} {
+        lappend runs $current
+    }
+    set result {}
+    foreach run $runs {
+        lassign $run net first last
+        if {$l >= 0.8} {
+            set r0 [expr {$x + 0.29 + $first * $pitch + $l / 2.0}]
+            set r1 [expr {$x + 0.29 + $last * $pitch + $l / 2.0}]
+            set rx [expr {abs($r0 - $::amp_centre) <= abs($r1 - $::amp_centre) ? $r0 : $r1}]
+        } else {
+            if {$run ne [lindex $runs end]} {
+                error "short gates of $net end inside an island"
+            }
+            set rx [expr {$x + [amp_width [llength $gates] $l] + 0.3}]
+        }
+        lappend result [list $net $first $last [layout::grid $rx]]
+    }
+    return $result
+}
+
+# Vertical metal1 of the block: net, x, side. N verticals rise from the N
+# row to their track, P verticals fall from the P row or leave upwards.
+set amp_verticals {}
+set amp_rail_strips {}
+foreach {side islands rail_net} [list n $amp_n VSS p $amp_p VDD] {
+    foreach island $islands {
+        lassign $island device w l strips gates x
+        set k 0
+        foreach net $strips {
+            set sx [layout::grid [expr {$x + 0.145 + $k * [amp_pitch $l]}]]
+            if {$net eq $rail_net} {
+                lappend amp_rail_strips [list $side $sx]
+            } else {
+                lappend amp_verticals [list $net $sx $side strip]
+            }
+            incr k
+        }
+        foreach run [amp_runs $island] {
+            lassign $run net first last rx
+            lappend amp_verticals [list $net $rx $side riser]
+        }
+    }
+}
+
+# A P gate on VSS reaches down through the nearest VSS strip of the N row
+foreach vertical $amp_verticals {
+    lassign $vertical net vx side
+    if {$net ne "VSS"} {
+        continue
+    }
+    set best ""
+    foreach rail_strip $amp_rail_strips {
+        lassign $rail_strip rside sx
+        if {$rside eq "n" && ($best eq "" || abs($sx - $vx) < abs($best - $vx))} {
+            set best $sx
+        }
+    }
+    lappend amp_verticals [list VSS $best n strip]
+}
+
+foreach {after nets} $amp_exits {
+    set exit_x [amp_end [lrange $amp_p 0 $after]]
+    set k 0
+    foreach net $nets {
+        lappend amp_verticals [list $net [layout::grid [expr {$exit_x + 0.4 + $k * $amp_exit}]] p exit]
+        incr k
+    }
+}
+
+# Track order: an N vertical must end below the track of any P vertical of
+# another net that it would meet
+set amp_nets {}
+foreach vertical $amp_verticals {
+    set net [lindex $vertical 0]
+    if {$net ni $amp_nets} {
+        lappend amp_nets $net
+    }
+}
+set amp_below {}
+foreach net $amp_nets {
+    dict set amp_below $net {}
+}
+foreach lower $amp_verticals {
+    lassign $lower net_a xa side_a
+    if {$side_a ne "n"} {
+        continue
+    }
+    foreach upper $amp_verticals {
+        lassign $upper net_b xb side_b
+        if {$side_b ne "p" || $net_a eq $net_b || abs($xa - $xb) >= $amp_clear} {
+            continue
+        }
+        if {$net_a ni [dict get $amp_below $net_b]} {
+            dict lappend amp_below $net_b $net_a
+        }
+    }
+}
+set amp_order {}
+set left $amp_nets
+while {[llength $left] > 0} {
+    set ready ""
+    foreach net $left {
+        set free 1
+        foreach other [dict get $amp_below $net] {
+            if {$other ni $amp_order} {
+                set free 0
+            }
+        }
+        if {$free} {
+            set ready $net
+            break
+        }
+    }
+    if {$ready eq ""} {
+        error "amplifier tracks of $left block each other"
+    }
+    lappend amp_order $ready
+    set left [lsearch -all -inline -not -exact $left $ready]
+}
+
+# Heights from the N row
+set amp_n_top 0
+foreach island $amp_n {
+    set amp_n_top [expr {max($amp_n_top, $amp_nb + [lindex $island 1])}]
+}
+set amp_p_w 0
+foreach island $amp_p {
+    set amp_p_w [expr {max($amp_p_w, [lindex $island 1])}]
+}
+set amp_t0 [expr {$amp_n_top + 0.44 + 0.35 + $amp_track_w / 2.0}]
+array set amp_track_y {}
+set k 0
+foreach net $amp_order {
+    set amp_track_y($net) [layout::grid [expr {$amp_t0 + $k * $amp_track}]]
+    incr k
+}
+set amp_pt [layout::grid [expr {$amp_t0 + ($k - 1) * $amp_track + $amp_track_w / 2.0 + 0.35 + 0.49 + $amp_p_w}]]
+set amp_tap_y [expr {$amp_pt + 0.75}]
+set amp_h [expr {$amp_tap_y + 0.17 + 0.45}]
+
+# Track spans
+array set amp_span {}
+foreach vertical $amp_verticals {
+    lassign $vertical net vx
+    if {[info exists amp_span($net)]} {
+        lassign $amp_span($net) s0 s1
+        set amp_span($net) [list [expr {min($s0, $vx)}] [expr {max($s1, $vx)}]]
+    } else {
+        set amp_span($net) [list $vx $vx]
+    }
+}
+
 # Tap strips, contact boxes relative to the row they serve
 set tap_r [list p   [expr {$r_x0 - $tap_reach}] [expr {$r_x1 + $tap_reach}]]
-set tap_n [list p   [expr {$n_x0 - $tap_reach}] [expr {$n_x1 + $tap_reach}]]
+set tap_n [list p   [expr {$n_x0 - $tap_reach}] [expr {$amp_x1 + $tap_reach}]]
 set tap_p [list n   [expr {$p_x0 - $tap_reach}] [expr {$p_x1 + $tap_reach}]]
 
-set devices_x1 [expr {max($n_x1, $p_x1) + $tap_reach}]
+set devices_x1 [expr {$amp_x1 + $tap_reach}]
 
 # ---------------------------------------------------------------------------
 # Drive block geometry, in um from the block's lower left
@@ -469,21 +730,38 @@ foreach record $records_p {
     pin $net pgate [expr {($gx0 + $gx1) / 2.0}] p [expr {$gy0 - $top}] 0.26
 }
 
-foreach record $records_r {
-    lassign [lindex $record 2] net rx ry0 ry1
-    pin $net top $rx n $ry1 0.25
-    lassign [lindex $record 3] net rx ry0 ry1
-    pin $net bottom $rx n $ry0 0.25
+# Inner nodes of a resistor chain join their neighbours in metal1 at the
+# heads, so only the chain ends reach a channel
+proc chain_node {net} {
+    return [regexp {^(dt|db|rr)[0-9]+$} $net]
 }
 
-foreach strip [list $tap_r $tap_n] {
-    lassign $strip kind sx0 sx1
-    pin VSS bottom [expr {$sx0 + 0.2}] tapn 0 0.23 1
-    pin VSS bottom [expr {$sx1 - 0.2}] tapn 0 0.23 1
+foreach record $records_r {
+    lassign [lindex $record 2] net rx ry0 ry1
+    if {![chain_node $net]} {
+        pin $net top $rx n $ry1 0.25
+    }
+    lassign [lindex $record 3] net rx ry0 ry1
+    if {![chain_node $net]} {
+        pin $net bottom $rx n $ry0 0.25
+    }
 }
-lassign $tap_p kind sx0 sx1
-pin VDD top [expr {$sx0 + 0.2}] tapp 0 0.23 1
-pin VDD top [expr {$sx1 - 0.2}] tapp 0 0.23 1
+
+# Amplifier block: rail strips and the nets that leave it
+foreach rail_strip $amp_rail_strips {
+    lassign $rail_strip side sx
+    if {$side eq "n"} {
+        pin VSS bottom $sx n $amp_nb 0.23
+    } else {
+        pin VDD top $sx n $amp_pt 0.23
+    }
+}
+foreach vertical $amp_verticals {
+    lassign $vertical net vx side kind
+    if {$kind eq "exit"} {
+        pin $net top $vx n $amp_track_y($net) 0.23
+    }
+}
 
 # Lanes of the drive block reach the top channel from the block's top edge,
 # which lies just under the channel
@@ -491,6 +769,54 @@ set block_top 0.67
 foreach net $lanes {
     pin $net top [expr {$drive_x + [dict get $lane_x $net]}] p $block_top $lane_w
 }
+
+# Tap ties to the rail at most tap_pitch apart, each clear of the stubs of
+# its channel
+set tap_pitch 8.0
+proc tap_ties {net channel row x0 x1 {offset 0}} {
+    set taken {}
+    foreach p $::pins {
+        if {[lindex $p 1] eq $channel} {
+            lappend taken [lindex $p 2]
+        }
+    }
+    set count [expr {int(ceil(($x1 - $x0) / $::tap_pitch))}]
+    for {set k 0} {$k <= $count} {incr k} {
+        set want [expr {$x0 + ($x1 - $x0) * $k / double($count)}]
+        set found ""
+        for {set step 0} {$step < 80 && $found eq ""} {incr step} {
+            foreach candidate [list [expr {$want + $step * 0.05}] [expr {$want - $step * 0.05}]] {
+                if {$candidate < $x0 || $candidate > $x1} {
+                    continue
+                }
+                set free 1
+                foreach other $taken {
+                    if {abs($other - $candidate) < 0.6} {
+                        set free 0
+                        break
+                    }
+                }
+                if {$free} {
+                    set found $candidate
+                    break
+                }
+            }
+        }
+        if {$found eq ""} {
+            error "no room for a tap tie near $want"
+        }
+        pin $net $channel $found $row $offset 0.23 1
+        lappend taken [layout::grid $found]
+    }
+}
+
+foreach strip [list $tap_r $tap_n] {
+    lassign $strip kind sx0 sx1
+    tap_ties VSS bottom tapn [expr {$sx0 + 0.2}] [expr {$sx1 - 0.2}]
+}
+lassign $tap_p kind sx0 sx1
+tap_ties VDD top tapp [expr {$sx0 + 0.2}] [expr {$sx1 - 0.2}]
+tap_ties VDD top n [expr {[lindex $amp_p 0 5] + 0.2}] [expr {[amp_end $amp_p] - 0.2}] $amp_tap_y
 
 # ---------------------------------------------------------------------------
 # Channel routing
@@ -633,7 +959,7 @@ set tapn_y      [layout::grid [expr {$bottom_edge + 0.2}]]
 set row_n_y     [layout::grid [expr {$tapn_y + 0.17 + $tap_gap}]]
 set ngate_edge  [layout::grid [expr {$row_n_y + $row_h}]]
 set pgate_low   [expr {$ngate_edge + $depth_ngate + $depth_pgate}]
-set row_p_top   [layout::grid [expr {max($row_n_y + $r_h, $pgate_low + $p_h, $tapn_y + $block_h - $block_top)}]]
+set row_p_top   [layout::grid [expr {max($row_n_y + $r_h, $row_n_y + $amp_h, $pgate_low + $p_h, $tapn_y + $block_h - $block_top)}]]
 set pgate_edge  [layout::grid [expr {$row_p_top - $p_h}]]
 set tapp_y      [layout::grid [expr {$row_p_top + $tap_gap}]]
 set top_edge    [layout::grid [expr {$tapp_y + 0.17 + 0.2}]]
@@ -672,6 +998,38 @@ foreach record $records_p {
     layout::place [lindex $record 0] $bx0 [expr {$row_p_top - ($by1 - $by0)}]
 }
 
+# Resistor chain links
+foreach first [lrange $records_r 0 end-1] second [lrange $records_r 1 end] {
+    foreach end {2 3} {
+        lassign [lindex $first $end] net x0 y0 y1
+        lassign [lindex $second $end] net_b x1
+        if {$net ne $net_b} {
+            continue
+        }
+        set ym [expr {$row_n_y + ($y0 + $y1) / 2.0}]
+        layout::rect m1 [expr {$x0 - 0.1}] [expr {$ym - 0.115}] [expr {$x1 + 0.1}] [expr {$ym + 0.115}]
+    }
+}
+foreach record $records_r {
+    foreach end {2 3} {
+        set net [lindex $record $end 0]
+        if {![chain_node $net]} {
+            continue
+        }
+        set ends 0
+        foreach other $records_r {
+            foreach e {2 3} {
+                if {[lindex $other $e 0] eq $net} {
+                    incr ends
+                }
+            }
+        }
+        if {$ends != 2} {
+            error "chain node $net has $ends ends"
+        }
+    }
+}
+
 # Gate bars
 foreach record $records_n {
     lassign [lindex $record 3] net gx0 gx1 gy0 gy1
@@ -683,6 +1041,219 @@ foreach record $records_p {
     lassign [lindex $record 3] net gx0 gx1 gy0 gy1
     layout::rect m1 $gx0 [expr {$dy + $gy0}] $gx1 [expr {$dy + $gy1}]
 }
+
+# ---------------------------------------------------------------------------
+# Amplifier block drawing
+# ---------------------------------------------------------------------------
+
+proc ay {y} {
+    return [expr {$::row_n_y + $y}]
+}
+
+proc amp_mcon {x y} {
+    layout::rect mcon [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
+}
+
+# Poly pad of a gate x0..x1 beyond the diffusion edge y on side, li1 over
+# its contact; returns the contact's y span. A poly contact keeps 0.235 um
+# from P diffusion, against 0.19 um from N diffusion.
+proc amp_pad {side x0 x1 y {space 0.19}} {
+    set reach [expr {$space + 0.25}]
+    if {$side eq "top"} {
+        set p0 [expr {$y + $space}]
+        layout::rect poly $x0 $y $x1 [expr {$y + $reach}]
+    } else {
+        set p0 [expr {$y - $space - 0.17}]
+        layout::rect poly $x0 [expr {$y - $reach}] $x1 $y
+    }
+    set p1 [expr {$p0 + 0.17}]
+    layout::rect pc [expr {$x0 + 0.08}] $p0 [expr {$x1 - 0.08}] $p1
+    layout::rect li $x0 $p0 $x1 $p1
+    return [list $p0 $p1]
+}
+
+# An island: the kit device with its diffusion at x, y0, gate pads on the
+# track side, dummies tied to their rail strip on the far side. Returns the
+# pad row and the y of the diffusion edge that faces the tracks.
+proc amp_island {island name side y0} {
+    lassign $island device w l strips gates x
+    set nf [llength $gates]
+    set pitch [amp_pitch $l]
+    set bbox [layout::device_at $device $name $x -400 w $w l $l nf $nf guard 0 topc 0 botc 0]
+    set diff [expr {$side eq "n" ? "ndiff" : "pdiff"}]
+    lassign [layout::extent $name $diff] dx0 dy0 dx1 dy1
+    if {abs($dx1 - $dx0 - [amp_width $nf $l]) > 0.006 || abs($dy1 - $dy0 - $w) > 0.006} {
+        error "island $name diffusion is [expr {$dx1 - $dx0}] x [expr {$dy1 - $dy0}] um"
+    }
+    layout::place $name [expr {[lindex $bbox 0] + $x - $dx0}] [expr {[lindex $bbox 1] + $y0 - $dy0}]
+    set y1 [expr {$y0 + $w}]
+    if {$side eq "n"} {
+        lassign {top bottom} near far
+        set edge_near $y1
+        set edge_far $y0
+        set space 0.19
+    } else {
+        lassign {bottom top} near far
+        set edge_near $y0
+        set edge_far $y1
+        set space 0.24
+    }
+    set pad_row ""
+    for {set k 0} {$k < $nf} {incr k} {
+        set gx0 [expr {$x + 0.29 + $k * $pitch}]
+        set gx1 [expr {$gx0 + $l}]
+        set gate [lindex $gates $k]
+        if {[string index $gate 0] ne "~"} {
+            set pad_row [amp_pad $near $gx0 $gx1 $edge_near $space]
+            continue
+        }
+
+        # Dummy, tied to the strips beside it that carry its rail
+        set rail [string range $gate 1 end]
+        set left [lindex $strips $k]
+        set right [lindex $strips [expr {$k + 1}]]
+        if {$left ne $rail && $right ne $rail} {
+            error "dummy $k of $name abuts $left and $right, not $rail"
+        }
+        lassign [amp_pad $far $gx0 $gx1 $edge_far $space] p0 p1
+        layout::rect mcon [expr {$gx0 + 0.08}] $p0 [expr {$gx1 - 0.08}] $p1
+        set m0 [expr {$left eq $rail ? $gx0 - 0.26 : $gx0 + 0.12}]
+        set m1 [expr {$right eq $rail ? $gx1 + 0.26 : $gx1 - 0.12}]
+        if {$far eq "bottom"} {
+            layout::rect m1 $m0 [expr {$p0 - 0.06}] $m1 [expr {$y0 + 0.1}]
+        } else {
+            layout::rect m1 $m0 [expr {$y1 - 0.1}] $m1 [expr {$p1 + 0.06}]
+        }
+    }
+
+    # Strip metal, checked against the record
+    set k 0
+    foreach net $strips {
+        set sx [layout::grid [expr {$x + 0.145 + $k * $pitch}]]
+        if {[layout::probe m1 [expr {$sx - 0.05}] [expr {$y0 + 0.1}] [expr {$sx + 0.05}] [expr {$y1 - 0.1}]] eq ""} {
+            error "no strip metal at $sx in $name"
+        }
+        incr k
+    }
+
+    # One li1 bar per gate run, out to its riser where that lies past the end
+    lassign $pad_row p0 p1
+    foreach run [amp_runs $island] {
+        lassign $run net first last rx
+        set b0 [expr {$x + 0.29 + $first * $pitch}]
+        set b1 [expr {max($x + 0.29 + $last * $pitch + $l, $rx + 0.115)}]
+        layout::rect li $b0 $p0 $b1 $p1
+    }
+    return [list $pad_row $edge_near]
+}
+
+# Islands and their pads
+array set amp_pad_row {}
+set index 0
+foreach island $amp_n {
+    set amp_island_info(n,$index) [amp_island $island xan$index n [ay $amp_nb]]
+    incr index
+}
+set index 0
+foreach island $amp_p {
+    set y0 [expr {[ay $amp_pt] - [lindex $island 1]}]
+    set amp_island_info(p,$index) [amp_island $island xap$index p $y0]
+    incr index
+}
+
+# Verticals to the tracks. Two verticals of one net that nearly meet share
+# the first one's contact and a metal1 bridge.
+array set amp_landed {}
+proc amp_land {net vx ty} {
+    if {[info exists ::amp_landed($net)]} {
+        foreach other $::amp_landed($net) {
+            if {abs($other - $vx) < $::amp_clear} {
+                layout::rect m1 [expr {min($other, $vx) - 0.115}] [expr {$ty - 0.145}] \
+                    [expr {max($other, $vx) + 0.115}] [expr {$ty + 0.145}]
+                return
+            }
+        }
+    }
+    amp_mcon $vx $ty
+    lappend ::amp_landed($net) $vx
+}
+
+proc amp_vertical {net vx side kind y_from} {
+    set ty [ay $::amp_track_y($net)]
+    set hw 0.115
+    amp_land $net $vx $ty
+    if {$side eq "n"} {
+        layout::rect m1 [expr {$vx - $hw}] $y_from [expr {$vx + $hw}] [expr {$ty + 0.145}]
+    } else {
+        layout::rect m1 [expr {$vx - $hw}] [expr {$ty - 0.145}] [expr {$vx + $hw}] $y_from
+    }
+}
+
+foreach side {n p} {
+    set islands [set amp_$side]
+    set index 0
+    foreach island $islands {
+        lassign $island device w l strips gates x
+        lassign $amp_island_info($side,$index) pad_row edge
+        lassign $pad_row p0 p1
+        set k 0
+        foreach net $strips {
+            set sx [layout::grid [expr {$x + 0.145 + $k * [amp_pitch $l]}]]
+            incr k
+            if {$net eq [expr {$side eq "n" ? "VSS" : "VDD"}]} {
+                continue
+            }
+            set from [expr {$side eq "n" ? $edge - 0.1 : $edge + 0.1}]
+            amp_vertical $net $sx $side strip $from
+        }
+        foreach run [amp_runs $island] {
+            lassign $run net first last rx
+            amp_mcon $rx [expr {($p0 + $p1) / 2.0}]
+            set from [expr {$side eq "n" ? $p0 - 0.06 : $p1 + 0.06}]
+            amp_vertical $net $rx $side riser $from
+        }
+        incr index
+    }
+}
+
+# The VSS strip that feeds a P gate, and the landings of the exits
+foreach vertical $amp_verticals {
+    lassign $vertical net vx side kind
+    if {$net eq "VSS" && $side eq "n"} {
+        amp_vertical VSS $vx n strip [ay [expr {$amp_nb + 0.1}]]
+    }
+    if {$kind eq "exit"} {
+        set ty [ay $amp_track_y($net)]
+        amp_land $net $vx $ty
+        layout::rect m1 [expr {$vx - 0.115}] [expr {$ty - 0.145}] [expr {$vx + 0.115}] [expr {$ty + 0.2}]
+    }
+}
+
+# Tracks in li1
+foreach net $amp_order {
+    lassign $amp_span($net) s0 s1
+    set ty [ay $amp_track_y($net)]
+    layout::rect li [expr {$s0 - 0.115}] [expr {$ty - $amp_track_w / 2.0}] [expr {$s1 + 0.115}] [expr {$ty + $amp_track_w / 2.0}]
+}
+
+# Body ties: the N row sits on the cell's tap strip, the P row gets its own
+# n tap, each tied at every rail strip that crosses it
+set amp_p_x0 [lindex $amp_p 0 5]
+set amp_p_x1 [amp_end $amp_p]
+layout::tap n $amp_p_x0 [ay $amp_tap_y] $amp_p_x1 [ay [expr {$amp_tap_y + 0.17}]]
+foreach rail_strip $amp_rail_strips {
+    lassign $rail_strip side sx
+    if {$side eq "n"} {
+        amp_mcon $sx [expr {$tapn_y + 0.085}]
+    } else {
+        amp_mcon $sx [ay [expr {$amp_tap_y + 0.085}]]
+    }
+}
+set amp_p_y0 [ay $amp_pt]
+foreach island $amp_p {
+    set amp_p_y0 [expr {min($amp_p_y0, [ay $amp_pt] - [lindex $island 1])}]
+}
+layout::rect nwell [expr {$amp_p_x0 - 0.5}] [expr {$amp_p_y0 - 0.4}] [expr {$amp_p_x1 + 0.5}] [ay [expr {$amp_tap_y + 0.6}]]
 
 # ---------------------------------------------------------------------------
 # Taps and well
@@ -1199,7 +1770,7 @@ c mcon [expr {$strip_x0 - 0.1}] $tapv_y [expr {$strip_x1 + 0.1}] [expr {$tapv_y 
 r m1 [expr {$strip_x0 - 0.3}] [expr {$tapv_y + 0.085 - 0.24}] [expr {$strip_x1 + 0.3}] [expr {$tapv_y + 0.085 + 0.24}]
 r nwell [expr {$strip_x0 - 0.5}] [expr {$strip_pb - 0.3}] [expr {$strip_x1 + 0.5}] [expr {$tapv_y + 0.47}]
 
-layout::tap p [bx [expr {$strip_x0 - 0.1}]] [by $tap_y] [bx [expr {$follow_x1 + 0.2}]] [by [expr {$tap_y + 0.17}]]
+layout::tap p [bx [expr {$strip_x0 - 0.1}]] [by $tap_y] [bx [expr {max($follow_x1 + 0.2, $sink_x1)}]] [by [expr {$tap_y + 0.17}]]
 c mcon [expr {$strip_x0 - 0.1}] $tap_y [expr {$strip_x1 + 0.1}] [expr {$tap_y + 0.17}]
 r m1 [expr {$sink_x0 - 0.1}] [expr {$tap_y + 0.085 - 0.24}] [expr {$strip_x1 + 0.3}] [expr {$tap_y + 0.085 + 0.24}]
 
@@ -1207,8 +1778,9 @@ r m1 [expr {$sink_x0 - 0.1}] [expr {$tap_y + 0.085 - 0.24}] [expr {$strip_x1 + 0
 # the tap under the followers through a sink strip at the replica
 set first_vss [lindex $strips_s 0 1]
 r m1 [expr {$first_vss - 0.115}] $sink_y1 [expr {$first_vss + 0.115}] $tap_y
-set tie ""
-set centre [island_centre [lindex $islands_f $middle]]
+# Every sink strip on VSS that no follower strip above it blocks ties the
+# tap under the followers
+set ties 0
 foreach strip $strips_s {
     lassign $strip net sx
     if {$net ne "VSS"} {
@@ -1221,15 +1793,15 @@ foreach strip $strips_s {
             set clear 0
         }
     }
-    if {$clear && ($tie eq "" || abs($sx - $centre) < abs($tie - $centre))} {
-        set tie $sx
+    if {$clear && $sx != $first_vss} {
+        r m1 [expr {$sx - 0.115}] $sink_y1 [expr {$sx + 0.115}] [expr {$tap_y + 0.23}]
+        mcon_block $sx [expr {$tap_y + 0.085}]
+        incr ties
     }
 }
-if {$tie eq ""} {
+if {$ties == 0} {
     error "no sink strip can tie the follower tap"
 }
-r m1 [expr {$tie - 0.115}] $sink_y1 [expr {$tie + 0.115}] [expr {$tap_y + 0.23}]
-mcon_block $tie [expr {$tap_y + 0.085}]
 
 # ---------------------------------------------------------------------------
 # Strip exits and ports of the block
