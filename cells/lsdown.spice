@@ -173,18 +173,14 @@ xmo5  dn    dn    VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w=${out_w}   l=${out_l}
 xmo6  vb    dn    VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w=${out_w}   l=${out_l}
 xmbc  VDD   vb    VDD  VDD  sky130_fd_pr__pfet_01v8_lvt  w=${vbc_w}   l=${vbc_l}
 
-* Amplifier dummies, off at their rail. The two end fingers of the input
-* pair are one device here, and so are those of the bias PMOS pair below,
-* because their fingers are half the drawn width.
+* Amplifier dummies, off at their rail. The input pair, the output mirror
+* and the load mirrors are drawn in fingers of half their width, so each
+* dummy here stands for the two end fingers of its island, and xmld2 for the
+* two fingers beside mp1.
 xmad1 d1    VSS   VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w=${amp_w}   l=${amp_l}
 xmod1 dn    VSS   VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w=${out_w}   l=${out_l}
-xmod2 vb    VSS   VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w=${out_w}   l=${out_l}
-xmld1 vb    VDD   VDD  VDD  sky130_fd_pr__pfet_01v8_lvt  w=${load_w}  l=${load_l}
-xmld2 dn    VDD   VDD  VDD  sky130_fd_pr__pfet_01v8_lvt  w=${load_w}  l=${load_l}
-xmld3 d1    VDD   VDD  VDD  sky130_fd_pr__pfet_01v8_lvt  w=${load_w}  l=${load_l}
-xmld4 d2    VDD   VDD  VDD  sky130_fd_pr__pfet_01v8_lvt  w=${load_w}  l=${load_l}
-xmld5 dn    VDD   VDD  VDD  sky130_fd_pr__pfet_01v8_lvt  w=${load_w}  l=${load_l}
-xmld6 vb    VDD   VDD  VDD  sky130_fd_pr__pfet_01v8_lvt  w=${load_w}  l=${load_l}
+xmld1 VDD   VDD   VDD  VDD  sky130_fd_pr__pfet_01v8_lvt  w=${load_w}  l=${load_l}
+xmld2 d1    VDD   VDD  VDD  sky130_fd_pr__pfet_01v8_lvt  w=${load_w}  l=${load_l}
 
 * ---------------------------------------------------------------------------
 * Bias current, weak-inversion beta multiplier

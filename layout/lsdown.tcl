@@ -44,9 +44,10 @@ set row_p {
 # off to the rail NET, which one of its strips carries too.
 #   ma1 tgt, ma2 rs      input pair, ABBA
 #   mk1-8, mb1, mt1      bias mirror, mk in halves about mb1 and mt1
-#   mo5, mo6             output mirror, sharing its source
+#   mo5, mo6             output mirror, ABBA in half fingers
 #   mb3, mb4             bias PMOS pair, ABBA
-#   mo1-4, mp1, mp2      load mirrors, mo1+mo2 and mo3+mo4 about mp1 and mp2
+#   mo1-4, mp1, mp2      load mirrors in half fingers, mo3+mo4 (B), mo1+mo2
+#                        (A), mp1 (C) and mp2 (D) as BBAA CDDC AABB
 #   mbc                  decoupling of vb, beside the amplifier output
 set amp_row_n {
     sky130_fd_pr__nfet_01v8_lvt unit_w  unit_l
@@ -55,9 +56,9 @@ set amp_row_n {
     sky130_fd_pr__nfet_01v8_lvt amp_w/2 amp_l
         {VSS d1 ta d2 ta d1 VSS}
         {~VSS tgt rs rs tgt ~VSS}
-    sky130_fd_pr__nfet_01v8_lvt out_w   out_l
-        {VSS dn VSS vb VSS}
-        {~VSS dn dn ~VSS}
+    sky130_fd_pr__nfet_01v8_lvt out_w/2 out_l
+        {VSS dn VSS vb VSS dn VSS}
+        {~VSS dn dn dn dn ~VSS}
     sky130_fd_pr__nfet_01v8_lvt 0.42    0.35
         {vbp VSS vb}
         {sense sense}
@@ -73,9 +74,9 @@ set amp_row_p {
     sky130_fd_pr__pfet_01v8_lvt bias_wp/2 bias_lp
         {VDD vbn VDD vbp VDD vbn VDD}
         {~VDD vbp vbp vbp vbp ~VDD}
-    sky130_fd_pr__pfet_01v8_lvt load_w  load_l
-        {VDD vb VDD dn VDD d1 VDD d2 VDD dn VDD vb VDD}
-        {~VDD d1 d2 ~VDD ~VDD d1 d2 ~VDD ~VDD d2 d1 ~VDD}
+    sky130_fd_pr__pfet_01v8_lvt load_w/2 load_l
+        {VDD VDD dn VDD vb VDD d1 VDD d2 VDD d1 VDD vb VDD dn VDD VDD}
+        {~VDD d2 d2 d1 d1 ~VDD d1 d2 d2 d1 ~VDD d1 d1 d2 d2 ~VDD}
     sky130_fd_pr__pfet_01v8_lvt 0.42    start_l
         {VDD sense}
         {VSS}
