@@ -690,10 +690,15 @@ if {$hd_y < $strip_pb + 0.4 || $hd_y > $strip_pt - 0.4} {
     error "header drain bus misses the header"
 }
 
-# Lanes of the nets that leave the block, then the output column
-set lane_x {}
+# Lanes of the nets that leave the block, then the output column. The
+# follower gate leaves just past the follower bank, so that vb stays short
+# and clear of the output bus and column.
+set lane_x [dict create vb [layout::grid [expr {$follow_x1 + 1.0}]]]
 set k 0
 foreach net $lanes {
+    if {$net eq "vb"} {
+        continue
+    }
     dict set lane_x $net [layout::grid [expr {$block_x1 + 0.6 + $k * $lane_pitch}]]
     incr k
 }
@@ -1786,11 +1791,24 @@ r m1 [expr {$sink_x0 - 0.1}] [expr {$tap_y + 0.085 - 0.24}] [expr {$strip_x1 + 0
 set first_vss [lindex $strips_s 0 1]
 r m1 [expr {$first_vss - 0.115}] $sink_y1 [expr {$first_vss + 0.115}] $tap_y
 # Every sink strip on VSS that no follower strip above it blocks ties the
-# tap under the followers
+# tap under the followers in metal1. A blocked one ties it in li1 instead,
+# unless the pad of a dummy beside it is in the way.
+set dummy_edges {}
+foreach island $islands_s {
+    lassign $island device w l nets gates x
+    set k 0
+    foreach gate $gates {
+        if {[string index $gate 0] eq "="} {
+            set gx0 [expr {$x + 0.29 + $k * [finger_pitch $l]}]
+            lappend dummy_edges $gx0 [expr {$gx0 + $l}]
+        }
+        incr k
+    }
+}
 set ties 0
 foreach strip $strips_s {
     lassign $strip net sx
-    if {$net ne "VSS"} {
+    if {$net ne "VSS" || $sx == $first_vss} {
         continue
     }
     set clear 1
@@ -1800,9 +1818,20 @@ foreach strip $strips_s {
             set clear 0
         }
     }
-    if {$clear && $sx != $first_vss} {
+    if {$clear} {
         r m1 [expr {$sx - 0.115}] $sink_y1 [expr {$sx + 0.115}] [expr {$tap_y + 0.23}]
         mcon_block $sx [expr {$tap_y + 0.085}]
+        incr ties
+        continue
+    }
+    set free 1
+    foreach edge $dummy_edges {
+        if {abs($edge - $sx) < 0.3} {
+            set free 0
+        }
+    }
+    if {$free} {
+        r li [expr {$sx - 0.085}] [expr {$sink_y1 - 0.3}] [expr {$sx + 0.085}] [expr {$tap_y + 0.1}]
         incr ties
     }
 }
@@ -1863,16 +1892,26 @@ foreach x [list [expr {$strip_x0 + 0.5}] [expr {($strip_x0 + $strip_x1) / 2.0 + 
     layout::rect m1 [expr {$x - 0.25}] [by $tapv_y] [expr {$x + 0.25}] [expr {$cell_h - 0.3}]
     layout::contact via1 [expr {$x - 0.13}] [expr {$cell_h - 1.3}] [expr {$x + 0.13}] [expr {$cell_h - 0.2}]
 }
-for {set x [expr {$sink_x0 + 1.5}]} {$x < $block_x1 - 1.0} {set x [expr {$x + 10.0}]} {
-    set x [layout::grid $x]
-    set ok 1
-    foreach strip $strips_s {
-        if {abs([lindex $strip 1] - $x) < 0.6 && [lindex $strip 0] ne "VSS"} {
-            set ok 0
+# Sink rail drops about every 10 um, each moved clear of the strips that
+# are not on VSS
+for {set want [expr {$sink_x0 + 1.5}]} {$want < $block_x1 - 1.0} {set want [expr {$want + 10.0}]} {
+    set x ""
+    for {set step 0} {$step < 40 && $x eq ""} {incr step} {
+        foreach candidate [list [expr {$want + $step * 0.05}] [expr {$want - $step * 0.05}]] {
+            set ok [expr {$candidate < $block_x1 - 0.5}]
+            foreach strip $strips_s {
+                if {abs([lindex $strip 1] - $candidate) < 0.6 && [lindex $strip 0] ne "VSS"} {
+                    set ok 0
+                }
+            }
+            if {$ok} {
+                set x [layout::grid $candidate]
+                break
+            }
         }
     }
-    if {!$ok} {
-        continue
+    if {$x eq ""} {
+        error "no room for a sink rail drop near $want"
     }
     set xa [bx $x]
     layout::rect m1 [expr {$xa - 0.25}] 0.2 [expr {$xa + 0.25}] [by 0.3]
