@@ -1205,7 +1205,6 @@ proc contacted {net} {
     return [expr {$net in {VDD VSS hd out vg} || [dict get $::used $net] > 1}]
 }
 
-
 set straps {}
 set pads {}
 set exits {}
