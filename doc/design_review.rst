@@ -614,8 +614,9 @@ the wiring to E-11. ``cells/lsdown.spice`` keeps attempt 7.
 
 The review of the plan for the link bench from its operating points, the
 long-run bench and the layout practice raised findings DR-22 to DR-26.
-DR-25 concerns the layout of the level-down shifter, which is not redrawn
-yet. Every finding is answered in the following table.
+DR-25 concerns the layout of the level-down shifter, which is redrawn by the
+layout practice (swing study, section 10). Every finding is answered in the
+following table.
 
 .. list-table::
    :header-rows: 1
@@ -675,11 +676,17 @@ yet. Every finding is answered in the following table.
      - A native dummy tied the usual way on the pad's diffusion conducts
        tens of microamperes at a gate voltage of zero.
      - high
-     - Open. The layout of ``lsdown`` has no dummies yet. The layout
-       practice of the architecture, section 9.1, is the next piece of
-       work.
-     - Nothing yet. The per-net wiring report, LVS and the static-current
-       bench are to cover it.
+     - Every native dummy of the follower bank and of the replica island
+       has its gate, source and drain tied to the net it abuts (``out``,
+       ``rh`` or ``rs``), and every dummy of the banks and the amplifier is
+       in the schematic, so LVS matches it. The static current of the
+       extracted link equals that of the schematic within 0.09 uA at tt
+       and within 0.8 uA (2.6 %) at ff_hot with the bond node high, and
+       lies within 0.1 uA of the layout before the dummies at tt (swing
+       study, section 10.5).
+     - LVS in ``make signoff``, ``make static`` beside
+       ``benches/static.py`` on the schematic link, and the per-net wiring
+       report of ``make wiring``, which lists ``out``, ``rh`` and ``rs``.
    * - DR-26
      - A second operating point taken after a reset or an alterparam can
        draw new mismatch parameters, so ``held_v`` and the pattern come

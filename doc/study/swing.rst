@@ -666,14 +666,14 @@ in the repository. The table gives each level of the window bench, then
 that of the new bench, in mV. The held level of the window bench is its
 power-up sample at 1.1 us.
 
-==========  ===============  ===============  ===============  =============  ===============
-Corner      Held             Least            Greatest         Low            First high run
-==========  ===============  ===============  ===============  =============  ===============
-tt          611.10, 619.44   611.10, 619.44   637.92, 638.00   50.77, 50.79   628.60, 628.95
-ss_hot      585.26, 589.81   560.47, 562.08   604.12, 604.89   218.73, 219.22 583.70, 585.32
-ff_hot      653.61, 651.71   643.76, 643.98   667.34, 667.41   52.11, 52.11   652.97, 653.18
-fs_cold     640.61, 647.17   640.61, 647.17   673.72, 673.62   17.75, 17.75   670.97, 670.86
-==========  ===============  ===============  ===============  =============  ===============
+==========  ===============  ===============  ===============  ==============  ===============
+Corner      Held             Least            Greatest         Low             First high run
+==========  ===============  ===============  ===============  ==============  ===============
+tt          611.10, 619.44   611.10, 619.44   637.92, 638.00   50.77, 50.79    628.60, 628.95
+ss_hot      585.26, 589.81   560.47, 562.08   604.12, 604.89   218.73, 219.22  583.70, 585.32
+ff_hot      653.61, 651.71   643.76, 643.98   667.34, 667.41   52.11, 52.11    652.97, 653.18
+fs_cold     640.61, 647.17   640.61, 647.17   673.72, 673.62   17.75, 17.75    670.97, 670.86
+==========  ===============  ===============  ===============  ==============  ===============
 
 Every level of the data bits agrees within 1.61 mV. The greatest level of
 the first high run after the long high input (bits 0 and 1 at every corner)
@@ -1295,10 +1295,10 @@ level by more than 3 mV. Step 20 gave 0.599 V at ff_cold, 0.139 V at sf_hot,
 0.653 V. Step 23 gave 0.594 V and 0.648 V at ff_cold, 0.550 V and 0.603 V at
 sf_hot, 0.551 V and 0.645 V at fs_cold and 0.572 V and 0.647 V at fs_hot.
 Step 25 gave 0.604 V and 0.649 V at ff_cold, 0.570 V and 0.623 V at sf_hot, 0.558 V and 0.645 V at
-fs_cold and 0.599 V and 0.647 V at fs_hot. Step 25 is kept as
-``doc/study/attempts/attempt8_layout.patch`` against ``cells/lsdown.spice``,
-``design/sizes.toml`` and ``layout/lsdown.tcl`` of commit 49c7997. Its cell
-measures 290.39 um by 40.76 um.
+fs_cold and 0.599 V and 0.647 V at fs_hot. Step 25 was drawn against commit
+49c7997 in a cell of 290.39 um by 40.76 um. It is now laid out with the
+generator of section 10, and ``doc/study/attempts/attempt8_layout.patch``
+holds that layout (section 10.7).
 
 The schematic runs of section 8.3 were optimistic, because the schematic
 devices carry no drain and source areas and no wiring. After extraction each
@@ -1463,3 +1463,278 @@ that the sign-off timed. The largest phase is now the long-run bench, whose
 two 10 us ramps take about 90 s each. The speed-up of the specification rows
 comes from the operating-point start of section 5.3, whose run time on the
 sign-off's own cards was measured there before it was counted.
+
+10 Level-down layout by the layout practice
+===========================================
+
+The cell of attempt 7 was redrawn by the layout practice of the
+architecture, section 9.1, and finding DR-25 of the design review.
+
+10.1 Layout
+-----------
+
+``layout/lsdown.tcl`` draws the cell of attempt 7 in three blocks. The drive
+logic is one strip in signal order (the NOR, the buffer of M16, the NAND,
+the inverter of M17, then M16 over M17), each stage's NMOS under its PMOS on
+one poly line, stages abutted on shared diffusion, outputs strapped in li1
+and the rails in met1 at the strip's edges. The gate nets ``g16``, ``in``
+and ``g17`` run along the strip on met1 tracks. The follower and sink banks
+are islands of shared source and drain, eight units on each side of the
+replica island, which stands at the centre of its bank between two dummies.
+A native dummy conducts at a gate voltage of zero, so each has its gate,
+source and drain tied to the net it abuts (``out``, ``rh`` or ``rs``, review
+finding DR-25). The amplifier and bias form one block: the input pair, the
+output mirror and the bias PMOS pair are drawn as ABBA, and the load mirrors
+as BBAA CDDC AABB, all in fingers of half their width with a dummy at each
+end. The bias mirror ``mb1`` and ``mt1`` stands side by side at the centre
+of the ``mk`` halves. Every dummy is listed in ``cells/lsdown.spice``, so LVS
+matches it. Only the nets that leave a block (``vb``, ``vbn``, ``rs``,
+``rh``, ``tgt``, ``br``, ``in``, ``out`` and the supplies) use met2 or met3.
+Tap strips run along every row, and each is tied to its rail at most 7.8 um
+apart, the sink rail's met1 drops at most 10.5 um apart (a scan of the GDS
+in KLayout that is not kept in the project). A strip finger under the kit's least width
+of 0.42 um stops the generator.
+
+The cell measures 308.99 um by 30.78 um (9511 um²), against 10504 um² on
+commit a436dbf, before the amplifier block was redrawn, and ``link`` covers
+42729 um². ``make signoff`` on commit 8b48bb2
+passed drc, lvs and pex.
+
+10.2 Wiring
+-----------
+
+The extracted wiring of the main nets of ``lsdown`` from ``make wiring`` is
+listed in the following table in fF, for commit d2bfbe1 (the generator of
+attempt 7), commit a436dbf (the logic strip and the banks) and commit
+8b48bb2 (the amplifier block in common centroid as well).
+
+==============================  ========  ========  ========
+Net                             d2bfbe1   a436dbf   8b48bb2
+==============================  ========  ========  ========
+``g16``                         11.219    3.141     3.141
+``g17``                         10.918    2.862     2.863
+``nand1``                       9.324     1.917     1.919
+``in``                          9.032     2.166     2.167
+``nor1``                        8.402     2.294     2.296
+Logic nets in all               53.045    12.468    12.474
+``out``                         68.584    30.008    30.426
+``hd``                          27.021    13.897    13.896
+``vb``                          101.045   101.754   66.144
+``vbn``                         74.383    87.371    53.540
+``rh``                          23.125    13.811    41.900
+``rs``                          9.013     34.638    27.754
+Whole cell                      639.568   580.375   508.525
+==============================  ========  ========  ========
+
+The logic nets carry 12.5 fF of wiring against 120.3 fF of gate load, a
+ratio of 0.10 against 0.44 before, and the aim of 60 fF in all is met.
+``g17`` meets the aim of 3 fF for a node of the logic, and ``g16`` misses it
+by 0.14 fF, because its track runs the length of the strip from the buffer
+to M16. The drive has no enable chain yet, so its nodes are those of the
+study cell of section 10.7. ``vb`` carries 66.1 fF, of which 3.3 fF couples
+to ``out`` and 2.6 fF to ``hd`` where the follower gate bar crosses the
+drain and source strips, and about 0.02 fF to the logic nets. Its li1 track
+inside the amplifier block still runs about 86 um. ``rh`` grew because the
+replica header reaches the centre of the follower bank.
+
+The extraction of ``g17`` was compared once with a hand calculation from
+the drawn geometry. The net's shapes were selected in Magic with ``select
+net`` in the flattened cell and measured in KLayout (the two scripts are not
+kept in the project). Without the gates, ``g17`` holds 1.515 um² of poly
+with 10.14 um of edge outside the gates, 1.234 um² of li1 with
+15.20 um of edge and 1.385 um² of met1 with 12.50 um of edge. With the area
+and fringe figures of the extraction section of the kit's Magic technology
+file (poly 106.13 aF/um² and 55.27 aF/um, li1 36.99 aF/um² and 40.70 aF/um,
+met1 25.78 aF/um² and 40.57 aF/um), the net holds 1.93 fF to the substrate.
+The sidewall figures of the same section give about 1.46 fF of coupling to
+the nearest neighbours, 3.39 fF in all, against 2.862 fF extracted, a ratio
+of 1.18. The hand figure does not reduce the fringe of an edge that a close
+neighbour shields, so it lies high. The same steps give 2.85 fF for ``g16``
+against 3.141 fF extracted.
+
+10.3 Power
+----------
+
+The power under the 100 MHz square wave from ``python3
+benches/study/power.py CELLS --signoff runs/signoff_check2 --corner
+CORNER`` is listed in the following table in uW. CELLS is the extracted
+``link`` and ``sigpad`` of commit 8b48bb2 joined in one file, or the
+schematic ``link`` and ``lsdown`` with the extracted ``sigpad``, and the
+headers are those of the sign-off's corner decks of ``make check`` on that
+commit, whose run folder was copied to ``runs/signoff_check2``.
+
+==========  =========  =========  ===============  ==================  ==================
+Corner      Extracted  Schematic  Reference        Saving, extracted   Saving, schematic
+                                                   (%)                 (%)
+==========  =========  =========  ===============  ==================  ==================
+tt          118.24     110.98     162.03           27.0                31.5
+ff_hot      139.82     131.31     178.69           21.8                26.5
+ss_cold     104.77     100.27     153.29           31.7                34.6
+==========  =========  =========  ===============  ==================  ==================
+
+At tt the extracted cell draws 7.26 uW (6.5 %) more than its
+schematic, against 14.47 uW (13.0 %) for the layout of commit d2bfbe1
+(125.35 uW against 110.88 uW on the same script). The aim of 5 % is missed.
+The difference is budgeted by part in the following table, each term by
+C·V·VDD·f at 100 MHz from the wiring of section 10.2.
+
+=========================================================  ============
+Part                                                       Power (uW)
+=========================================================  ============
+Logic nets, 12.47 fF switched from 1.2 V                   1.80
+``out`` in ``lsdown``, 30.4 fF to 0.62 V                   2.26
+``hd``, 13.9 fF to about 0.6 V                             1.00
+Drain and source junctions and the rest, by difference     2.20
+Difference of extracted and schematic at tt                7.26
+=========================================================  ============
+
+The schematic devices carry no drain and source areas, and their junctions
+were not measured by themselves. The logic wiring drew about 7.6 uW by the
+same rule before the layout. The saving is 27.0 % at tt, which meets the
+specification's 25 %, and 21.8 % at ff_hot, which misses it. The power
+row stays open, because the power bench and the full-swing reference that it
+reads are not built.
+
+10.4 Levels
+-----------
+
+``make check`` on commit 8b48bb2 (on this machine's 8 cores) gave the
+levels of the following table in V. The stand-in and the long-run bench use
+the extracted link with the stand-in cards, the sign-off's corner decks its
+own clamp cards.
+
+======================================  ====================  ====================
+Figure                                  Least                 Greatest
+======================================  ====================  ====================
+Stand-in, nine corners                  0.5660 (ss_hot)       0.6685 (fs_cold)
+Stand-in, 40 samples at tt              0.5983 (sample 10)    0.6532 (sample 8)
+Long-run bench, 11 runs                 0.5600 (ss_hot)       0.6526 (ff_cold)
+Sign-off's cards, nine corners          0.5409 (sf_hot)       0.6667 (ff_hot)
+Sign-off's cards, 40 samples            0.5651 (sample 31)    1.2507 (sample 33)
+======================================  ====================  ====================
+
+The least levels meet the band everywhere, so the rows ``swing_min`` and
+``swing_min_mismatch`` left the pending list. The stand-in misses the upper
+limit at ff_cold, ff_hot, fs_cold and fs_hot in the first high run after the
+input held high, by up to 8.5 mV, as before the layout (0.6707 V at fs_cold
+on commit a436dbf), and the long-run bench meets it at every corner. The
+greatest low level at the end of a low bit is 0.1557 V at ss_hot, against
+the 60 mV of the guide. On the sign-off's cards, the input-low operating
+point of sample 33 lands at 1.2507 V, where the stand-in gives 0.6247 V for
+the same sample. On commit a436dbf six samples landed at 0.680 V to 1.280 V
+in the same way. The added dummies change the draw of each sample (the
+stand-in's greatest level of sample 27 moved from 0.6607 V to 0.6349 V), so
+the samples of the two commits are not the same parts.
+
+The second operating point of samples 2 and 32 took 12 and 22 minutes on
+the sign-off's cards. In both, Newton iteration, gmin stepping and source
+stepping failed, and the transient operating point of ngspice ended it. In
+a copy of the deck of sample 32 with ``set ngbehavior=hsa``, which the
+sign-off's runs report, the same happens, and the transient operating point
+had not ended after 20 minutes when it was stopped. A shunt of 1e12 ohm at every
+node (``option rshunt``) ends it in under 2 minutes at 0.5936 V, against
+0.6132 V without the shunt. The held level on those cards therefore depends
+on the route to the operating point by 20 mV, so the bench was not changed.
+The specification rows took 1363 s of the sign-off run, against 150 s on
+commit a436dbf.
+
+``make crossings`` on commit 8b48bb2 gave 11 of 22
+crossings outside the band, every one above it in the first high run after
+the input held high, the worst 0.7202 V at ss_cold with VDD at 1.26 V,
+against 11 of 22 and 0.7196 V on commit d2bfbe1. Its long-run bench at the
+crossings and in the 40 samples, 67 runs, found the toggled levels between
+0.5616 V (sf_hot with high passives) and 0.6639 V, with four levels above
+the band at ss_cold and sf_cold with VDD at 1.26 V, both ramps.
+
+10.5 Static current
+-------------------
+
+The static VDD current from ``python3 benches/static.py --cells CELLS
+--signoff runs/signoff_check2 --corner CORNER`` is listed in the following
+table in uA, with the bond node high and low, beside attempt 7 on the layout
+of commit 1872773 (section 8.5).
+
+===========================  ========  =======  ============  ===========
+Netlist                      tt, high  tt, low  ff_hot, high  ff_hot, low
+===========================  ========  =======  ============  ===========
+Extracted, commit 8b48bb2    20.43     4.59     31.47         15.50
+Schematic, commit 8b48bb2    20.34     4.58     30.68         15.37
+Extracted, commit 1872773    20.43     4.62     30.69         17.58
+===========================  ========  =======  ============  ===========
+
+No dummy draws current into the bond node: the extracted cell lies within
+0.09 uA of its schematic at tt and within 0.8 uA (2.6 %) at ff_hot with the
+bond node high, where the amplifier's fingers of half width fall in another
+model bin than the schematic's whole devices. ``make static`` gave the same
+extracted figures at tt and ff_hot on commit a436dbf within 0.6 uA.
+
+10.6 Planted faults
+-------------------
+
+The planted fault ``enable_inverter`` makes the buffer NMOS of M16 about five
+times too narrow, to turn M16 on late. On the strip the narrowest buffer
+NMOS is two fingers of 0.42 um. On the sign-off's cards the least level
+moved by under 1 mV (0.54176 V against 0.54103 V at sf_hot on commit
+a436dbf, 0.54081 V against 0.54090 V on commit 8b48bb2), and on the
+stand-in of commit 8b48bb2 by 5.3 mV (0.5607 V against 0.5660 V at ss_hot),
+with both levels inside the band. The fault is no longer caught and stays
+as a miss listed in the pending list, which ``make standin`` runs and
+prints with ``--listed-miss``. The design was not made weaker to catch it.
+
+A second planted fault, ``header_width``, draws M16 at a tenth of its width
+(1.4 um). It fails the least level at every corner: 0.1035 V at sf_cold on
+the sign-off's cards and 0.1187 V at sf_cold on the stand-in, both on commit
+8b48bb2. Drawing it showed that a
+narrow header left its drain unconnected to the follower drains, because
+the drain's contacts did not reach the height of its bus. The generator now
+draws a met1 stub from each header contact to the bus.
+
+10.7 Study cell of attempt 8
+----------------------------
+
+Step 25 of section 8.7 was laid out with the new generator in a copy of the
+tree, and ``doc/study/attempts/attempt8_layout.patch`` now holds it against
+commit b1202aa, with its report beside it. The enable chain and the AND gate
+are stages of the strip, the banks hold twenty strong units and the weak
+stage, and the amplifier block of section 10.1 stands right of the
+resistor chains. ``signoff run signoff/link.toml --only drc,lvs,pex`` passed
+in a copy of main with the patch applied. The cell measures 343.91 um by
+37.16 um. Its main figures at tt, from the report, are listed in the
+following table.
+
+=====================================  ==================  ==================
+Figure                                 Extracted link      Schematic lsdown
+=====================================  ==================  ==================
+Chain node wiring, ``c1`` to ``en``    1.19 to 1.38 fF     -
+Logic nets in all (14 nets)            82.5 fF             -
+Gate line ``vg``                       48.5 fF             -
+Chain delay                            2.623 ns            1.910 ns
+Pulse width                            2.926 ns            2.155 ns
+Least level (stand-in cards)           0.578 V             0.590 V
+Power                                  159.88 uW           132.86 uW
+Saving                                 1.3 %               18.0 %
+=====================================  ==================  ==================
+
+Every chain node meets the aim of 3 fF, against 8 fF to 9 fF in step 25.
+The chain delay fell from about 8.5 ns to 2.6 ns. The logic nets miss the
+aim of 60 fF, because ``pulse`` (20.1 fF), ``g16`` (17.4 fF), ``pbs``
+(13.8 fF) and ``g17`` (12.0 fF) run from the strip to the gate line and the
+pass gate, and the extracted power is 27.0 uW (20 %) above the schematic's.
+The cause of that difference was not split, because the extracted link is
+flat and the power runs have no supply groups. Only tt was run.
+
+10.8 Open items
+---------------
+
+The following items of the layout practice are not met.
+
+* ``g16`` carries 3.14 fF against the aim of 3 fF.
+* ``vb`` carries 66.1 fF and is not yet as short as the practice asks. Its
+  li1 track inside the amplifier block runs about 86 um.
+* The bias mirror ``mb1`` and ``mt1`` is side by side, not in common
+  centroid.
+* The extracted power at tt exceeds the schematic's by more than 5 %.
+* The study cell of attempt 8 misses the logic total of 60 fF, its power
+  exceeds its schematic's by 20 %, and its corners, samples and static
+  current were not run.
+* The planted fault ``enable_inverter`` is not caught.
