@@ -1715,6 +1715,7 @@ foreach stage $strip_stages {
 
 # Links: a gate pad takes the strap of the stage before it in li1 at its row
 set linked {}
+set link_ends {}
 set names {}
 foreach stage $strip_stages {
     lappend names [lindex $stage 0]
@@ -1734,6 +1735,7 @@ foreach pad $pads {
             }
             r li [expr {$cx - 0.085}] $p0 [expr {$gc + 0.085}] [expr {$p0 + 0.17}]
             lappend linked $stage,$net,$row
+            dict set link_ends $name,$net,$row $gc
         }
     }
 }
@@ -1747,9 +1749,15 @@ foreach net $strip_tracks {
     set points {}
     foreach strap $straps {
         lassign $strap name snet cx
-        if {$snet eq $net} {
-            lappend points $cx
+        if {$snet ne $net} {
+            continue
         }
+        # A track on the upper pad row lies over the li1 link of the strap,
+        # so it starts at the far end of that link
+        if {$ty == $track_top && [dict exists $link_ends $name,$net,upper]} {
+            set cx [dict get $link_ends $name,$net,upper]
+        }
+        lappend points $cx
     }
     foreach pad $pads {
         lassign $pad stage pnet row gc
