@@ -330,6 +330,8 @@ set amp_track    0.45
 set amp_track_w  0.23
 set amp_clear    0.42
 set amp_nb       0.2
+set amp_long     4.0
+set amp_riser_in 0.3
 
 proc amp_pitch {l} {
     return [expr {$l + 0.29}]
@@ -404,7 +406,13 @@ proc amp_runs {island} {
     set result {}
     foreach run $runs {
         lassign $run net first last
-        if {$l >= 0.8} {
+        if {$l >= $::amp_long} {
+            # A long gate takes its riser at the end nearest the centre, so
+            # that its track does not run half a gate further
+            set r0 [expr {$x + 0.29 + $first * $pitch + $::amp_riser_in}]
+            set r1 [expr {$x + 0.29 + $last * $pitch + $l - $::amp_riser_in}]
+            set rx [expr {abs($r0 - $::amp_centre) <= abs($r1 - $::amp_centre) ? $r0 : $r1}]
+        } elseif {$l >= 0.8} {
             set r0 [expr {$x + 0.29 + $first * $pitch + $l / 2.0}]
             set r1 [expr {$x + 0.29 + $last * $pitch + $l / 2.0}]
             set rx [expr {abs($r0 - $::amp_centre) <= abs($r1 - $::amp_centre) ? $r0 : $r1}]
