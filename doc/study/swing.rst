@@ -1505,37 +1505,42 @@ passed drc, lvs and pex.
 
 The extracted wiring of the main nets of ``lsdown`` from ``make wiring`` is
 listed in the following table in fF, for commit d2bfbe1 (the generator of
-attempt 7), commit a436dbf (the logic strip and the banks) and commit
-8b48bb2 (the amplifier block in common centroid as well).
+attempt 7), commit a436dbf (the logic strip and the banks), commit 8b48bb2
+(the amplifier block in common centroid as well) and commit 0d38459 (the
+``g16`` track and the risers of the long amplifier gates shortened). The
+other figures of this section are those of commit 8b48bb2.
 
-==============================  ========  ========  ========
-Net                             d2bfbe1   a436dbf   8b48bb2
-==============================  ========  ========  ========
-``g16``                         11.219    3.141     3.141
-``g17``                         10.918    2.862     2.863
-``nand1``                       9.324     1.917     1.919
-``in``                          9.032     2.166     2.167
-``nor1``                        8.402     2.294     2.296
-Logic nets in all               53.045    12.468    12.474
-``out``                         68.584    30.008    30.426
-``hd``                          27.021    13.897    13.896
-``vb``                          101.045   101.754   66.144
-``vbn``                         74.383    87.371    53.540
-``rh``                          23.125    13.811    41.900
-``rs``                          9.013     34.638    27.754
-Whole cell                      639.568   580.375   508.525
-==============================  ========  ========  ========
+==============================  ========  ========  ========  ========
+Net                             d2bfbe1   a436dbf   8b48bb2   0d38459
+==============================  ========  ========  ========  ========
+``g16``                         11.219    3.141     3.141     2.941
+``g17``                         10.918    2.862     2.863     2.862
+``nand1``                       9.324     1.917     1.919     1.911
+``in``                          9.032     2.166     2.167     2.118
+``nor1``                        8.402     2.294     2.296     2.280
+Logic nets in all               53.045    12.468    12.474    12.202
+``out``                         68.584    30.008    30.426    30.426
+``hd``                          27.021    13.897    13.896    13.896
+``vb``                          101.045   101.754   66.144    65.664
+``vbn``                         74.383    87.371    53.540    53.548
+``rh``                          23.125    13.811    41.900    41.900
+``rs``                          9.013     34.638    27.754    27.754
+Whole cell                      639.568   580.375   508.525   507.927
+==============================  ========  ========  ========  ========
 
-The logic nets carry 12.5 fF of wiring against 120.3 fF of gate load, a
-ratio of 0.10 against 0.44 before, and the aim of 60 fF in all is met.
-``g17`` meets the aim of 3 fF for a node of the logic, and ``g16`` misses it
-by 0.14 fF, because its track runs the length of the strip from the buffer
-to M16. The drive has no enable chain yet, so its nodes are those of the
-study cell of section 10.7. ``vb`` carries 66.1 fF, of which 3.3 fF couples
-to ``out`` and 2.6 fF to ``hd`` where the follower gate bar crosses the
-drain and source strips, and about 0.02 fF to the logic nets. Its li1 track
-inside the amplifier block still runs about 86 um. ``rh`` grew because the
-replica header reaches the centre of the follower bank.
+The logic nets carry 12.2 fF of wiring against 120.3 fF of gate load, a
+ratio of 0.10 against 0.44 before, and the aim of 60 fF in all is met. Every
+node of the logic meets the aim of 3 fF, ``g16`` with 2.941 fF after its
+met1 track was made to start at the NAND's gate pad instead of running over
+the li1 link that already joins the buffer to that pad. The drive has no
+enable chain yet, so its nodes are those of the study cell of section 10.7.
+``vb`` carries 65.7 fF, of which 3.3 fF couples to ``out`` and 2.6 fF to
+``hd`` where the follower gate bar crosses the drain and source strips, and
+about 0.02 fF to the logic nets. Its li1 track inside the amplifier block
+runs 78.9 um from the decoupling device ``mbc`` to the block's exit, past
+the bias PMOS, the load mirrors and the start-up device, whose order does
+not shorten the distance. ``rh`` grew because the replica header reaches the
+centre of the follower bank.
 
 The extraction of ``g17`` was compared once with a hand calculation from
 the drawn geometry. The net's shapes were selected in Magic with ``select
@@ -1575,25 +1580,31 @@ ss_cold     104.77     100.27     153.29           31.7                34.6
 At tt the extracted cell draws 7.26 uW (6.5 %) more than its
 schematic, against 14.47 uW (13.0 %) for the layout of commit d2bfbe1
 (125.35 uW against 110.88 uW on the same script). The aim of 5 % is missed.
-The difference is budgeted by part in the following table, each term by
-C·V·VDD·f at 100 MHz from the wiring of section 10.2.
+The difference is split in the following table. The junction term comes from
+a second run of the same script on the extracted netlist with every ``ad``,
+``as``, ``pd`` and ``ps`` removed (114.57 uW), and the wiring term is what
+remains.
 
 =========================================================  ============
 Part                                                       Power (uW)
 =========================================================  ============
-Logic nets, 12.47 fF switched from 1.2 V                   1.80
-``out`` in ``lsdown``, 30.4 fF to 0.62 V                   2.26
-``hd``, 13.9 fF to about 0.6 V                             1.00
-Drain and source junctions and the rest, by difference     2.20
+Drain and source junctions of the extracted devices        3.67
+Wiring                                                     3.59
 Difference of extracted and schematic at tt                7.26
 =========================================================  ============
 
-The schematic devices carry no drain and source areas, and their junctions
-were not measured by themselves. The logic wiring drew about 7.6 uW by the
-same rule before the layout. The saving is 27.0 % at tt, which meets the
-specification's 25 %, and 21.8 % at ff_hot, which misses it. The power
-row stays open, because the power bench and the full-swing reference that it
-reads are not built.
+By C·V·VDD·f at 100 MHz from the wiring of section 10.2, the logic nets
+(12.47 fF switched from 1.2 V) draw 1.80 uW, ``out`` (30.4 fF to 0.62 V)
+2.26 uW and ``hd`` (13.9 fF to about 0.6 V) 1.00 uW, 5.06 uW in all. The
+sum lies 1.5 uW above the simulated wiring term, because it counts every
+capacitor against a quiet node, while ``out`` and ``hd`` and the logic nets
+among themselves couple to nets that switch with them. The logic wiring drew
+about 7.6 uW by the same rule before the layout. To come within 5 % the cell
+must shed 1.7 uW, about half its junction term, and the follower and sink
+banks, whose shared diffusions carry ``out`` and ``hd``, are the next place
+to look. The saving is 27.0 % at tt, which meets the specification's 25 %,
+and 21.8 % at ff_hot, which misses it. The power row stays open, because the
+power bench and the full-swing reference that it reads are not built.
 
 10.4 Levels
 -----------
@@ -1728,12 +1739,16 @@ flat and the power runs have no supply groups. Only tt was run.
 
 The following items of the layout practice are not met.
 
-* ``g16`` carries 3.14 fF against the aim of 3 fF.
-* ``vb`` carries 66.1 fF and is not yet as short as the practice asks. Its
-  li1 track inside the amplifier block runs about 86 um.
-* The bias mirror ``mb1`` and ``mt1`` is side by side, not in common
-  centroid.
-* The extracted power at tt exceeds the schematic's by more than 5 %.
+* ``vb`` carries 65.7 fF, with a track of 78.9 um inside the amplifier
+  block.
+* The bias mirror ``mb1`` and ``mt1`` stands side by side between dummies at
+  the centre of the ``mk`` halves, not in common centroid. Each is one unit
+  of 1.0 um by 2 um, and fingers of half width fall in another model bin:
+  two fingers of 0.5 um carried 4.4 % to 5.6 % less current than one of
+  1.0 um in a scratch sweep at tt, which would move the ratio to the ``mk``
+  and sink units by about 5 %.
+* The extracted power at tt exceeds the schematic's by 6.5 %, against the
+  aim of 5 %.
 * The study cell of attempt 8 misses the logic total of 60 fF, its power
   exceeds its schematic's by 20 %, and its corners, samples and static
   current were not run.
