@@ -669,7 +669,10 @@ following table.
        14 times faster per deck (swing study, section 5.3). ``make check``
        prints the time of every phase, and the 2-core clean-clone run of
        commit 4a1de2f took 646 s, with the long-run bench the largest
-       phase (swing study, section 9).
+       phase, and that of commit a823c8c 2356 s, with two sample decks
+       whose second operating point ends only by the transient operating
+       point on the sign-off's cards the largest part (swing study,
+       section 9).
      - The timed run of ``.ci/run`` on 2 cores in the swing study,
        section 9, and the phase lines of ``make check``.
    * - DR-25

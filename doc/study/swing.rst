@@ -1464,6 +1464,34 @@ two 10 us ramps take about 90 s each. The speed-up of the specification rows
 comes from the operating-point start of section 5.3, whose run time on the
 sign-off's own cards was measured there before it was counted.
 
+A run of ``.ci/run`` on a clean clone of commit a823c8c (the layout of
+section 10), limited to two cores the same way, with an empty HOME and a copy
+of the shared folder beside the clone, ended with status 0 after 2356 s in
+``make check``, against the 55 minutes asked. The phases are listed in the
+following table.
+
+==============================  ========
+Phase                           Time (s)
+==============================  ========
+Unit tests (543)                39
+Device check                    1
+Sign-off, layout checks         19
+Sign-off, specification rows    1653
+Sign-off, fault run             91
+Stand-in, link decks            143
+Stand-in, fault decks           55
+Long-run bench                  367
+Whole ``make check``            2356
+==============================  ========
+
+The specification rows grew from 183 s to 1653 s because of two decks. The
+second operating point of samples 2 and 32 ends only by the transient
+operating point of ngspice on the sign-off's cards (section 10.4), and the
+two decks took 702 s and 1274 s, against 80 s or less for each of the other
+47. The deck of sample 32 therefore stands 9 minutes under the 30 minutes
+that the sign-off allows a run. Helpers' runs used cores 2 to 7 during this
+run.
+
 10 Level-down layout by the layout practice
 ===========================================
 
@@ -1645,7 +1673,14 @@ sign-off's runs report, the same happens, and the transient operating point
 had not ended after 20 minutes when it was stopped. A shunt of 1e12 ohm at every
 node (``option rshunt``) ends it in under 2 minutes at 0.5936 V, against
 0.6132 V without the shunt. The held level on those cards therefore depends
-on the route to the operating point by 20 mV, so the bench was not changed.
+on the route to the operating point by 20 mV. The shunt was then set before
+the second operating point of all 49 decks of that run, with the sign-off's
+``.spiceinit``. 45 held levels moved by under 0.1 mV, those of samples 9, 31
+and 32 by +9.1 mV, +41.2 mV and -19.7 mV, and sample 33 came to 0.6539 V
+instead of 1.2507 V, while the deck of sample 2 was still in its operating
+point after 14 minutes and was stopped. The shunt cures neither the run time
+nor the spread of the held level on those cards, so the bench was not
+changed.
 The specification rows took 1363 s of the sign-off run, against 150 s on
 commit a436dbf.
 
