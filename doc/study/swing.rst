@@ -1675,7 +1675,7 @@ node (``option rshunt``) ends it in under 2 minutes at 0.5936 V, against
 0.6132 V without the shunt. The held level on those cards therefore depends
 on the route to the operating point by 20 mV. The shunt was then set before
 the second operating point of all 49 decks of that run, with the sign-off's
-``.spiceinit``. 45 held levels moved by under 0.1 mV, those of samples 9, 31
+``.spiceinit``. 44 held levels moved by under 0.1 mV, those of samples 9, 31
 and 32 by +9.1 mV, +41.2 mV and -19.7 mV, and sample 33 came to 0.6539 V
 instead of 1.2507 V, while the deck of sample 2 was still in its operating
 point after 14 minutes and was stopped. The shunt cures neither the run time
