@@ -50,23 +50,33 @@ xd2   g17   inb   VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w=${drv_wn}   l=0.35
 * Strong bank, on for the charge time
 * ---------------------------------------------------------------------------
 
-* The follower gates take vb during the pulse and VSS after it, so the off
-* M16 cannot leak into the bond node and the bank draws nothing from vb
-* while the pad is low
+* The follower gates take a buffered copy of vb during the pulse and VSS
+* after it, so the off M16 cannot leak into the bond node and no pulse takes
+* charge from vb
 xm16  hd    g16   VDD  VDD  sky130_fd_pr__pfet_01v8_lvt  w=${m16_w}    l=0.35
-* Transmission gate, because the pad lifts the follower gates through their
-* channel charge and vb is near 0.6 V at the cold corners
-xgp   vg    pulse vb   VSS  sky130_fd_pr__nfet_01v8_lvt  w=${gate_w}   l=0.35
-xgq   vg    pbs   vb   VDD  sky130_fd_pr__pfet_01v8_lvt  w=${gate_wp}  l=0.35
-xgi1  pbs   pulse VDD  VDD  sky130_fd_pr__pfet_01v8_lvt  w=${tgi_wp}   l=0.35
-xgi2  pbs   pulse VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w=${tgi_wn}   l=0.35
-* The stacked pull-down turns on only once pulse and g16 agree, so vb is
-* never shorted to VSS at either end of the pulse
-xgn1  vg    g16   gx   VSS  sky130_fd_pr__nfet_01v8_lvt  w=${pd_w}     l=0.35
-xgn2  gx    pb    VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w=${pd_w}     l=0.35
-* The follower gates push charge back into vb as hd and the bond node rise.
-* This capacitor takes as much from vb as g16 falls, so vb sees no net step.
-xcc   g16   vg    g16  g16  sky130_fd_pr__pfet_01v8_lvt  w=${cc_w}     l=${cc_l}
+
+* Push-pull gate line driver, switched at its drains. Its switches take pb
+* and pulse, which lead g16, so the follower gates are at VSS before M16
+* turns off.
+xge   ge    pb    VDD  VDD  sky130_fd_pr__pfet_01v8_lvt  w=${ge_w}     l=0.35
+xgo1  ge    gb    vg   VSS  sky130_fd_pr__nfet_01v8_lvt  w=${go_w}     l=${go_l}
+xgo2  ge    gb    vg   VSS  sky130_fd_pr__nfet_01v8_lvt  w=${go_w}     l=${go_l}
+xgo3  ge    gb    vg   VSS  sky130_fd_pr__nfet_01v8_lvt  w=${go_w}     l=${go_l}
+xgo4  ge    gb    vg   VSS  sky130_fd_pr__nfet_01v8_lvt  w=${go_w}     l=${go_l}
+xgo5  ge    gb    vg   VSS  sky130_fd_pr__nfet_01v8_lvt  w=${go_w}     l=${go_l}
+xgo6  ge    gb    vg   VSS  sky130_fd_pr__nfet_01v8_lvt  w=${go_w}     l=${go_l}
+xgo7  ge    gb    vg   VSS  sky130_fd_pr__nfet_01v8_lvt  w=${go_w}     l=${go_l}
+xgo8  ge    gb    vg   VSS  sky130_fd_pr__nfet_01v8_lvt  w=${go_w}     l=${go_l}
+* The pull side has its body on its source, so it keeps its threshold with
+* the gate line near 0.6 V
+xgp   VSS   gp    vg   vg   sky130_fd_pr__pfet_01v8_lvt  w=${gp_w}     l=0.35
+xgd   vg    pb    VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w=${pd_w}     l=0.35
+* The follower gates push charge into the gate line as hd and the bond node
+* rise. This capacitor takes it back from an inverted copy of hd, so it
+* acts only when hd has fallen during the low bond node.
+xhi1  hdn   hd    VDD  VDD  sky130_fd_pr__pfet_01v8_lvt  w=${hdi_wp}   l=0.35
+xhi2  hdn   hd    VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w=${hdi_wn}   l=0.35
+xcc   hdn   vg    hdn  hdn  sky130_fd_pr__pfet_01v8_lvt  w=${cc_w}     l=${cc_l}
 xmf1  hd    vg    out  VSS  sky130_fd_pr__nfet_03v3_nvt  w=${fol_w}    l=${fol_l}
 xmf2  hd    vg    out  VSS  sky130_fd_pr__nfet_03v3_nvt  w=${fol_w}    l=${fol_l}
 xmf3  hd    vg    out  VSS  sky130_fd_pr__nfet_03v3_nvt  w=${fol_w}    l=${fol_l}
@@ -233,6 +243,33 @@ xmad1 d1    VSS   VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w=${amp_w}   l=${amp_l}
 xmod1 dn    VSS   VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w=${out_w}   l=${out_l}
 xmld1 VDD   VDD   VDD  VDD  sky130_fd_pr__pfet_01v8_lvt  w=${load_w}  l=${load_l}
 xmld2 d1    VDD   VDD  VDD  sky130_fd_pr__pfet_01v8_lvt  w=${load_w}  l=${load_l}
+
+* ---------------------------------------------------------------------------
+* Gate line buffer, a unity follower of vb with its own current
+* ---------------------------------------------------------------------------
+
+* Replica of one eighth of the push-pull driver. The amplifier holds its
+* midpoint vr at vb, so the driver output rests at vb with eight times the
+* replica current and pushes or pulls hard when it leaves vb.
+xgre  gre   VSS   VDD  VDD  sky130_fd_pr__pfet_01v8_lvt  w=${ger_w}    l=0.35
+xgro  gre   gb    vr   VSS  sky130_fd_pr__nfet_01v8_lvt  w=${go_w}     l=${go_l}
+xgrp  gp    gp    vr   vr   sky130_fd_pr__pfet_01v8_lvt  w=${grp_w}    l=0.35
+xgrs  gp    vbn   VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w=${grs_w}    l=${unit_l}
+
+* Symmetrical amplifier, so gb can swing near either rail
+xga1  ga    vb    gt   VSS  sky130_fd_pr__nfet_01v8_lvt  w=${amp_w}    l=${amp_l}
+xga2  gc    vr    gt   VSS  sky130_fd_pr__nfet_01v8_lvt  w=${amp_w}    l=${amp_l}
+xgt   gt    vbn   VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w=${gt_w}     l=${unit_l}
+xgl1  ga    ga    VDD  VDD  sky130_fd_pr__pfet_01v8_lvt  w=${load_w}   l=${load_l}
+xgl2  gc    gc    VDD  VDD  sky130_fd_pr__pfet_01v8_lvt  w=${load_w}   l=${load_l}
+xgm1  gb    ga    VDD  VDD  sky130_fd_pr__pfet_01v8_lvt  w=${load_w}   l=${load_l}
+xgm2  gm    gc    VDD  VDD  sky130_fd_pr__pfet_01v8_lvt  w=${load_w}   l=${load_l}
+xgm3  gm    gm    VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w=${out_w}    l=${out_l}
+xgm4  gb    gm    VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w=${out_w}    l=${out_l}
+* Both driver gates sit near VSS, so their hold capacitors are PMOS
+* devices to VDD, which stay inverted there
+xgbc  VDD   gb    VDD  VDD  sky130_fd_pr__pfet_01v8_lvt  w=${gbc_w}    l=${gbc_l}
+xgpc  VDD   gp    VDD  VDD  sky130_fd_pr__pfet_01v8_lvt  w=${gbc_w}    l=${gbc_l}
 
 * ---------------------------------------------------------------------------
 * Bias current, weak-inversion beta multiplier
