@@ -29,19 +29,44 @@ proc value {item} {
 # drain, gate, source, w, l
 set row_n {
     mtc    VSS    tgt    VSS    tgtc_w tgtc_l
-    gp     vg     pulse  vb     gate_w 0.35
+    ga1    ga     vb     gt     amp_w  amp_l
+    ga2    gc     vr     gt     amp_w  amp_l
+    gt     gt     vbn    VSS    gt_w   unit_l
+    gm3    gm     gm     VSS    out_w  out_l
+    gm4    gb     gm     VSS    out_w  out_l
+    grs    gp     vbn    VSS    grs_w  unit_l
+    gro    gre    gb     vr     go_w   go_l
+    go1    ge     gb     vg     go_w   go_l
+    go2    ge     gb     vg     go_w   go_l
+    go3    ge     gb     vg     go_w   go_l
+    go4    ge     gb     vg     go_w   go_l
+    go5    ge     gb     vg     go_w   go_l
+    go6    ge     gb     vg     go_w   go_l
+    go7    ge     gb     vg     go_w   go_l
+    go8    ge     gb     vg     go_w   go_l
+    hi2    hdn    hd     VSS    hdi_wn 0.35
 }
 
 set row_p {
     mrh    rh     VSS    VDD    reph_w 0.35
     mwh    hw     g17    VDD    reph_w 0.35
-    gq     vg     pbs    vb     gate_wp 0.35
+    gl1    ga     ga     VDD    load_w load_l
+    gl2    gc     gc     VDD    load_w load_l
+    gm1    gb     ga     VDD    load_w load_l
+    gm2    gm     gc     VDD    load_w load_l
+    gbc    VDD    gb     VDD    gbc_w  gbc_l
+    gpc    VDD    gp     VDD    gbc_w  gbc_l
+    gre    gre    VSS    VDD    ger_w  0.35
+    ge     ge     pb     VDD    ge_w   0.35
+    hi1    hdn    hd     VDD    hdi_wp 0.35
 }
 
-# The compensation capacitor has its body on g16, so it stands in a well of
-# its own right of the P row
-set row_c {
-    cc     g16    vg     g16    cc_w   cc_l
+# PMOS devices with their body off VDD, each in a well of its own right of
+# the P row: body net, then the devices of the well
+set wells {
+    hdn {cc     hdn    vg     hdn    cc_w   cc_l}
+    vg  {gp     VSS    gp     vg     gp_w   0.35}
+    vr  {grp    gp     gp     vr     grp_w  0.35}
 }
 
 # ---------------------------------------------------------------------------
@@ -115,20 +140,19 @@ set stages {
     c5    {VDD c4 en}                                     chain_wp 1 0.35     {VSS c4 en}                                     chain_wn 1 chain_l
     nand  {pb en VDD inb pb}                              nand_wp  1 0.35     {VSS en na1 inb pb}                             nand_wn  1 0.35
     and   {VDD pb pulse pb VDD}                           and_wp   2 0.35     {VSS pb pulse pb VSS}                           and_wn   2 0.35
-    tgi   {VDD pulse pbs pulse VDD}                       tgi_wp   2 0.35     {VSS pulse pbs pulse VSS}                       tgi_wn   2 0.35
     buf   {VDD pulse g16 pulse VDD pulse g16 pulse VDD}   buf_wp   4 0.35     {VSS pulse g16 pulse VSS pulse g16 pulse VSS}   buf_wn   4 0.35
     drv   {VDD inb g17}                                   drv_wp   1 0.35     {VSS inb g17}                                   drv_wn   1 0.35
     out   {VDD g16 hd g16 VDD g16 hd g16 VDD}             m16_w    4 0.35     {VSS g17 out g17 VSS}                           m17_w    2 0.35
-    pd    {}                                              0        1 0.35     {VSS pb gx g16 vg}                              pd_w     1 0.35
+    pd    {}                                              0        1 0.35     {VSS pb vg}                                     pd_w     1 0.35
 }
 
 # Gate nets that run along the strip in metal1. Tracks of nets that do not
 # meet share a height, and g16 takes the pad row because the header's gate
 # pad stands over the pull-down's.
-set strip_tracks {g16 in inb pulse g17 pb pbs}
+set strip_tracks {g16 in inb pulse g17 pb}
 
 # Strip nets that rise to the top channel for the devices of the rows
-set risers {pulse pbs g16 g17}
+set risers {pb g17}
 
 # Matched banks, islands of shared diffusion left to right: kit device, w,
 # l, nets of the diffusion strips, gates, and the side of their pads. A gate
@@ -148,7 +172,7 @@ set sink_row {
 }
 
 # Nets that leave the drive block to the amplifier and bias, by lane
-set lanes {vb vg vbn rs rh hw sd out}
+set lanes {vb vg vbn rs rh hw sd hd out}
 
 # Resistor chains, each resistor a kit device: name, upper node, lower node, l.
 # The target divider (rt, rb) is res_xhigh_po, the bias resistor res_high_po.
@@ -216,7 +240,7 @@ set resistors {
 # ---------------------------------------------------------------------------
 
 set finger_max   3.0
-set device_gap   0.7
+set device_gap   1.3
 set block_gap    3.0
 set res_gap      0.5
 set tap_gap      0.6
@@ -587,17 +611,23 @@ lassign [span $records_n] n_x0 n_x1 n_h
 lassign [span $records_p] p_x0 p_x1 p_h
 set row_h $n_h
 
-# The capacitor's well keeps the well spacing from the well of the P row
-set cap_x [expr {$p_x1 + 2 * ($tap_reach + 0.4) + $well_space}]
-set records_c [place_row $row_c sky130_fd_pr__pfet_01v8_lvt $cap_x -200 bottom]
-lassign [span $records_c] c_x0 c_x1 c_h
-set p_h [expr {max($p_h, $c_h)}]
+# Each well keeps the well spacing from the well before it
+set records_c {}
+set well_taps {}
+set c_x1 $p_x1
+foreach {body row_w} $wells {
+    set cap_x [expr {$c_x1 + 2 * ($tap_reach + 0.4) + $well_space}]
+    set records_w [place_row $row_w sky130_fd_pr__pfet_01v8_lvt $cap_x -200 bottom]
+    lassign [span $records_w] c_x0 c_x1 c_h
+    set p_h [expr {max($p_h, $c_h)}]
+    set records_c [concat $records_c $records_w]
+    lappend well_taps [list $body $records_w [expr {$c_x0 - $tap_reach}] [expr {$c_x1 + $tap_reach}]]
+}
 
 # Tap strips, contact boxes relative to the row they serve
 set tap_r [list p   [expr {$r_x0 - $tap_reach}] [expr {$r_x1 + $tap_reach}]]
 set tap_n [list p   [expr {$amp_x0 - $tap_reach}] [expr {$n_x1 + $tap_reach}]]
 set tap_p [list n   [expr {$p_x0 - $tap_reach}] [expr {$p_x1 + $tap_reach}]]
-set tap_c [list n   [expr {$c_x0 - $tap_reach}] [expr {$c_x1 + $tap_reach}]]
 
 set devices_x1 [expr {max($n_x1, $c_x1) + $tap_reach}]
 
@@ -924,8 +954,12 @@ foreach vertical $amp_verticals {
         pin $net top $vx n $amp_track_y($net) 0.23
     }
 }
-lassign $tap_c kind sx0 sx1
-pin g16 top [expr {($sx0 + $sx1) / 2.0}] tapp 0 0.23 1
+# The body tie stands at the left end of its tap, clear of the strips of a
+# device with many fingers
+foreach well $well_taps {
+    lassign $well body records_w sx0 sx1
+    pin $body top [expr {$sx0 + 0.4}] tapp 0 0.23 1
+}
 
 # Lanes of the drive block reach the top channel from the block's top edge,
 # which lies just under the channel
@@ -1440,15 +1474,16 @@ foreach record $records_p {
 }
 layout::rect nwell [expr {$sx0 - 0.4}] $well_y0 [expr {$sx1 + 0.4}] [expr {$tapp_y + 0.6}]
 
-lassign $tap_c kind sx0 sx1
-layout::tap $kind $sx0 $tapp_y $sx1 [expr {$tapp_y + 0.17}]
-
-set well_y0 $row_p_top
-foreach record $records_c {
-    lassign [lindex $record 1] bx0 by0 bx1 by1
-    set well_y0 [expr {min($well_y0, $row_p_top - ($by1 - $by0))}]
+foreach well $well_taps {
+    lassign $well body records_w sx0 sx1
+    layout::tap n $sx0 $tapp_y $sx1 [expr {$tapp_y + 0.17}]
+    set well_y0 $row_p_top
+    foreach record $records_w {
+        lassign [lindex $record 1] bx0 by0 bx1 by1
+        set well_y0 [expr {min($well_y0, $row_p_top - ($by1 - $by0))}]
+    }
+    layout::rect nwell [expr {$sx0 - 0.4}] $well_y0 [expr {$sx1 + 0.4}] [expr {$tapp_y + 0.6}]
 }
-layout::rect nwell [expr {$sx0 - 0.4}] $well_y0 [expr {$sx1 + 0.4}] [expr {$tapp_y + 0.6}]
 
 # ---------------------------------------------------------------------------
 # Stubs, tracks, rails and columns
@@ -2025,7 +2060,8 @@ foreach net $strip_tracks {
         }
         lappend points $gc
     }
-    if {[llength $points] < 2 && $net ni [concat in $risers]} {
+    # The pulse track also feeds the gate bar of the sink switch
+    if {[llength $points] < 2 && $net ni [concat in pulse $risers]} {
         error "track of $net joins [llength $points] point"
     }
     foreach px $points {
@@ -2111,7 +2147,7 @@ lassign [dict get $exits hd] xs ym
 set hd_via [expr {$strip_x1 + 0.7}]
 r m1 [tcl::mathfunc::max {*}$xs] [expr {$ym - 0.145}] [expr {$hd_via + 0.18}] [expr {$ym + 0.145}]
 c via1 [expr {$hd_via - 0.13}] [expr {$ym - 0.3}] [expr {$hd_via + 0.13}] [expr {$ym + 0.3}]
-bus m2 [expr {$hd_via - 0.13}] [expr {[tcl::mathfunc::max {*}$hd_xs] + 0.2}] $hd_bus
+bus m2 [expr {$hd_via - 0.13}] [expr {max([tcl::mathfunc::max {*}$hd_xs], [dict get $lane_x hd]) + 0.2}] $hd_bus
 
 # Pull-down drain to the output bus
 lassign [dict get $exits out] xs ym
@@ -2147,7 +2183,7 @@ r m2 [expr {$pulse_feed_x - 0.15}] [expr {$py - 0.15}] [expr {$pulse_feed_x + 0.
 proc middle {span} {
     return [expr {([lindex $span 0] + [lindex $span 1]) / 2.0}]
 }
-foreach {net feed} [list vb li vg m2 vbn li rs m2 rh m2 hw m2 sd m2 out m2] {
+foreach {net feed} [list vb li vg m2 vbn li rs m2 rh m2 hw m2 sd m2 hd m2 out m2] {
     set lx [dict get $lane_x $net]
     switch $net {
         vb  {set fy [middle [lrange $bar_vb 2 3]]}
@@ -2157,6 +2193,7 @@ foreach {net feed} [list vb li vg m2 vbn li rs m2 rh m2 hw m2 sd m2 out m2] {
         rh  {set fy [middle $rh_bus]}
         hw  {set fy [middle $hw_bus]}
         sd  {set fy [middle $sd_bus]}
+        hd  {set fy [middle $hd_bus]}
         out {set fy [middle $out_bus]}
     }
     if {$feed eq "li"} {
@@ -2196,7 +2233,7 @@ foreach x [list [expr {$strip_x0 + 0.5}] [expr {($strip_x0 + $strip_x1) / 2.0 + 
     while {$moved} {
         set moved 0
         foreach net $risers {
-            if {abs($x - $riser_x($net)) < 0.7} {
+            if {abs($x - $riser_x($net)) < 0.7 - 1e-6} {
                 set x [expr {$riser_x($net) + 0.7}]
                 set moved 1
             }
