@@ -497,7 +497,10 @@ the wiring to E-11. ``cells/lsdown.spice`` keeps attempt 7.
        and E-4. On the extracted step 25, ``vb`` falls from 0.527 V to
        0.437 V within four pulses at ss_cold and the least level is
        0.507 V, and the same what-if gives 0.585 V to 0.682 V (swing
-       study, section 8.7).
+       study, section 8.7). Attempt 9 drives the gate line from a
+       push-pull driver held at ``vb`` by its own replica and amplifier,
+       and its extracted link stays in the band under the 100 MHz toggle
+       at the nine corners, at -34.7 % saving at tt (section 8.9).
      - A 100 MHz toggle phase judged against the band, in the link bench
        or the power bench, not built yet.
    * - E-2
@@ -508,7 +511,9 @@ the wiring to E-11. ``cells/lsdown.spice`` keeps attempt 7.
        0.674 V.
      - high
      - Open. The gate line needs a low impedance that does not depend on
-       ``vb`` being far from either rail.
+       ``vb`` being far from either rail. The lvt pull-up of attempt 9
+       follows ``vb`` from 0.195 V to 0.61 V on schematic (swing study,
+       section 8.9).
      - ``benches/study/longlow.py`` at ss_cold and fs_cold (swing study,
        section 8.4), then the long high input in the link bench.
    * - E-3
@@ -527,7 +532,10 @@ the wiring to E-11. ``cells/lsdown.spice`` keeps attempt 7.
        to VSS, so ``hd`` empties into the pad after each pulse by 4 mV
        to 34 mV, worst at fs_hot.
      - high
-     - Open. The followers must be cut before M16 turns off.
+     - Open. The followers must be cut before M16 turns off. Attempt 9
+       switches the gate-line driver from the NAND output, two stages
+       before ``g16``, so ``vg`` is at VSS before M16 turns off (swing
+       study, section 8.9).
      - The settle term of ``benches/study/budget.py`` on the extracted
        link.
    * - E-5

@@ -1365,6 +1365,40 @@ PRBS bit at 0 in the sign-off runs of the product, a judged toggle phase,
 the low level in the stand-in's printout, the planted fault in the new chain,
 the saving at tt and ff_hot and the mismatch runs after extraction are open.
 
+8.9 Attempt 9
+-------------
+
+Attempt 9 answers findings E-1, E-2 and E-4 on the study cell of section
+10.7. The transmission gate, its inverter and the stacked pull-down of the
+gate line ``vg`` are replaced by a push-pull driver held at ``vb`` by a
+replica of one eighth of its size and an amplifier of its own, so no pulse
+takes charge from ``vb``: eight lvt pull-up units of 4 um behind a drain
+switch of 16 um, a pull side of 64 um with its body on ``vg``, and a
+pull-down of 2 um. The driver is switched by the NAND output, which leads
+``g16`` by two stages, so ``vg`` is at VSS before M16 turns off. A
+capacitor of 5 um by 1.5 um from an inverted copy of ``hd`` takes back part
+of the charge that the followers push into ``vg`` as the bond node rises.
+Every added transistor is lvt at L >= 0.35 um. The design is kept as
+``doc/study/attempts/attempt9.patch`` against commit 87a31bc, with a report
+beside it that lists fourteen steps and the command behind every figure.
+
+Steps 12 to 14 hold the band at the nine corners on schematic with the
+stand-in cards, and the laid-out step 14 (drc, lvs and pex pass) holds it
+on the extracted link from 0.560 V (ss_cold) to 0.656 V (ff_hot). Under the
+100 MHz square wave of the long-run bench the extracted link stays between
+0.5655 V and 0.6589 V at the nine corners, so ``vb`` no longer walks, where
+attempt 8 left the band at four corners (0.498 V at fs_cold to 0.732 V at
+sf_hot on schematic). The margin is 1.1 mV at ff_cold under toggling. The
+power misses by far: 168.24 uW at tt on the schematic of step 13 (a saving
+of -3.8 %) and 218.20 uW on the extracted link of step 14 (-34.7 %), because
+every pulse moves the gate line by about 0.4 V with current flowing through
+the pull-up and the pull side together, some 35 uW at tt. The mismatch
+samples, ff_hot and ss_cold power, the static current and the sign-off's
+own cards were not run, so ``cells/lsdown.spice`` keeps attempt 7. The next
+step is a driver whose two sides are never on together, for example a
+pull-up that stops at ``vb`` by its own threshold with the pull side only
+on during the rise of the bond node.
+
 9 Run times
 ===========
 
