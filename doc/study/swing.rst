@@ -1526,6 +1526,17 @@ two decks took 702 s and 1274 s, against 80 s or less for each of the other
 that the sign-off allows a run. Helpers' runs used cores 2 to 7 during this
 run.
 
+On commit 87a31bc, whose layout differs from that of a823c8c only in the
+``g16`` track and the risers of the long amplifier gates, the sign-off run
+on cores 2 to 7 ended in an error: the deck of sample 31 had not finished
+its second operating point after 30 minutes, while samples 2 and 32 took
+193 s and 96 s. Which samples need the transient operating point on the
+sign-off's cards therefore changes with small changes of the extracted
+netlist. The link bench of the sign-off configuration now allows each run
+60 minutes (``minutes = 60``), which changes no row, corner, sample or
+limit. The 2-core time of ``make check`` with a deck that long is given in
+the closing report of the change, not here.
+
 10 Level-down layout by the layout practice
 ===========================================
 
