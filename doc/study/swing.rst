@@ -1534,8 +1534,8 @@ its second operating point after 30 minutes, while samples 2 and 32 took
 sign-off's cards therefore changes with small changes of the extracted
 netlist. The link bench of the sign-off configuration now allows each run
 60 minutes (``minutes = 60``), which changes no row, corner, sample or
-limit. The 2-core time of ``make check`` with a deck that long is given in
-the closing report of the change, not here.
+limit. The 2-core time of ``make check`` with a deck that long was not
+measured when this section was written.
 
 10 Level-down layout by the layout practice
 ===========================================
