@@ -28,6 +28,16 @@ class BudgetError(Exception):
 # Decks from the sign-off's own corner headers
 # ---------------------------------------------------------------------------
 
+def corner_parser(description, cells_help, out):
+    """Command line of a study run on one corner deck of the sign-off."""
+    parser = argparse.ArgumentParser(description=description)
+    parser.add_argument("cells", type=Path, help=cells_help)
+    parser.add_argument("--signoff", default="build/signoff/link", type=Path)
+    parser.add_argument("--corner", default="tt")
+    parser.add_argument("--out", default=out, type=Path)
+    return parser
+
+
 def read_text(path):
     try:
         return path.read_text()

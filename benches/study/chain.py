@@ -3,7 +3,6 @@
 # chain.py  Enable chain delay and charge pulse of lsdown
 # ===========================================================================
 
-import argparse
 import sys
 from pathlib import Path
 
@@ -64,11 +63,9 @@ def spread(name, values):
 # ---------------------------------------------------------------------------
 
 def main():
-    parser = argparse.ArgumentParser(description="enable chain delay and charge pulse of lsdown")
-    parser.add_argument("cells", type=Path, help="netlists of link and its subcells, schematic or extracted")
-    parser.add_argument("--signoff", default="build/signoff/link", type=Path)
-    parser.add_argument("--corner", default="tt")
-    parser.add_argument("--out", default="build/chain", type=Path)
+    parser = budget.corner_parser("enable chain delay and charge pulse of lsdown",
+                                  "netlists of link and its subcells, schematic or extracted",
+                                  "build/chain")
     args = parser.parse_args()
 
     try:

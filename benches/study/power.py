@@ -3,7 +3,6 @@
 # power.py  Power study of the link against a tapered driver
 # ===========================================================================
 
-import argparse
 import re
 import sys
 from pathlib import Path
@@ -105,11 +104,8 @@ def power_deck(deck, groups):
 # ---------------------------------------------------------------------------
 
 def main():
-    parser = argparse.ArgumentParser(description="link power against a tapered driver at one corner")
-    parser.add_argument("cells", type=Path, help="netlists of link, lsdown and sigpad")
-    parser.add_argument("--signoff", default="build/signoff/link", type=Path)
-    parser.add_argument("--corner", default="tt")
-    parser.add_argument("--out", default="build/power", type=Path)
+    parser = budget.corner_parser("link power against a tapered driver at one corner",
+                                  "netlists of link, lsdown and sigpad", "build/power")
     parser.add_argument("--group", action="append", default=[],
                         help="NAME=item,item, an instance or :net of lsdown, repeatable")
     args = parser.parse_args()
