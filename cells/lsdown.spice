@@ -252,7 +252,7 @@ xmld2 d1    VDD   VDD  VDD  sky130_fd_pr__pfet_01v8_lvt  w=${load_w}  l=${load_l
 * midpoint vr at vb, so the driver output rests at vb with eight times the
 * replica current and pushes or pulls hard when it leaves vb.
 xgre  gre   VSS   VDD  VDD  sky130_fd_pr__pfet_01v8_lvt  w=${ger_w}    l=0.35
-xgro  gre   gb    vr   VSS  sky130_fd_pr__nfet_01v8_lvt  w=${go_w}     l=${go_l}
+xgro  gre   gb    vr   VSS  sky130_fd_pr__nfet_01v8_lvt  w=${gro_w}    l=${go_l}
 xgrp  gp    gp    vr   vr   sky130_fd_pr__pfet_01v8_lvt  w=${grp_w}    l=0.35
 xgrs  gp    vbn   VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w=${grs_w}    l=${unit_l}
 
