@@ -248,9 +248,10 @@ xmld2 d1    VDD   VDD  VDD  sky130_fd_pr__pfet_01v8_lvt  w=${load_w}  l=${load_l
 * Gate line buffer, a unity follower of vb with its own current
 * ---------------------------------------------------------------------------
 
-* Replica of one eighth of the push-pull driver. The amplifier holds its
-* midpoint vr at vb, so the driver output rests at vb with eight times the
-* replica current and pushes or pulls hard when it leaves vb.
+* Replica of the push-pull driver at one sink unit. Its pull side is one
+* eighth of the driver's, and its pull-up unit is 6 um against eight of
+* 4 um, so the driver pull-up rests below its share and the gate line sits
+* slightly under vb with little current through both sides.
 xgre  gre   VSS   VDD  VDD  sky130_fd_pr__pfet_01v8_lvt  w=${ger_w}    l=0.35
 xgro  gre   gb    vr   VSS  sky130_fd_pr__nfet_01v8_lvt  w=${gro_w}    l=${go_l}
 xgrp  gp    gp    vr   vr   sky130_fd_pr__pfet_01v8_lvt  w=${grp_w}    l=0.35
