@@ -33,8 +33,8 @@ build/gds/%.gds: layout/%.tcl layout/common.tcl build/sizes.tcl
 
 # Extracted wiring beside the gate load of every net of each cell, with the
 # switching nets of lsdown, alone and inside link, totalled
-LSDOWN_LOGIC := in,inb,c1,c2,c3,c4,en,na1,pb,pulse,g16,g17,hdn
-LINK_LOGIC   := in,xdrv_inb,xdrv_c1,xdrv_c2,xdrv_c3,xdrv_c4,xdrv_en,xdrv_na1,xdrv_pb,xdrv_pulse,xdrv_g16,xdrv_g17,xdrv_hdn
+LSDOWN_LOGIC := in,nor1,n1,g16,nand1,na1,g17
+LINK_LOGIC   := in,xdrv_nor1,xdrv_n1,xdrv_g16,xdrv_nand1,xdrv_na1,xdrv_g17
 
 wiring: netlists layout
 	signoff extract signoff/link.toml $(CELLS)

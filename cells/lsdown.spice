@@ -1,145 +1,85 @@
 * ===========================================================================
-* lsdown.spice  Dynamically enabled level-down shifter
+* lsdown.spice  Level-down shifter with a replica-biased follower
 * ===========================================================================
 
 .subckt lsdown in out VDD VSS
 
 * ---------------------------------------------------------------------------
-* Enable chain and AND gate
+* Non-overlapped drive of the header M16 and the pull-down M17
 * ---------------------------------------------------------------------------
 
-* Every device is at the least length of the specification's device set or
-* longer. The chain is slow by the length of half its devices.
+* Every device is at the least length of the specification's device set,
+* 0.35 um: the NMOS devices by logic_ln of the design sizes, the PMOS
+* devices as drawn here
 
-xi1   inb   in    VDD  VDD  sky130_fd_pr__pfet_01v8_lvt  w=${inv_wp}   l=0.35
-xi2   inb   in    VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w=${inv_wn}   l=0.35
+* g16 = in OR g17, so M16 turns on only once M17 is off
+xn1   n1    in    VDD  VDD  sky130_fd_pr__pfet_01v8_lvt  w=${nor_wp}  l=0.35
+xn2   nor1  g17   n1   VDD  sky130_fd_pr__pfet_01v8_lvt  w=${nor_wp}  l=0.35
+xn3   nor1  in    VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w=${nor_wn}  l=${logic_ln}
+xn4   nor1  g17   VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w=${nor_wn}  l=${logic_ln}
+xm14  g16   nor1  VDD  VDD  sky130_fd_pr__pfet_01v8_lvt  w=${buf_wp}  l=0.35
+xm15  g16   nor1  VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w=${buf_wn}  l=${logic_ln}
 
-* Odd chain, so en is the input delayed. The devices that turn en off after
-* a falling input are long and set the charge time. Those that turn it back
-* on after a rising input are at the least length, so one high bit re-arms
-* the chain.
-xc1   c1    inb   VDD  VDD  sky130_fd_pr__pfet_01v8_lvt  w=${chain_wp} l=0.35
-xc2   c1    inb   VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w=${chain_wn} l=${chain_l}
-xc3   c2    c1    VDD  VDD  sky130_fd_pr__pfet_01v8_lvt  w=${chain_wp} l=${chain_l}
-xc4   c2    c1    VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w=${chain_wn} l=0.35
-xc5   c3    c2    VDD  VDD  sky130_fd_pr__pfet_01v8_lvt  w=${chain_wp} l=0.35
-xc6   c3    c2    VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w=${chain_wn} l=${chain_l}
-xc7   c4    c3    VDD  VDD  sky130_fd_pr__pfet_01v8_lvt  w=${chain_wp} l=${chain_l}
-xc8   c4    c3    VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w=${chain_wn} l=0.35
-xc9   en    c4    VDD  VDD  sky130_fd_pr__pfet_01v8_lvt  w=${chain_wp} l=0.35
-xc10  en    c4    VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w=${chain_wn} l=${chain_l}
-
-* pulse = inb AND en, high for the charge time after a falling input
-xa1   pb    inb   VDD  VDD  sky130_fd_pr__pfet_01v8_lvt  w=${nand_wp}  l=0.35
-xa2   pb    en    VDD  VDD  sky130_fd_pr__pfet_01v8_lvt  w=${nand_wp}  l=0.35
-xa3   pb    inb   na1  VSS  sky130_fd_pr__nfet_01v8_lvt  w=${nand_wn}  l=0.35
-xa4   na1   en    VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w=${nand_wn}  l=0.35
-xa5   pulse pb    VDD  VDD  sky130_fd_pr__pfet_01v8_lvt  w=${and_wp}   l=0.35
-xa6   pulse pb    VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w=${and_wn}   l=0.35
+* g17 = in AND g16, so M17 turns on only once M16 is off
+xa1   nand1 in    VDD  VDD  sky130_fd_pr__pfet_01v8_lvt  w=${nand_wp} l=0.35
+xa2   nand1 g16   VDD  VDD  sky130_fd_pr__pfet_01v8_lvt  w=${nand_wp} l=0.35
+xa3   nand1 in    na1  VSS  sky130_fd_pr__nfet_01v8_lvt  w=${nand_wn} l=${logic_ln}
+xa4   na1   g16   VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w=${nand_wn} l=${logic_ln}
+xmd1  g17   nand1 VDD  VDD  sky130_fd_pr__pfet_01v8_lvt  w=${drv_wp}  l=0.35
+xmd2  g17   nand1 VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w=${drv_wn}  l=${logic_ln}
 
 * ---------------------------------------------------------------------------
-* Gate drive of M16 and M17
+* Output stage
 * ---------------------------------------------------------------------------
 
-xb1   g16   pulse VDD  VDD  sky130_fd_pr__pfet_01v8_lvt  w=${buf_wp}   l=0.35
-xb2   g16   pulse VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w=${buf_wn}   l=0.35
-xd1   g17   inb   VDD  VDD  sky130_fd_pr__pfet_01v8_lvt  w=${drv_wp}   l=0.35
-xd2   g17   inb   VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w=${drv_wn}   l=0.35
-
-* ---------------------------------------------------------------------------
-* Strong bank, on for the charge time
-* ---------------------------------------------------------------------------
-
-* The follower gates take a buffered copy of vb during the pulse and VSS
-* after it, so the off M16 cannot leak into the bond node and no pulse takes
-* charge from vb
-xm16  hd    g16   VDD  VDD  sky130_fd_pr__pfet_01v8_lvt  w=${m16_w}    l=0.35
-
-* Push-pull gate line driver, switched at its drains. Its switches take pb
-* and pulse, which lead g16, so the follower gates are at VSS before M16
-* turns off.
-xge   ge    pb    VDD  VDD  sky130_fd_pr__pfet_01v8_lvt  w=${ge_w}     l=0.35
-xgo1  ge    gb    vg   VSS  sky130_fd_pr__nfet_01v8_lvt  w=${go_w}     l=${go_l}
-xgo2  ge    gb    vg   VSS  sky130_fd_pr__nfet_01v8_lvt  w=${go_w}     l=${go_l}
-xgo3  ge    gb    vg   VSS  sky130_fd_pr__nfet_01v8_lvt  w=${go_w}     l=${go_l}
-xgo4  ge    gb    vg   VSS  sky130_fd_pr__nfet_01v8_lvt  w=${go_w}     l=${go_l}
-xgo5  ge    gb    vg   VSS  sky130_fd_pr__nfet_01v8_lvt  w=${go_w}     l=${go_l}
-xgo6  ge    gb    vg   VSS  sky130_fd_pr__nfet_01v8_lvt  w=${go_w}     l=${go_l}
-xgo7  ge    gb    vg   VSS  sky130_fd_pr__nfet_01v8_lvt  w=${go_w}     l=${go_l}
-xgo8  ge    gb    vg   VSS  sky130_fd_pr__nfet_01v8_lvt  w=${go_w}     l=${go_l}
-* The pull side has its body on its source, so it keeps its threshold with
-* the gate line near 0.6 V
-xgp   VSS   gp    vg   vg   sky130_fd_pr__pfet_01v8_lvt  w=${gp_w}     l=0.35
-xgd   vg    pb    VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w=${pd_w}     l=0.35
-* The follower gates push charge into the gate line as hd and the bond node
-* rise. This capacitor takes it back from an inverted copy of hd, so it
-* acts only when hd has fallen during the low bond node.
-xhi1  hdn   hd    VDD  VDD  sky130_fd_pr__pfet_01v8_lvt  w=${hdi_wp}   l=0.35
-xhi2  hdn   hd    VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w=${hdi_wn}   l=0.35
-xcc   hdn   vg    hdn  hdn  sky130_fd_pr__pfet_01v8_lvt  w=${cc_w}     l=${cc_l}
-xmf1  hd    vg    out  VSS  sky130_fd_pr__nfet_03v3_nvt  w=${fol_w}    l=${fol_l}
-xmf2  hd    vg    out  VSS  sky130_fd_pr__nfet_03v3_nvt  w=${fol_w}    l=${fol_l}
-xmf3  hd    vg    out  VSS  sky130_fd_pr__nfet_03v3_nvt  w=${fol_w}    l=${fol_l}
-xmf4  hd    vg    out  VSS  sky130_fd_pr__nfet_03v3_nvt  w=${fol_w}    l=${fol_l}
-xmf5  hd    vg    out  VSS  sky130_fd_pr__nfet_03v3_nvt  w=${fol_w}    l=${fol_l}
-xmf6  hd    vg    out  VSS  sky130_fd_pr__nfet_03v3_nvt  w=${fol_w}    l=${fol_l}
-xmf7  hd    vg    out  VSS  sky130_fd_pr__nfet_03v3_nvt  w=${fol_w}    l=${fol_l}
-xmf8  hd    vg    out  VSS  sky130_fd_pr__nfet_03v3_nvt  w=${fol_w}    l=${fol_l}
-xmf9  hd    vg    out  VSS  sky130_fd_pr__nfet_03v3_nvt  w=${fol_w}    l=${fol_l}
-xmf10 hd    vg    out  VSS  sky130_fd_pr__nfet_03v3_nvt  w=${fol_w}    l=${fol_l}
-xmf11 hd    vg    out  VSS  sky130_fd_pr__nfet_03v3_nvt  w=${fol_w}    l=${fol_l}
-xmf12 hd    vg    out  VSS  sky130_fd_pr__nfet_03v3_nvt  w=${fol_w}    l=${fol_l}
-xmf13 hd    vg    out  VSS  sky130_fd_pr__nfet_03v3_nvt  w=${fol_w}    l=${fol_l}
-xmf14 hd    vg    out  VSS  sky130_fd_pr__nfet_03v3_nvt  w=${fol_w}    l=${fol_l}
-xmf15 hd    vg    out  VSS  sky130_fd_pr__nfet_03v3_nvt  w=${fol_w}    l=${fol_l}
-xmf16 hd    vg    out  VSS  sky130_fd_pr__nfet_03v3_nvt  w=${fol_w}    l=${fol_l}
-xmf17 hd    vg    out  VSS  sky130_fd_pr__nfet_03v3_nvt  w=${fol_w}    l=${fol_l}
-xmf18 hd    vg    out  VSS  sky130_fd_pr__nfet_03v3_nvt  w=${fol_w}    l=${fol_l}
-xmf19 hd    vg    out  VSS  sky130_fd_pr__nfet_03v3_nvt  w=${fol_w}    l=${fol_l}
-xmf20 hd    vg    out  VSS  sky130_fd_pr__nfet_03v3_nvt  w=${fol_w}    l=${fol_l}
+* M16 is a header switch. The native follower units under it stop the bond
+* node where their current density equals that of the replica.
+xm16  hd    g16   VDD  VDD  sky130_fd_pr__pfet_01v8_lvt  w=${m16_w}   l=0.35
+xmf1  hd    vb    out  VSS  sky130_fd_pr__nfet_03v3_nvt  w=${fol_w}   l=${fol_l}
+xmf2  hd    vb    out  VSS  sky130_fd_pr__nfet_03v3_nvt  w=${fol_w}   l=${fol_l}
+xmf3  hd    vb    out  VSS  sky130_fd_pr__nfet_03v3_nvt  w=${fol_w}   l=${fol_l}
+xmf4  hd    vb    out  VSS  sky130_fd_pr__nfet_03v3_nvt  w=${fol_w}   l=${fol_l}
+xmf5  hd    vb    out  VSS  sky130_fd_pr__nfet_03v3_nvt  w=${fol_w}   l=${fol_l}
+xmf6  hd    vb    out  VSS  sky130_fd_pr__nfet_03v3_nvt  w=${fol_w}   l=${fol_l}
+xmf7  hd    vb    out  VSS  sky130_fd_pr__nfet_03v3_nvt  w=${fol_w}   l=${fol_l}
+xmf8  hd    vb    out  VSS  sky130_fd_pr__nfet_03v3_nvt  w=${fol_w}   l=${fol_l}
+xmf9  hd    vb    out  VSS  sky130_fd_pr__nfet_03v3_nvt  w=${fol_w}   l=${fol_l}
+xmf10 hd    vb    out  VSS  sky130_fd_pr__nfet_03v3_nvt  w=${fol_w}   l=${fol_l}
+xmf11 hd    vb    out  VSS  sky130_fd_pr__nfet_03v3_nvt  w=${fol_w}   l=${fol_l}
+xmf12 hd    vb    out  VSS  sky130_fd_pr__nfet_03v3_nvt  w=${fol_w}   l=${fol_l}
+xmf13 hd    vb    out  VSS  sky130_fd_pr__nfet_03v3_nvt  w=${fol_w}   l=${fol_l}
+xmf14 hd    vb    out  VSS  sky130_fd_pr__nfet_03v3_nvt  w=${fol_w}   l=${fol_l}
+xmf15 hd    vb    out  VSS  sky130_fd_pr__nfet_03v3_nvt  w=${fol_w}   l=${fol_l}
+xmf16 hd    vb    out  VSS  sky130_fd_pr__nfet_03v3_nvt  w=${fol_w}   l=${fol_l}
 
 * Follower bank end dummies. A native device conducts at a gate voltage of
 * zero, so each is tied whole to the net it abuts.
-xmfd1 out   out   out  VSS  sky130_fd_pr__nfet_03v3_nvt  w=${fol_w}    l=${fol_l}
-xmfd2 out   out   out  VSS  sky130_fd_pr__nfet_03v3_nvt  w=${fol_w}    l=${fol_l}
+xmfd1 out   out   out  VSS  sky130_fd_pr__nfet_03v3_nvt  w=${fol_w}   l=${fol_l}
+xmfd2 out   out   out  VSS  sky130_fd_pr__nfet_03v3_nvt  w=${fol_w}   l=${fol_l}
 
-* Pulsed part of the pad sink, switched at its drain
-xsw   out   pulse sd   VSS  sky130_fd_pr__nfet_01v8_lvt  w=${sw_w}     l=0.35
-xms1  sd    vbn   VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w=${sink_w}   l=${unit_l}
-xms2  sd    vbn   VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w=${sink_w}   l=${unit_l}
-xms3  sd    vbn   VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w=${sink_w}   l=${unit_l}
-xms4  sd    vbn   VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w=${sink_w}   l=${unit_l}
-xms5  sd    vbn   VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w=${sink_w}   l=${unit_l}
-xms6  sd    vbn   VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w=${sink_w}   l=${unit_l}
-xms7  sd    vbn   VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w=${sink_w}   l=${unit_l}
-xms8  sd    vbn   VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w=${sink_w}   l=${unit_l}
-xms9  sd    vbn   VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w=${sink_w}   l=${unit_l}
-xms10 sd    vbn   VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w=${sink_w}   l=${unit_l}
-xms11 sd    vbn   VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w=${sink_w}   l=${unit_l}
-xms12 sd    vbn   VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w=${sink_w}   l=${unit_l}
-xms13 sd    vbn   VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w=${sink_w}   l=${unit_l}
-xms14 sd    vbn   VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w=${sink_w}   l=${unit_l}
-xms15 sd    vbn   VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w=${sink_w}   l=${unit_l}
-xms16 sd    vbn   VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w=${sink_w}   l=${unit_l}
-xms17 sd    vbn   VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w=${sink_w}   l=${unit_l}
-xms18 sd    vbn   VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w=${sink_w}   l=${unit_l}
-xms19 sd    vbn   VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w=${sink_w}   l=${unit_l}
-xms20 sd    vbn   VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w=${sink_w}   l=${unit_l}
+xm17  out   g17   VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w=${m17_w}   l=${logic_ln}
+
+* Pad sink, one unit for every follower unit
+xms1  out   vbn   VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w=${sink_w}  l=${unit_l}
+xms2  out   vbn   VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w=${sink_w}  l=${unit_l}
+xms3  out   vbn   VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w=${sink_w}  l=${unit_l}
+xms4  out   vbn   VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w=${sink_w}  l=${unit_l}
+xms5  out   vbn   VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w=${sink_w}  l=${unit_l}
+xms6  out   vbn   VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w=${sink_w}  l=${unit_l}
+xms7  out   vbn   VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w=${sink_w}  l=${unit_l}
+xms8  out   vbn   VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w=${sink_w}  l=${unit_l}
+xms9  out   vbn   VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w=${sink_w}  l=${unit_l}
+xms10 out   vbn   VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w=${sink_w}  l=${unit_l}
+xms11 out   vbn   VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w=${sink_w}  l=${unit_l}
+xms12 out   vbn   VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w=${sink_w}  l=${unit_l}
+xms13 out   vbn   VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w=${sink_w}  l=${unit_l}
+xms14 out   vbn   VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w=${sink_w}  l=${unit_l}
+xms15 out   vbn   VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w=${sink_w}  l=${unit_l}
+xms16 out   vbn   VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w=${sink_w}  l=${unit_l}
 
 * Sink bank end dummies
-xmsd1 VSS   VSS   VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w=${sink_w}   l=${unit_l}
-xmsd2 VSS   VSS   VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w=${sink_w}   l=${unit_l}
-
-* ---------------------------------------------------------------------------
-* Weak stage and M17
-* ---------------------------------------------------------------------------
-
-* A copy of the replica branch, on while the input is low, holds the bond
-* node at the target after the pulse
-xmwh  hw    g17   VDD  VDD  sky130_fd_pr__pfet_01v8_lvt  w=${reph_w}   l=0.35
-xmw   hw    vb    out  VSS  sky130_fd_pr__nfet_03v3_nvt  w=${fol_w}    l=${fol_l}
-xmws  out   vbn   VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w=${sink_w}   l=${unit_l}
-xm17  out   g17   VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w=${m17_w}    l=0.35
+xmsd1 VSS   VSS   VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w=${sink_w}  l=${unit_l}
+xmsd2 VSS   VSS   VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w=${sink_w}  l=${unit_l}
 
 * ---------------------------------------------------------------------------
 * Replica of one follower unit and one sink unit
@@ -149,13 +89,11 @@ xmrh  rh    VSS   VDD  VDD  sky130_fd_pr__pfet_01v8_lvt  w=${reph_w}  l=0.35
 xmr   rh    vb    rs   VSS  sky130_fd_pr__nfet_03v3_nvt  w=${fol_w}   l=${fol_l}
 xmrs  rs    vbn   VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w=${sink_w}  l=${unit_l}
 
-* Dummies beside the replica and weak units in their banks, each tied to
-* the net it abuts
+* Dummies beside the replica units in their banks, each tied to the net it
+* abuts
 xmrd1 rh    rh    rh   VSS  sky130_fd_pr__nfet_03v3_nvt  w=${fol_w}   l=${fol_l}
 xmrd2 rs    rs    rs   VSS  sky130_fd_pr__nfet_03v3_nvt  w=${fol_w}   l=${fol_l}
-xmwd1 hw    hw    hw   VSS  sky130_fd_pr__nfet_03v3_nvt  w=${fol_w}   l=${fol_l}
-xmwd2 out   out   out  VSS  sky130_fd_pr__nfet_03v3_nvt  w=${fol_w}   l=${fol_l}
-xmsd3 out   out   out  VSS  sky130_fd_pr__nfet_01v8_lvt  w=${sink_w}  l=${unit_l}
+xmsd3 VSS   VSS   VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w=${sink_w}  l=${unit_l}
 xmsd4 rs    rs    rs   VSS  sky130_fd_pr__nfet_01v8_lvt  w=${sink_w}  l=${unit_l}
 
 * ---------------------------------------------------------------------------
@@ -243,34 +181,6 @@ xmad1 d1    VSS   VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w=${amp_w}   l=${amp_l}
 xmod1 dn    VSS   VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w=${out_w}   l=${out_l}
 xmld1 VDD   VDD   VDD  VDD  sky130_fd_pr__pfet_01v8_lvt  w=${load_w}  l=${load_l}
 xmld2 d1    VDD   VDD  VDD  sky130_fd_pr__pfet_01v8_lvt  w=${load_w}  l=${load_l}
-
-* ---------------------------------------------------------------------------
-* Gate line buffer, a unity follower of vb with its own current
-* ---------------------------------------------------------------------------
-
-* Replica of the push-pull driver at one sink unit. Its pull side is one
-* eighth of the driver's, and its pull-up unit is 6 um against eight of
-* 4 um, so the driver pull-up rests below its share and the gate line sits
-* slightly under vb with little current through both sides.
-xgre  gre   VSS   VDD  VDD  sky130_fd_pr__pfet_01v8_lvt  w=${ger_w}    l=0.35
-xgro  gre   gb    vr   VSS  sky130_fd_pr__nfet_01v8_lvt  w=${gro_w}    l=${go_l}
-xgrp  gp    gp    vr   vr   sky130_fd_pr__pfet_01v8_lvt  w=${grp_w}    l=0.35
-xgrs  gp    vbn   VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w=${grs_w}    l=${unit_l}
-
-* Symmetrical amplifier, so gb can swing near either rail
-xga1  ga    vb    gt   VSS  sky130_fd_pr__nfet_01v8_lvt  w=${amp_w}    l=${amp_l}
-xga2  gc    vr    gt   VSS  sky130_fd_pr__nfet_01v8_lvt  w=${amp_w}    l=${amp_l}
-xgt   gt    vbn   VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w=${gt_w}     l=${unit_l}
-xgl1  ga    ga    VDD  VDD  sky130_fd_pr__pfet_01v8_lvt  w=${load_w}   l=${load_l}
-xgl2  gc    gc    VDD  VDD  sky130_fd_pr__pfet_01v8_lvt  w=${load_w}   l=${load_l}
-xgm1  gb    ga    VDD  VDD  sky130_fd_pr__pfet_01v8_lvt  w=${load_w}   l=${load_l}
-xgm2  gm    gc    VDD  VDD  sky130_fd_pr__pfet_01v8_lvt  w=${load_w}   l=${load_l}
-xgm3  gm    gm    VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w=${out_w}    l=${out_l}
-xgm4  gb    gm    VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w=${out_w}    l=${out_l}
-* Both driver gates sit near VSS, so their hold capacitors are PMOS
-* devices to VDD, which stay inverted there
-xgbc  VDD   gb    VDD  VDD  sky130_fd_pr__pfet_01v8_lvt  w=${gbc_w}    l=${gbc_l}
-xgpc  VDD   gp    VDD  VDD  sky130_fd_pr__pfet_01v8_lvt  w=${gbc_w}    l=${gbc_l}
 
 * ---------------------------------------------------------------------------
 * Bias current, weak-inversion beta multiplier

@@ -29,44 +29,10 @@ proc value {item} {
 # drain, gate, source, w, l
 set row_n {
     mtc    VSS    tgt    VSS    tgtc_w tgtc_l
-    ga1    ga     vb     gt     amp_w  amp_l
-    ga2    gc     vr     gt     amp_w  amp_l
-    gt     gt     vbn    VSS    gt_w   unit_l
-    gm3    gm     gm     VSS    out_w  out_l
-    gm4    gb     gm     VSS    out_w  out_l
-    grs    gp     vbn    VSS    grs_w  unit_l
-    gro    gre    gb     vr     go_w   go_l
-    go1    ge     gb     vg     go_w   go_l
-    go2    ge     gb     vg     go_w   go_l
-    go3    ge     gb     vg     go_w   go_l
-    go4    ge     gb     vg     go_w   go_l
-    go5    ge     gb     vg     go_w   go_l
-    go6    ge     gb     vg     go_w   go_l
-    go7    ge     gb     vg     go_w   go_l
-    go8    ge     gb     vg     go_w   go_l
-    hi2    hdn    hd     VSS    hdi_wn 0.35
 }
 
 set row_p {
     mrh    rh     VSS    VDD    reph_w 0.35
-    mwh    hw     g17    VDD    reph_w 0.35
-    gl1    ga     ga     VDD    load_w load_l
-    gl2    gc     gc     VDD    load_w load_l
-    gm1    gb     ga     VDD    load_w load_l
-    gm2    gm     gc     VDD    load_w load_l
-    gbc    VDD    gb     VDD    gbc_w  gbc_l
-    gpc    VDD    gp     VDD    gbc_w  gbc_l
-    gre    gre    VSS    VDD    ger_w  0.35
-    ge     ge     pb     VDD    ge_w   0.35
-    hi1    hdn    hd     VDD    hdi_wp 0.35
-}
-
-# PMOS devices with their body off VDD, each in a well of its own right of
-# the P row: body net, then the devices of the well
-set wells {
-    hdn {cc     hdn    vg     hdn    cc_w   cc_l}
-    vg  {gp     VSS    gp     vg     gp_w   0.35}
-    vr  {grp    gp     gp     vr     grp_w  0.35}
 }
 
 # ---------------------------------------------------------------------------
@@ -129,50 +95,35 @@ set amp_exits {
 
 # Logic strip, stages left to right in signal order. Each row is its
 # diffusion read left to right (net, gate, net, ...), then the size of each
-# device, the fingers it is split into and its length. A gate of both rows
-# at the same place is one poly line.
+# device and the fingers it is split into. A gate of both rows at the same
+# place is one poly line.
 set stages {
-    inv   {VDD in inb in VDD}                             inv_wp   2 0.35     {VSS in inb in VSS}                             inv_wn   2 0.35
-    c1    {VDD inb c1}                                    chain_wp 1 0.35     {VSS inb c1}                                    chain_wn 1 chain_l
-    c2    {VDD c1 c2}                                     chain_wp 1 chain_l  {VSS c1 c2}                                     chain_wn 1 0.35
-    c3    {VDD c2 c3}                                     chain_wp 1 0.35     {VSS c2 c3}                                     chain_wn 1 chain_l
-    c4    {VDD c3 c4}                                     chain_wp 1 chain_l  {VSS c3 c4}                                     chain_wn 1 0.35
-    c5    {VDD c4 en}                                     chain_wp 1 0.35     {VSS c4 en}                                     chain_wn 1 chain_l
-    nand  {pb en VDD inb pb}                              nand_wp  1 0.35     {VSS en na1 inb pb}                             nand_wn  1 0.35
-    and   {VDD pb pulse pb VDD}                           and_wp   2 0.35     {VSS pb pulse pb VSS}                           and_wn   2 0.35
-    buf   {VDD pulse g16 pulse VDD pulse g16 pulse VDD}   buf_wp   4 0.35     {VSS pulse g16 pulse VSS pulse g16 pulse VSS}   buf_wn   4 0.35
-    drv   {VDD inb g17}                                   drv_wp   1 0.35     {VSS inb g17}                                   drv_wn   1 0.35
-    out   {VDD g16 hd g16 VDD g16 hd g16 VDD}             m16_w    4 0.35     {VSS g17 out g17 VSS}                           m17_w    2 0.35
-    pd    {}                                              0        1 0.35     {VSS pb vg}                                     pd_w     1 0.35
+    nor   {VDD in n1 g17 nor1}                 nor_wp  1   {nor1 in VSS g17 nor1}   nor_wn  1
+    buf   {VDD nor1 g16 nor1 VDD}              buf_wp  2   {VSS nor1 g16 nor1 VSS}  buf_wn  2
+    nand  {nand1 g16 VDD in nand1}             nand_wp 1   {VSS g16 na1 in nand1}   nand_wn 1
+    drv   {VDD nand1 g17}                      drv_wp  1   {VSS nand1 g17}          drv_wn  1
+    out   {VDD g16 hd g16 VDD}                 m16_w   2   {VSS g17 out g17 VSS}    m17_w   2
 }
 
-# Gate nets that run along the strip in metal1. Tracks of nets that do not
-# meet share a height, and g16 takes the pad row because the header's gate
-# pad stands over the pull-down's.
-set strip_tracks {g16 in inb pulse g17 pb}
-
-# Strip nets that rise to the top channel for the devices of the rows
-set risers {pb g17}
+# Gate nets that run along the strip in metal1, tracks from the pad row down
+set strip_tracks {g16 in g17}
 
 # Matched banks, islands of shared diffusion left to right: kit device, w,
-# l, nets of the diffusion strips, gates, and the side of their pads. A gate
-# =NET is a dummy, tied to the net it abuts, with its pad on the side of the
-# row that no bar passes.
+# l, nets of the diffusion strips, and gates. A gate =NET is a dummy, tied
+# to the net it abuts.
 set follower_row {
-    sky130_fd_pr__nfet_03v3_nvt fol_w  fol_l  {out out hd out hd out hd out hd out hd out} {=out vg vg vg vg vg vg vg vg vg vg} bottom
-    sky130_fd_pr__nfet_03v3_nvt fol_w  fol_l  {rh rh rs rs}                               {=rh vb =rs}                         top
-    sky130_fd_pr__nfet_03v3_nvt fol_w  fol_l  {hw hw out out}                             {=hw vb =out}                        top
-    sky130_fd_pr__nfet_03v3_nvt fol_w  fol_l  {out hd out hd out hd out hd out hd out out} {vg vg vg vg vg vg vg vg vg vg =out} bottom
+    sky130_fd_pr__nfet_03v3_nvt fol_w  fol_l  {out out hd out hd out hd out hd out} {=out vb vb vb vb vb vb vb vb}
+    sky130_fd_pr__nfet_03v3_nvt fol_w  fol_l  {rh rh rs rs}                         {=rh vb =rs}
+    sky130_fd_pr__nfet_03v3_nvt fol_w  fol_l  {out hd out hd out hd out hd out out} {vb vb vb vb vb vb vb vb =out}
 }
 set sink_row {
-    sky130_fd_pr__nfet_01v8_lvt sw_w/4 0.35   {sd out sd out sd}                         {pulse pulse pulse pulse}                    top
-    sky130_fd_pr__nfet_01v8_lvt sink_w unit_l {VSS VSS sd VSS sd VSS sd VSS sd VSS sd VSS} {=VSS vbn vbn vbn vbn vbn vbn vbn vbn vbn vbn} bottom
-    sky130_fd_pr__nfet_01v8_lvt sink_w unit_l {rs rs VSS out out}                         {=rs vbn vbn =out}                           bottom
-    sky130_fd_pr__nfet_01v8_lvt sink_w unit_l {VSS sd VSS sd VSS sd VSS sd VSS sd VSS VSS} {vbn vbn vbn vbn vbn vbn vbn vbn vbn vbn =VSS} bottom
+    sky130_fd_pr__nfet_01v8_lvt sink_w unit_l {VSS VSS out VSS out VSS out VSS out VSS} {=VSS vbn vbn vbn vbn vbn vbn vbn vbn}
+    sky130_fd_pr__nfet_01v8_lvt sink_w unit_l {VSS VSS rs rs}                         {=VSS vbn =rs}
+    sky130_fd_pr__nfet_01v8_lvt sink_w unit_l {VSS out VSS out VSS out VSS out VSS VSS} {vbn vbn vbn vbn vbn vbn vbn vbn =VSS}
 }
 
 # Nets that leave the drive block to the amplifier and bias, by lane
-set lanes {vb vg vbn rs rh hw sd hd out}
+set lanes {vb vbn rs rh}
 
 # Resistor chains, each resistor a kit device: name, upper node, lower node, l.
 # The target divider (rt, rb) is res_xhigh_po, the bias resistor res_high_po.
@@ -240,7 +191,7 @@ set resistors {
 # ---------------------------------------------------------------------------
 
 set finger_max   3.0
-set device_gap   1.3
+set device_gap   0.7
 set block_gap    3.0
 set res_gap      0.5
 set tap_gap      0.6
@@ -346,6 +297,29 @@ foreach {name upper lower l} $resistors {
 set res_x1 [lindex $records_r end 1 2]
 
 set x_block [expr {$res_x1 + $block_gap}]
+# The P row waits well below the N row, so that probes see one device only
+set records_p [place_row $row_p sky130_fd_pr__pfet_01v8_lvt $x_block -200 bottom]
+
+set records_n [place_row $row_n sky130_fd_pr__nfet_01v8_lvt $x_block 0 top]
+
+proc span {records} {
+    set x0 1e9
+    set x1 -1e9
+    set h 0
+    foreach record $records {
+        lassign [lindex $record 1] bx0 by0 bx1 by1
+        set x0 [expr {min($x0, $bx0)}]
+        set x1 [expr {max($x1, $bx1)}]
+        set h [expr {max($h, $by1 - $by0)}]
+    }
+    return [list $x0 $x1 $h]
+}
+
+lassign [span $records_r] r_x0 r_x1 r_h
+lassign [span $records_n] n_x0 n_x1 n_h
+lassign [span $records_p] p_x0 p_x1 p_h
+set row_h $n_h
+
 # ---------------------------------------------------------------------------
 # Amplifier block geometry, x in the cell, y from the N row
 # ---------------------------------------------------------------------------
@@ -393,7 +367,7 @@ proc amp_end {islands} {
     return [expr {$x + [amp_width [llength $gates] $l]}]
 }
 
-set amp_x0 [layout::grid $x_block]
+set amp_x0 [layout::grid [expr {max($n_x1, $p_x1) + $block_gap}]]
 set rooms {}
 foreach {after nets} $amp_exits {
     dict set rooms $after [expr {[llength $nets] * $amp_exit + 0.2}]
@@ -585,51 +559,12 @@ foreach vertical $amp_verticals {
     }
 }
 
-# The rows follow the amplifier block, clear of the well of its P row. The
-# P row waits well below the N row, so that probes see one device only.
-set well_space 1.5
-set x_rows [layout::grid [expr {max($amp_x1 + $block_gap, [amp_end $amp_p] + 0.9 + $tap_reach + $well_space)}]]
-set records_p [place_row $row_p sky130_fd_pr__pfet_01v8_lvt $x_rows -200 bottom]
-
-set records_n [place_row $row_n sky130_fd_pr__nfet_01v8_lvt $x_rows 0 top]
-
-proc span {records} {
-    set x0 1e9
-    set x1 -1e9
-    set h 0
-    foreach record $records {
-        lassign [lindex $record 1] bx0 by0 bx1 by1
-        set x0 [expr {min($x0, $bx0)}]
-        set x1 [expr {max($x1, $bx1)}]
-        set h [expr {max($h, $by1 - $by0)}]
-    }
-    return [list $x0 $x1 $h]
-}
-
-lassign [span $records_r] r_x0 r_x1 r_h
-lassign [span $records_n] n_x0 n_x1 n_h
-lassign [span $records_p] p_x0 p_x1 p_h
-set row_h $n_h
-
-# Each well keeps the well spacing from the well before it
-set records_c {}
-set well_taps {}
-set c_x1 $p_x1
-foreach {body row_w} $wells {
-    set cap_x [expr {$c_x1 + 2 * ($tap_reach + 0.4) + $well_space}]
-    set records_w [place_row $row_w sky130_fd_pr__pfet_01v8_lvt $cap_x -200 bottom]
-    lassign [span $records_w] c_x0 c_x1 c_h
-    set p_h [expr {max($p_h, $c_h)}]
-    set records_c [concat $records_c $records_w]
-    lappend well_taps [list $body $records_w [expr {$c_x0 - $tap_reach}] [expr {$c_x1 + $tap_reach}]]
-}
-
 # Tap strips, contact boxes relative to the row they serve
 set tap_r [list p   [expr {$r_x0 - $tap_reach}] [expr {$r_x1 + $tap_reach}]]
-set tap_n [list p   [expr {$amp_x0 - $tap_reach}] [expr {$n_x1 + $tap_reach}]]
+set tap_n [list p   [expr {$n_x0 - $tap_reach}] [expr {$amp_x1 + $tap_reach}]]
 set tap_p [list n   [expr {$p_x0 - $tap_reach}] [expr {$p_x1 + $tap_reach}]]
 
-set devices_x1 [expr {max($n_x1, $c_x1) + $tap_reach}]
+set devices_x1 [expr {$amp_x1 + $tap_reach}]
 
 # ---------------------------------------------------------------------------
 # Drive block geometry, in um from the block's lower left
@@ -638,6 +573,7 @@ set devices_x1 [expr {max($n_x1, $c_x1) + $tap_reach}]
 # Rules of the hand-drawn strip
 set contact       0.17
 set gate_contact  0.1
+set column_pitch  [expr {0.35 + $contact + 2 * $gate_contact}]
 set diff_end      0.33
 set stage_gap     0.3
 set pad_space     0.24
@@ -661,21 +597,15 @@ proc island_width {nf l} {
     return [expr {0.29 + $nf * [finger_pitch $l]}]
 }
 
-# Islands of a bank row: device w l strips gates x side, spaced by gap
+# Islands of a bank row: device w l strips gates x, islands spaced by gap
 proc bank_islands {row x gap} {
     set islands {}
-    foreach {device w l strips gates side} $row {
+    foreach {device w l strips gates} $row {
         set nf [llength $gates]
         if {[llength $strips] != $nf + 1} {
             error "bank island with [llength $gates] gates needs [expr {$nf + 1}] strips"
         }
-        # A size over n is one device split into n fingers
-        if {[regexp {^(\w+)/(\d+)$} $w -> key parts]} {
-            set width [layout::grid [expr {[value $key] / double($parts)}]]
-        } else {
-            set width [value $w]
-        }
-        lappend islands [list $device $width [value $l] $strips $gates $x $side]
+        lappend islands [list $device [value $w] [value $l] $strips $gates $x]
         set x [expr {$x + [island_width $nf [value $l]] + $gap}]
     }
     return $islands
@@ -691,35 +621,32 @@ proc island_end {island} {
     return [expr {$x + [island_width [llength $gates] $l]}]
 }
 
-# Centre of the replica unit of a row, the unit gate beside an rs strip
-proc replica_span {islands} {
-    foreach island $islands {
-        lassign $island device w l strips gates x
-        for {set k 0} {$k < [llength $gates]} {incr k} {
-            if {[string index [lindex $gates $k] 0] ne "=" && "rs" in [lrange $strips $k [expr {$k + 1}]]} {
-                return [expr {$x + 0.29 + $k * [finger_pitch $l] + $l / 2.0}]
-            }
-        }
-    }
-    error "no replica unit in the row"
-}
+set sink_x0   0.6
+set islands_s [bank_islands $sink_row $sink_x0 $island_gap_s]
+set islands_f [bank_islands $follower_row 0 $island_gap_f]
 
-proc column_x {stage_x pitch k} {
-    return [expr {$stage_x + 0.145 + $k * $pitch}]
-}
-proc gate_x {stage_x pitch k} {
-    return [expr {$stage_x + $::diff_end + $k * $pitch}]
-}
+# The replica units stand one above the other at the centre of both banks
+set middle [expr {[llength $islands_f] / 2}]
+set shift [layout::grid [expr {[island_centre [lindex $islands_s $middle]] - [island_centre [lindex $islands_f $middle]]}]]
+set islands_f [bank_islands $follower_row $shift $island_gap_f]
+set sink_x1   [island_end [lindex $islands_s end]]
+set follow_x0 [lindex $islands_f 0 5]
+set follow_x1 [island_end [lindex $islands_f end]]
+set block_x1  [layout::grid [expr {$sink_x1 + 0.4}]]
 
-proc stage_pitch {l} {
-    return [expr {$l + $::contact + 2 * $::gate_contact}]
-}
+# Heights
+set sink_y0   0.95
+set sink_y1   [expr {$sink_y0 + [size sink_w]}]
+set out_bus   [list [expr {$sink_y1 + 0.6}] [expr {$sink_y1 + 1.6}]]
+set rs_bus    [list [expr {$sink_y1 + 1.8}] [expr {$sink_y1 + 2.1}]]
+set tap_y     [expr {$sink_y1 + 1.85}]
+set follow_y0 [expr {$tap_y + 1.0}]
+set follow_y1 [expr {$follow_y0 + [size fol_w]}]
+set rh_bus    [list [expr {$follow_y1 + 0.7}] [expr {$follow_y1 + 1.0}]]
+set hd_bus    [list [expr {$follow_y1 + 1.3}] [expr {$follow_y1 + 2.1}]]
 
-# Stages of the strip: name, x, P row and N row as {nets gates w l}, pitch
-proc row_parse {sequence w fingers l} {
-    if {$sequence eq ""} {
-        return [list {} {} 0 [value $l]]
-    }
+# Stages of the strip: name, x, P row and N row as {nets gates w}
+proc row_parse {sequence w fingers} {
     set nets {}
     set gates {}
     foreach {net gate} $sequence {
@@ -734,116 +661,34 @@ proc row_parse {sequence w fingers l} {
     if {$finger < 0.42} {
         error "a finger of $w is $finger um wide, under the least width of 0.42 um"
     }
-    return [list $nets $gates $finger [value $l]]
+    return [list $nets $gates $finger]
 }
 
-set strip_x0 1.1
+set strip_x0 [expr {$sink_x0 + 0.5}]
 set x $strip_x0
 set strip_stages {}
 set wp_max 0
 set wn_max 0
-foreach {name p wp fp lp n wn fn ln} $stages {
-    set row_p_stage [row_parse $p $wp $fp $lp]
-    set row_n_stage [row_parse $n $wn $fn $ln]
+foreach {name p wp fp n wn fn} $stages {
+    set row_p_stage [row_parse $p $wp $fp]
+    set row_n_stage [row_parse $n $wn $fn]
     set columns [expr {max([llength [lindex $row_p_stage 1]], [llength [lindex $row_n_stage 1]])}]
-    set pitch [stage_pitch [expr {max([lindex $row_p_stage 3], [lindex $row_n_stage 3])}]]
-    lappend strip_stages [list $name $x $row_p_stage $row_n_stage $pitch]
+    lappend strip_stages [list $name $x $row_p_stage $row_n_stage]
     set wp_max [expr {max($wp_max, [lindex $row_p_stage 2])}]
     set wn_max [expr {max($wn_max, [lindex $row_n_stage 2])}]
-    set x [expr {$x + 0.29 + $columns * $pitch + $stage_gap}]
+    set x [expr {$x + 0.29 + $columns * $column_pitch + $stage_gap}]
 }
 set strip_x1 [expr {$x - $stage_gap}]
 
-# The follower bank starts clear of the strip, and the sink bank is moved so
-# that the replica units stand one above the other
-set islands_f [bank_islands $follower_row [expr {$strip_x1 + 3.0}] $island_gap_f]
-set islands_s [bank_islands $sink_row 0.6 $island_gap_s]
-set shift [layout::grid [expr {[replica_span $islands_f] - [replica_span $islands_s]}]]
-if {$shift >= 0} {
-    set sink_x0 [expr {0.6 + $shift}]
-    set islands_s [bank_islands $sink_row $sink_x0 $island_gap_s]
-} else {
-    set sink_x0 0.6
-    set islands_f [bank_islands $follower_row [expr {$strip_x1 + 3.0 - $shift}] $island_gap_f]
-}
-set sink_x1   [island_end [lindex $islands_s end]]
-set follow_x0 [lindex $islands_f 0 5]
-set follow_x1 [island_end [lindex $islands_f end]]
-set block_x1  [layout::grid [expr {max($sink_x1, $follow_x1) + 0.4}]]
-
-# The sink switch gates take pulse from the strip down the left of the bank
-set pulse_feed_x [layout::grid [expr {[lindex $islands_s 0 5] - 0.6}]]
-
-# Heights
-set sink_y0   0.95
-set sink_y1   [expr {$sink_y0 + [size sink_w]}]
-set sd_bus    [list [expr {$sink_y1 + 0.3}] [expr {$sink_y1 + 0.6}]]
-set out_bus   [list [expr {$sink_y1 + 0.9}] [expr {$sink_y1 + 1.6}]]
-set rs_bus    [list [expr {$sink_y1 + 1.8}] [expr {$sink_y1 + 2.1}]]
-set tap_y     [expr {$sink_y1 + 1.85}]
-set follow_y0 [expr {$tap_y + 1.0}]
-set follow_y1 [expr {$follow_y0 + [size fol_w]}]
-set rh_bus    [list [expr {$follow_y1 + 0.7}] [expr {$follow_y1 + 1.0}]]
-set hd_bus    [list [expr {$follow_y1 + 1.3}] [expr {$follow_y1 + 2.1}]]
-set hw_bus    [list [expr {$follow_y1 + 2.4}] [expr {$follow_y1 + 2.7}]]
-set vg_y      [expr {$follow_y0 - 0.275}]
-
-# Track heights, shared by nets whose stages do not meet
-array set stage_span {}
-foreach stage $strip_stages {
-    lassign $stage name sx strip_p strip_n pitch
-    set columns [expr {max([llength [lindex $strip_p 1]], [llength [lindex $strip_n 1]])}]
-    set stage_span($name) [list $sx [expr {$sx + 0.29 + $columns * $pitch}]]
-}
-array set track_index {}
-set track_spans {}
-foreach net $strip_tracks {
-    set x0 1e9
-    set x1 -1e9
-    foreach stage $strip_stages {
-        lassign $stage name sx strip_p strip_n
-        if {$net in [concat {*}[lrange $strip_p 0 1] {*}[lrange $strip_n 0 1]]} {
-            lassign $stage_span($name) s0 s1
-            set x0 [expr {min($x0, $s0)}]
-            set x1 [expr {max($x1, $s1)}]
-        }
-    }
-    if {$net eq "pulse"} {
-        set x0 [expr {min($x0, $pulse_feed_x - 0.3)}]
-    }
-    set t 0
-    while 1 {
-        set free 1
-        foreach {other o0 o1 ot} $track_spans {
-            if {$ot == $t && $x0 < $o1 + 0.25 && $x1 > $o0 - 0.25} {
-                set free 0
-            }
-        }
-        if {$free} {
-            break
-        }
-        incr t
-    }
-    set track_index($net) $t
-    lappend track_spans $net $x0 $x1 $t
-}
-set track_count 0
-foreach {net x0 x1 t} $track_spans {
-    set track_count [expr {max($track_count, $t + 1)}]
-}
-if {$track_index(g16) != 0} {
-    error "g16 must take the pad row"
-}
-
 set strip_nb  [expr {$tap_y + 0.17 + $tap_space}]
-set strip_gap [expr {max(1.3, 0.46 + ($track_count - 1) * $track_pitch)}]
+set strip_gap [expr {max(1.3, 0.46 + ([llength $strip_tracks] - 1) * $track_pitch)}]
 set strip_nt  [expr {$strip_nb + $wn_max}]
 set strip_pb  [expr {$strip_nt + $strip_gap}]
 set strip_pt  [expr {$strip_pb + $wp_max}]
 set tapv_y    [expr {$strip_pt + $tap_space}]
 set pad_upper [expr {$strip_pb - $pad_space - $contact}]
 set pad_lower [expr {$pad_upper - $pad_rows}]
-set block_h   [layout::grid [expr {max([lindex $hw_bus 1] + 0.5, $tapv_y + 0.62)}]]
+set block_h   [layout::grid [expr {max([lindex $hd_bus 1] + 0.5, $tapv_y + 0.62)}]]
 
 if {$follow_x0 < $strip_x1 + 3.0} {
     error "follower bank overlaps the logic strip"
@@ -852,29 +697,6 @@ set hd_y [expr {([lindex $hd_bus 0] + [lindex $hd_bus 1]) / 2.0}]
 if {$hd_y < $strip_pb + 0.4 || $hd_y > $strip_pt - 0.4} {
     error "header drain bus misses the header"
 }
-
-# Risers stand on the strap of the stage that drives the net
-array set riser_x {}
-foreach net $risers {
-    foreach stage $strip_stages {
-        lassign $stage name sx strip_p strip_n pitch
-        set common {}
-        set k 0
-        foreach a [lindex $strip_p 0] {
-            if {$a eq $net && [lindex $strip_n 0 $k] eq $net} {
-                lappend common $k
-            }
-            incr k
-        }
-        if {$common ne ""} {
-            set riser_x($net) [column_x $sx $pitch [lindex $common end]]
-        }
-    }
-    if {![info exists riser_x($net)]} {
-        error "no stage drives $net"
-    }
-}
-
 
 # Lanes of the nets that leave the block, then the output column. The
 # follower gate leaves just past the follower bank, so that vb stays short
@@ -912,7 +734,7 @@ foreach record $records_n {
 }
 
 # P devices are top aligned, so their offsets are taken from the row top
-foreach record [concat $records_p $records_c] {
+foreach record $records_p {
     set top [lindex $record 1 3]
     foreach strip [lindex $record 2] {
         lassign $strip net sx sy0 sy1
@@ -954,21 +776,12 @@ foreach vertical $amp_verticals {
         pin $net top $vx n $amp_track_y($net) 0.23
     }
 }
-# The body tie stands at the left end of its tap, clear of the strips of a
-# device with many fingers
-foreach well $well_taps {
-    lassign $well body records_w sx0 sx1
-    pin $body top [expr {$sx0 + 0.4}] tapp 0 0.23 1
-}
 
 # Lanes of the drive block reach the top channel from the block's top edge,
 # which lies just under the channel
 set block_top 0.67
 foreach net $lanes {
     pin $net top [expr {$drive_x + [dict get $lane_x $net]}] p $block_top $lane_w
-}
-foreach net $risers {
-    pin $net top [expr {$drive_x + $riser_x($net)}] p $block_top $lane_w
 }
 
 # Tap ties to the rail at most tap_pitch apart, each clear of the stubs of
@@ -1024,7 +837,7 @@ tap_ties VDD top n [expr {[lindex $amp_p 0 5] + 0.2}] [expr {[amp_end $amp_p] - 
 # ---------------------------------------------------------------------------
 
 # Channel: x range, and whether its pins arrive from above
-array set channel_x0 [list bottom 0.0 top 0.0 ngate $x_rows pgate $x_rows]
+array set channel_x0 [list bottom 0.0 top 0.0 ngate $x_block pgate $x_block]
 array set channel_from_above {bottom 1 ngate 0 pgate 1 top 0}
 array set rail {bottom VSS top VDD ngate {} pgate {}}
 
@@ -1194,7 +1007,7 @@ foreach record [concat $records_r $records_n] {
     lassign [lindex $record 1] bx0 by0
     layout::place [lindex $record 0] $bx0 $row_n_y
 }
-foreach record [concat $records_p $records_c] {
+foreach record $records_p {
     lassign [lindex $record 1] bx0 by0 bx1 by1
     layout::place [lindex $record 0] $bx0 [expr {$row_p_top - ($by1 - $by0)}]
 }
@@ -1236,7 +1049,7 @@ foreach record $records_n {
     lassign [lindex $record 3] net gx0 gx1 gy0 gy1
     layout::rect m1 $gx0 [expr {$row_n_y + $gy0}] $gx1 [expr {$row_n_y + $gy1}]
 }
-foreach record [concat $records_p $records_c] {
+foreach record $records_p {
     lassign [lindex $record 1] bx0 by0 bx1 by1
     set dy [expr {$row_p_top - $by1}]
     lassign [lindex $record 3] net gx0 gx1 gy0 gy1
@@ -1474,17 +1287,6 @@ foreach record $records_p {
 }
 layout::rect nwell [expr {$sx0 - 0.4}] $well_y0 [expr {$sx1 + 0.4}] [expr {$tapp_y + 0.6}]
 
-foreach well $well_taps {
-    lassign $well body records_w sx0 sx1
-    layout::tap n $sx0 $tapp_y $sx1 [expr {$tapp_y + 0.17}]
-    set well_y0 $row_p_top
-    foreach record $records_w {
-        lassign [lindex $record 1] bx0 by0 bx1 by1
-        set well_y0 [expr {min($well_y0, $row_p_top - ($by1 - $by0))}]
-    }
-    layout::rect nwell [expr {$sx0 - 0.4}] $well_y0 [expr {$sx1 + 0.4}] [expr {$tapp_y + 0.6}]
-}
-
 # ---------------------------------------------------------------------------
 # Stubs, tracks, rails and columns
 # ---------------------------------------------------------------------------
@@ -1589,16 +1391,16 @@ proc gate_pad {side x0 x1 y} {
 # ---------------------------------------------------------------------------
 
 # A bank row: islands as kit devices with their own gate pads. Strips go
-# to the via height of their net, or down to a rail. Unit gates get pads on
-# their island's side and one li1 bar per net and side, dummies a pad on the
-# row's dummy side tied to their own strips.
-proc bank_row {islands name y0 dummy_side via_y rail_top} {
+# to the via height of their net, or down to a rail; unit gates get pads on
+# the pad side and one li1 bar per net, dummies a pad on the far side tied
+# to their own strips.
+proc bank_row {islands name y0 pad_side via_y rail_top bar_end} {
     global drive_x drive_y
     set strips {}
     set pads {}
     set index 0
     foreach island $islands {
-        lassign $island device w l nets gates x side
+        lassign $island device w l nets gates x
         set nf [llength $gates]
         set pitch [finger_pitch $l]
         set bbox [layout::device_at $device ${name}$index [bx $x] [by [expr {$y0 - 0.13}]] \
@@ -1609,17 +1411,18 @@ proc bank_row {islands name y0 dummy_side via_y rail_top} {
         }
         set y1 [expr {$y0 + $w}]
         for {set k 0} {$k <= $nf} {incr k} {
-            lappend strips [list [lindex $nets $k] [expr {$x + 0.145 + $k * $pitch}] $y1]
+            lappend strips [list [lindex $nets $k] [expr {$x + 0.145 + $k * $pitch}]]
         }
         for {set k 0} {$k < $nf} {incr k} {
             set gx0 [expr {$x + 0.29 + $k * $pitch}]
             set gx1 [expr {$gx0 + $l}]
             set gate [lindex $gates $k]
             if {[string index $gate 0] eq "="} {
-                set edge [expr {$dummy_side eq "top" ? $y1 : $y0}]
-                lassign [gate_pad $dummy_side $gx0 $gx1 $edge] p0 p1
+                set far [expr {$pad_side eq "top" ? "bottom" : "top"}]
+                set edge [expr {$far eq "top" ? $y1 : $y0}]
+                lassign [gate_pad $far $gx0 $gx1 $edge] p0 p1
                 r mcon [expr {$gx0 + 0.08}] $p0 [expr {$gx1 - 0.08}] $p1
-                if {$dummy_side eq "top"} {
+                if {$far eq "top"} {
                     r m1 [expr {$gx0 - 0.26}] [expr {$y1 - 0.05}] [expr {$gx1 + 0.26}] [expr {$p1 + 0.06}]
                 } else {
                     r m1 [expr {$gx0 - 0.26}] [expr {$p0 - 0.06}] [expr {$gx1 + 0.26}] [expr {$y0 + 0.05}]
@@ -1630,9 +1433,9 @@ proc bank_row {islands name y0 dummy_side via_y rail_top} {
                     error "dummy $gate of ${name}$index abuts $left and $right"
                 }
             } else {
-                set edge [expr {$side eq "top" ? $y1 : $y0}]
-                lassign [gate_pad $side $gx0 $gx1 $edge] p0 p1
-                lappend pads [list $gate $side $index $gx0 $gx1 $p0 $p1]
+                set edge [expr {$pad_side eq "top" ? $y1 : $y0}]
+                lassign [gate_pad $pad_side $gx0 $gx1 $edge] p0 p1
+                lappend pads [list $gate $gx0 $gx1 $p0 $p1]
             }
         }
         incr index
@@ -1640,7 +1443,7 @@ proc bank_row {islands name y0 dummy_side via_y rail_top} {
 
     # Strips to their buses
     foreach strip $strips {
-        lassign $strip net sx y1
+        lassign $strip net sx
         if {$net eq "VSS" && $rail_top ne ""} {
             r m1 [expr {$sx - 0.115}] [expr {$rail_top - 0.2}] [expr {$sx + 0.115}] $y0
             continue
@@ -1657,89 +1460,35 @@ proc bank_row {islands name y0 dummy_side via_y rail_top} {
         via1_block $sx $vy
     }
 
-    # Gate bars, one per net, side and run of neighbouring islands
+    # Gate bars
     set bars {}
-    set current {}
     foreach pad $pads {
-        lassign $pad net side index gx0 gx1 p0 p1
-        set key ""
-        if {[dict exists $current $net,$side]} {
-            set key [dict get $current $net,$side]
-            lassign [dict get $bars $key] b0 b1 q0 q1 first last
-            if {$index > $last + 1} {
-                set key ""
-            }
+        lassign $pad net gx0 gx1 p0 p1
+        if {![dict exists $bars $net]} {
+            dict set bars $net [list $gx0 $gx1 $p0 $p1]
         }
-        if {$key eq ""} {
-            set key $net,$side,$index
-            dict set current $net,$side $key
-            set b0 $gx0
-            set b1 $gx1
-            set first $index
-        }
-        dict set bars $key [list [expr {min($b0, $gx0)}] [expr {max($b1, $gx1)}] $p0 $p1 $first $index]
+        lassign [dict get $bars $net] b0 b1
+        dict set bars $net [list [expr {min($b0, $gx0)}] [expr {max($b1, $gx1)}] $p0 $p1]
+    }
+    if {[dict size $bars] != 1} {
+        error "bank $name has gates of [dict keys $bars], one net expected"
+    }
+    dict for {net bar} $bars {
+        lassign $bar b0 b1 p0 p1
+        r li $b0 $p0 [expr {max($b1, $bar_end + 0.085)}] $p1
     }
     return [list $strips $bars]
 }
 
-set sink_vias [dict create \
-    sd  [expr {([lindex $sd_bus 0] + [lindex $sd_bus 1]) / 2.0}] \
-    out [expr {[lindex $out_bus 0] + 0.2}] \
-    rs  [expr {([lindex $rs_bus 0] + [lindex $rs_bus 1]) / 2.0}]]
+set sink_vias [dict create out [expr {[lindex $out_bus 0] + 0.2}] rs [expr {([lindex $rs_bus 0] + [lindex $rs_bus 1]) / 2.0}]]
 set follow_vias [dict create \
     out [expr {[lindex $out_bus 1] - 0.2}] \
     rs  [expr {([lindex $rs_bus 0] + [lindex $rs_bus 1]) / 2.0}] \
     rh  [expr {([lindex $rh_bus 0] + [lindex $rh_bus 1]) / 2.0}] \
-    hw  [expr {([lindex $hw_bus 0] + [lindex $hw_bus 1]) / 2.0}] \
     hd  $hd_y]
 
-lassign [bank_row $islands_s xs $sink_y0 top $sink_vias 0.48] strips_s bars_s
-lassign [bank_row $islands_f xf $follow_y0 bottom $follow_vias ""] strips_f bars_f
-
-# Bars: vbn and vb run in li1 to their lanes. The strong follower gates
-# stand either side of the replica, so each half has a bar that ends in a
-# gap beside the replica islands, and metal2 joins the two and the lane.
-proc bar_draw {bar x1} {
-    lassign $bar b0 b1 p0 p1
-    r li $b0 $p0 [expr {max($b1, $x1)}] $p1
-}
-proc one_bar {bars net} {
-    set found {}
-    dict for {key bar} $bars {
-        if {[string match $net,* $key]} {
-            lappend found $bar
-        }
-    }
-    if {[llength $found] != 1} {
-        error "gates of $net need one bar, not [llength $found]"
-    }
-    return [lindex $found 0]
-}
-set bar_vbn [one_bar $bars_s vbn]
-set bar_vb  [one_bar $bars_f vb]
-bar_draw $bar_vbn [expr {[dict get $lane_x vbn] + 0.085}]
-bar_draw $bar_vb  [expr {[dict get $lane_x vb] + 0.085}]
-set vg_bars {}
-dict for {key bar} $bars_f {
-    if {[string match vg,* $key]} {
-        lappend vg_bars $bar
-    }
-}
-if {[llength $vg_bars] != 2} {
-    error "the strong followers need two gate bars, not [llength $vg_bars]"
-}
-lassign [lindex $vg_bars 0] l0 l1 p0 p1 l_first l_last
-lassign [lindex $vg_bars 1] h0 h1 q0 q1 h_first h_last
-set vg_left  [expr {([island_end [lindex $islands_f $l_last]] + [lindex $islands_f [expr {$l_last + 1}] 5]) / 2.0}]
-set vg_right [expr {([island_end [lindex $islands_f [expr {$h_first - 1}]]] + [lindex $islands_f $h_first 5]) / 2.0}]
-r li $l0 $p0 [expr {$vg_left + 0.085}] $p1
-r li [expr {$vg_right - 0.085}] $q0 $h1 $q1
-foreach vx [list $vg_left $vg_right] {
-    mcon_block $vx $vg_y
-    r m1 [expr {$vx - 0.16}] [expr {$vg_y - 0.19}] [expr {$vx + 0.16}] [expr {$vg_y + 0.19}]
-    via1_block $vx $vg_y
-}
-r m2 [expr {$vg_left - 0.16}] [expr {$vg_y - 0.15}] [expr {[dict get $lane_x vg] + 0.16}] [expr {$vg_y + 0.15}]
+lassign [bank_row $islands_s xs $sink_y0 bottom $sink_vias 0.48 [dict get $lane_x vbn]] strips_s bars_s
+lassign [bank_row $islands_f xf $follow_y0 bottom $follow_vias "" [dict get $lane_x vb]] strips_f bars_f
 
 # Crossings of the strips of the two rows between them
 foreach upper $strips_f {
@@ -1751,18 +1500,6 @@ foreach upper $strips_f {
         lassign $lower net_s xs
         if {$net_s eq "rs" && abs($xs - $xf) < 0.45 && $net_f ne "rs"} {
             error "replica sink strip at $xs meets a follower strip of $net_f"
-        }
-    }
-}
-
-# Output strips of the two rows that come close are joined across the bus
-foreach upper $strips_f {
-    lassign $upper net_f xf
-    foreach lower $strips_s {
-        lassign $lower net_s xs
-        if {$net_f eq "out" && $net_s eq "out" && abs($xs - $xf) < 0.6} {
-            r m1 [expr {min($xs, $xf) - 0.115}] [expr {[lindex $out_bus 0] + 0.1}] \
-                [expr {max($xs, $xf) + 0.115}] [expr {[lindex $out_bus 1] - 0.1}]
         }
     }
 }
@@ -1794,22 +1531,13 @@ foreach strip [concat $strips_s $strips_f] {
 }
 set hd_xs {}
 set rh_xs {}
-set hw_xs {}
 foreach strip $strips_f {
     lassign $strip net sx
     if {$net eq "hd"} {lappend hd_xs $sx}
     if {$net eq "rh"} {lappend rh_xs $sx}
-    if {$net eq "hw"} {lappend hw_xs $sx}
-}
-set sd_xs {}
-foreach strip $strips_s {
-    lassign $strip net sx
-    if {$net eq "sd"} {lappend sd_xs $sx}
 }
 bus m2 [expr {[tcl::mathfunc::min {*}$rs_xs] - 0.2}] [expr {[dict get $lane_x rs] + 0.2}] $rs_bus
 bus m2 [expr {[tcl::mathfunc::min {*}$rh_xs] - 0.2}] [expr {[dict get $lane_x rh] + 0.2}] $rh_bus
-bus m2 [expr {[tcl::mathfunc::min {*}$hw_xs] - 0.2}] [expr {[dict get $lane_x hw] + 0.2}] $hw_bus
-bus m2 [expr {[tcl::mathfunc::min {*}$sd_xs] - 0.2}] [expr {[dict get $lane_x sd] + 0.2}] $sd_bus
 
 # ---------------------------------------------------------------------------
 # Logic strip
@@ -1825,22 +1553,25 @@ foreach stage $strip_stages {
     }
 }
 proc contacted {net} {
-    return [expr {$net in {VDD VSS hd out vg} || [dict get $::used $net] > 1}]
+    return [expr {$net in {VDD VSS hd out} || [dict get $::used $net] > 1}]
+}
+
+proc column_x {stage_x k} {
+    return [expr {$stage_x + 0.145 + $k * $::column_pitch}]
+}
+proc gate_x {stage_x k} {
+    return [expr {$stage_x + $::diff_end + $k * $::column_pitch}]
 }
 
 set straps {}
 set pads {}
 set exits {}
 foreach stage $strip_stages {
-    lassign $stage name sx strip_p strip_n pitch
+    lassign $stage name sx strip_p strip_n
     set contacts {}
-    set edge_p [list $strip_pb $strip_pb]
     foreach side {p n} {
-        lassign [set strip_$side] nets gates w l
+        lassign [set strip_$side] nets gates w
         set ng [llength $gates]
-        if {$nets eq ""} {
-            continue
-        }
         if {$side eq "p"} {
             set y0 $strip_pb
             set y1 [expr {$strip_pb + $w}]
@@ -1851,18 +1582,18 @@ foreach stage $strip_stages {
             lassign {ndiff ndiffc nfetlvt} diff cont fet
         }
         set edge_$side [list $y0 $y1]
-        r $diff $sx $y0 [expr {$sx + 0.29 + $ng * $pitch}] $y1
+        r $diff $sx $y0 [expr {$sx + 0.29 + $ng * $column_pitch}] $y1
         for {set k 0} {$k < $ng} {incr k} {
-            set gx [gate_x $sx $pitch $k]
-            r poly $gx $y0 [expr {$gx + $l}] $y1
-            r $fet $gx $y0 [expr {$gx + $l}] $y1
+            set gx [gate_x $sx $k]
+            r poly $gx $y0 [expr {$gx + 0.35}] $y1
+            r $fet $gx $y0 [expr {$gx + 0.35}] $y1
         }
         for {set k 0} {$k <= $ng} {incr k} {
             set net [lindex $nets $k]
             if {![contacted $net]} {
                 continue
             }
-            set cx [column_x $sx $pitch $k]
+            set cx [column_x $sx $k]
             r $cont [expr {$cx - 0.085}] [expr {$y0 + 0.06}] [expr {$cx + 0.085}] [expr {$y1 - 0.06}]
             r li [expr {$cx - 0.085}] [expr {$y0 - 0.02}] [expr {$cx + 0.085}] [expr {$y1 + 0.02}]
             if {$net eq "VDD"} {
@@ -1876,28 +1607,26 @@ foreach stage $strip_stages {
     }
 
     # Gates: one poly line where both rows share the gate, else a pad row each
-    # A shared gate of two lengths changes width under the upper pad row
-    lassign $strip_p nets_p gates_p wp lp
-    lassign $strip_n nets_n gates_n wn ln
+    lassign $strip_p nets_p gates_p
+    lassign $strip_n nets_n gates_n
     set ng [expr {max([llength $gates_p], [llength $gates_n])}]
     set runs {}
     for {set k 0} {$k < $ng} {incr k} {
         set gp [lindex $gates_p $k]
         set gn [lindex $gates_n $k]
-        set gx [gate_x $sx $pitch $k]
+        set gx [gate_x $sx $k]
         set poly_top [expr {[lindex $edge_p 1] + 0.13}]
         set poly_bottom [expr {[lindex $edge_n 0] - 0.13}]
         if {$gp ne "" && $gp eq $gn} {
-            r poly $gx [expr {$pad_upper - 0.08}] [expr {$gx + $lp}] $poly_top
-            r poly $gx $poly_bottom [expr {$gx + $ln}] [expr {$pad_upper - 0.08}]
+            r poly $gx $poly_bottom [expr {$gx + 0.35}] $poly_top
             lappend runs [list upper $gp $k]
         } else {
             if {$gp ne ""} {
-                r poly $gx [expr {$pad_upper - 0.08}] [expr {$gx + $lp}] $poly_top
+                r poly $gx [expr {$pad_upper - 0.08}] [expr {$gx + 0.35}] $poly_top
                 lappend runs [list upper $gp $k]
             }
             if {$gn ne ""} {
-                r poly $gx $poly_bottom [expr {$gx + $ln}] [expr {$pad_lower + 0.25}]
+                r poly $gx $poly_bottom [expr {$gx + 0.35}] [expr {$pad_lower + 0.25}]
                 lappend runs [list lower $gn $k]
             }
         }
@@ -1921,8 +1650,8 @@ foreach stage $strip_stages {
         lassign [split $key ,] row net
         lassign $span first last
         set p0 [expr {$row eq "upper" ? $pad_upper : $pad_lower}]
-        set gx0 [gate_x $sx $pitch $first]
-        set gx1 [expr {[gate_x $sx $pitch $last] + ($row eq "upper" ? $lp : $ln)}]
+        set gx0 [gate_x $sx $first]
+        set gx1 [expr {[gate_x $sx $last] + 0.35}]
         r poly $gx0 [expr {$p0 - 0.08}] $gx1 [expr {$p0 + 0.25}]
         set gc [expr {$gx0 + 0.175}]
         r pc [expr {$gc - 0.085}] $p0 [expr {$gc + 0.085}] [expr {$p0 + 0.17}]
@@ -1947,7 +1676,7 @@ foreach stage $strip_stages {
         }
         if {$common ne ""} {
             set k [lindex $common end]
-            set cx [column_x $sx $pitch $k]
+            set cx [column_x $sx $k]
             r li [expr {$cx - 0.085}] [expr {$strip_nt - 0.2}] [expr {$cx + 0.085}] [expr {$strip_pb + 0.2}]
             lappend straps [list $name $net $cx]
         } elseif {$columns_p ne "" && $columns_n ne ""} {
@@ -1960,7 +1689,7 @@ foreach stage $strip_stages {
                     lappend items $item
                 }
             }
-            if {[llength $items] == 0 || ([llength $items] < 2 && $net ni {hd out vg})} {
+            if {[llength $items] == 0 || ([llength $items] < 2 && $net ni {hd out})} {
                 continue
             }
             set xs {}
@@ -2022,8 +1751,9 @@ foreach pad $pads {
 # Tracks: metal1 along the strip for the gate nets that links do not join
 set track_top [expr {$pad_upper + 0.085}]
 set track_points {}
+set t 0
 foreach net $strip_tracks {
-    set ty [expr {$track_top - $track_index($net) * $track_pitch}]
+    set ty [expr {$track_top - $t * $track_pitch}]
     set points {}
     foreach strap $straps {
         lassign $strap name snet cx
@@ -2042,37 +1772,24 @@ foreach net $strip_tracks {
         if {$pnet ne $net || "$stage,$net,$row" in $linked} {
             continue
         }
-        if {$row eq "upper"} {
-            if {$ty < $track_top} {
-                r li [expr {$gc - 0.085}] [expr {$ty - 0.085}] [expr {$gc + 0.085}] $pad_upper
-            }
-        } else {
-            # A lower pad rises past the upper pad row, so no upper pad may
-            # stand over it
-            foreach other $pads {
-                lassign $other ostage onet orow ogc
-                if {$ostage eq $stage && $orow eq "upper" && abs($ogc - $gc) < 0.5} {
-                    error "track of $net cannot reach the lower pad of stage $stage"
-                }
-            }
-            r li [expr {$gc - 0.085}] [expr {min($ty, $pad_lower) - 0.085}] \
-                [expr {$gc + 0.085}] [expr {max($ty + 0.085, $pad_lower + 0.25)}]
+        if {$row ne "upper"} {
+            error "track of $net cannot reach the lower pad row"
+        }
+        if {$ty < $track_top} {
+            r li [expr {$gc - 0.085}] [expr {$ty - 0.085}] [expr {$gc + 0.085}] $pad_upper
         }
         lappend points $gc
     }
-    # The pulse track also feeds the gate bar of the sink switch
-    if {[llength $points] < 2 && $net ni [concat in pulse $risers]} {
+    if {[llength $points] < 2} {
         error "track of $net joins [llength $points] point"
     }
     foreach px $points {
         mcon_block $px $ty
     }
-    if {$net eq "pulse"} {
-        lappend points $pulse_feed_x
-    }
     r m1 [expr {[tcl::mathfunc::min {*}$points] - 0.145}] [expr {$ty - 0.115}] \
         [expr {[tcl::mathfunc::max {*}$points] + 0.145}] [expr {$ty + 0.115}]
     dict set track_points $net [list [lsort -real $points] $ty]
+    incr t
 }
 
 # Strip taps, rails and well
@@ -2083,11 +1800,11 @@ r nwell [expr {$strip_x0 - 0.5}] [expr {$strip_pb - 0.3}] [expr {$strip_x1 + 0.5
 
 layout::tap p [bx [expr {$strip_x0 - 0.1}]] [by $tap_y] [bx [expr {max($follow_x1 + 0.2, $sink_x1)}]] [by [expr {$tap_y + 0.17}]]
 c mcon [expr {$strip_x0 - 0.1}] $tap_y [expr {$strip_x1 + 0.1}] [expr {$tap_y + 0.17}]
-r m1 [expr {$strip_x0 - 0.3}] [expr {$tap_y + 0.085 - 0.24}] [expr {$strip_x1 + 0.3}] [expr {$tap_y + 0.085 + 0.24}]
+r m1 [expr {$sink_x0 - 0.1}] [expr {$tap_y + 0.085 - 0.24}] [expr {$strip_x1 + 0.3}] [expr {$tap_y + 0.085 + 0.24}]
 
 # The strip rail reaches the sink rail through the first sink strip, and
 # the tap under the followers through a sink strip at the replica
-set first_vss [lindex $strips_s [lsearch -index 0 $strips_s VSS] 1]
+set first_vss [lindex $strips_s 0 1]
 r m1 [expr {$first_vss - 0.115}] $sink_y1 [expr {$first_vss + 0.115}] $tap_y
 # Every sink strip on VSS that no follower strip above it blocks ties the
 # tap under the followers in metal1. A blocked one ties it in li1 instead,
@@ -2147,7 +1864,7 @@ lassign [dict get $exits hd] xs ym
 set hd_via [expr {$strip_x1 + 0.7}]
 r m1 [tcl::mathfunc::max {*}$xs] [expr {$ym - 0.145}] [expr {$hd_via + 0.18}] [expr {$ym + 0.145}]
 c via1 [expr {$hd_via - 0.13}] [expr {$ym - 0.3}] [expr {$hd_via + 0.13}] [expr {$ym + 0.3}]
-bus m2 [expr {$hd_via - 0.13}] [expr {max([tcl::mathfunc::max {*}$hd_xs], [dict get $lane_x hd]) + 0.2}] $hd_bus
+bus m2 [expr {$hd_via - 0.13}] [expr {[tcl::mathfunc::max {*}$hd_xs] + 0.2}] $hd_bus
 
 # Pull-down drain to the output bus
 lassign [dict get $exits out] xs ym
@@ -2158,43 +1875,14 @@ lappend out_xs $ox
 bus m2 [expr {[tcl::mathfunc::min {*}$out_xs] - 0.2}] [expr {$out_x0 + $out_column_w}] $out_bus
 c via2 [expr {$out_x0 + 0.2}] [expr {[lindex $out_bus 0] + 0.1}] [expr {$out_x0 + $out_column_w - 0.2}] [expr {[lindex $out_bus 1] - 0.1}]
 
-# Pull-down drain to the strong follower gate line
-lassign [dict get $exits vg] xs ym
-set gx_vg [lindex $xs 0]
-r m1 [expr {$gx_vg - 0.16}] [expr {$ym - 0.19}] [expr {$gx_vg + 0.16}] [expr {$ym + 0.19}]
-via1_block $gx_vg $ym
-r m2 [expr {$gx_vg - 0.15}] [expr {$vg_y - 0.15}] [expr {$gx_vg + 0.15}] [expr {$ym + 0.15}]
-r m2 [expr {$gx_vg - 0.15}] [expr {$vg_y - 0.15}] $vg_left [expr {$vg_y + 0.15}]
-
-# Pulse from its track down to the gate bar of the sink switch
-lassign [dict get $track_points pulse] points ty
-set bar [one_bar $bars_s pulse]
-lassign $bar b0 b1 p0 p1
-set py [expr {($p0 + $p1) / 2.0}]
-r li [expr {$pulse_feed_x - 0.085}] $p0 $b1 $p1
-mcon_block $pulse_feed_x $py
-foreach y [list $py $ty] {
-    r m1 [expr {$pulse_feed_x - 0.16}] [expr {$y - 0.19}] [expr {$pulse_feed_x + 0.16}] [expr {$y + 0.19}]
-    via1_block $pulse_feed_x $y
-}
-r m2 [expr {$pulse_feed_x - 0.15}] [expr {$py - 0.15}] [expr {$pulse_feed_x + 0.15}] [expr {$ty + 0.15}]
-
 # Lanes
-proc middle {span} {
-    return [expr {([lindex $span 0] + [lindex $span 1]) / 2.0}]
-}
-foreach {net feed} [list vb li vg m2 vbn li rs m2 rh m2 hw m2 sd m2 hd m2 out m2] {
+foreach {net feed} [list vb li vbn li rs m2 rh m2] {
     set lx [dict get $lane_x $net]
     switch $net {
-        vb  {set fy [middle [lrange $bar_vb 2 3]]}
-        vg  {set fy $vg_y}
-        vbn {set fy [middle [lrange $bar_vbn 2 3]]}
-        rs  {set fy [middle $rs_bus]}
-        rh  {set fy [middle $rh_bus]}
-        hw  {set fy [middle $hw_bus]}
-        sd  {set fy [middle $sd_bus]}
-        hd  {set fy [middle $hd_bus]}
-        out {set fy [middle $out_bus]}
+        vb  {set fy [expr {([lindex [dict get $bars_f vb] 2] + [lindex [dict get $bars_f vb] 3]) / 2.0}]}
+        vbn {set fy [expr {([lindex [dict get $bars_s vbn] 2] + [lindex [dict get $bars_s vbn] 3]) / 2.0}]}
+        rs  {set fy [expr {([lindex $rs_bus 0] + [lindex $rs_bus 1]) / 2.0}]}
+        rh  {set fy [expr {([lindex $rh_bus 0] + [lindex $rh_bus 1]) / 2.0}]}
     }
     if {$feed eq "li"} {
         mcon_block $lx $fy
@@ -2214,31 +1902,8 @@ set in_x [bx $in_x]
 set in_y [by $in_top]
 layout::rect m3 [expr {$in_x - 0.25}] [expr {$in_y - 0.25}] [expr {$in_x + 0.25}] [expr {$in_y + 0.25}]
 
-# Risers from their tracks to the top channel
-foreach net $risers {
-    lassign [dict get $track_points $net] points ty
-    set rx $riser_x($net)
-    if {$rx ni $points} {
-        error "riser of $net misses its track"
-    }
-    r m1 [expr {$rx - 0.16}] [expr {$ty - 0.16}] [expr {$rx + 0.16}] [expr {$ty + 0.16}]
-    via1_block $rx $ty
-    r m2 [expr {$rx - 0.15}] [expr {$ty - 0.15}] [expr {$rx + 0.15}] [expr {$block_h + 0.21}]
-    via1_block $rx [expr {$block_h + 0.08}]
-}
-
-# Supplies to the cell rails, clear of the risers
+# Supplies to the cell rails
 foreach x [list [expr {$strip_x0 + 0.5}] [expr {($strip_x0 + $strip_x1) / 2.0 + 0.4}] [expr {$strip_x1 - 0.5}]] {
-    set moved 1
-    while {$moved} {
-        set moved 0
-        foreach net $risers {
-            if {abs($x - $riser_x($net)) < 0.7 - 1e-6} {
-                set x [expr {$riser_x($net) + 0.7}]
-                set moved 1
-            }
-        }
-    }
     set x [bx $x]
     layout::rect m1 [expr {$x - 0.25}] [by $tapv_y] [expr {$x + 0.25}] [expr {$cell_h - 0.3}]
     layout::contact via1 [expr {$x - 0.13}] [expr {$cell_h - 1.3}] [expr {$x + 0.13}] [expr {$cell_h - 0.2}]
