@@ -1399,6 +1399,26 @@ step is a driver whose two sides are never on together, for example a
 pull-up that stops at ``vb`` by its own threshold with the pull side only
 on during the rise of the bond node.
 
+8.10 Attempt 10
+---------------
+
+Attempt 10 aims at the power of attempt 9 on schematic. Its steps cut the
+replica current of the gate-line driver from four sink units to one, widen
+the replica pull-up unit to 6 um and narrow the pull side to 52 um with a
+replica of 6.5 um, and four more steps that left the band were not kept.
+The kept step 7 holds the band at the nine corners on schematic with the
+stand-in cards (0.545 V at ss_hot to 0.657 V at ff_hot) and under the
+100 MHz square wave (0.5479 V to 0.6577 V, 2.3 mV of margin at ff_cold),
+and draws 152.33 uW at tt, a saving of 6.0 % against -3.8 % for attempt 9.
+The gate group fell from 36.20 uW to 22.53 uW, most of it the drain switch
+of the pull-up, which charges the gate line from VSS to ``vb`` in every
+period. M16 alone draws about 86 uW, so even without a gate drive the
+saving would stay under the 25 % that the specification asks, which needs
+121.52 uW or less. The design is kept as
+``doc/study/attempts/attempt10.patch`` with its report. Its layout was not
+redrawn, and ff_hot and ss_cold power, the static current and the mismatch
+samples were not run.
+
 9 Run times
 ===========
 
