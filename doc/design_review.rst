@@ -679,8 +679,9 @@ following table.
        commit 4a1de2f took 646 s, with the long-run bench the largest
        phase, and that of commit a823c8c 2356 s, with two sample decks
        whose second operating point ends only by the transient operating
-       point on the sign-off's cards the largest part (swing study,
-       section 9).
+       point on the sign-off's cards the largest part. Commit f586cf6
+       took 3387 s, 92 s over the 55 minutes, with one such deck of
+       2456 s (swing study, section 9).
      - The timed run of ``.ci/run`` on 2 cores in the swing study,
        section 9, and the phase lines of ``make check``.
    * - DR-25

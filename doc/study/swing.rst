@@ -1554,8 +1554,38 @@ its second operating point after 30 minutes, while samples 2 and 32 took
 sign-off's cards therefore changes with small changes of the extracted
 netlist. The link bench of the sign-off configuration now allows each run
 60 minutes (``minutes = 60``), which changes no row, corner, sample or
-limit. The 2-core time of ``make check`` with a deck that long was not
-measured when this section was written.
+limit.
+
+A run of ``.ci/run`` on a clean clone of commit f586cf6 (the layout of
+commit 0d38459 with the hour per run), limited to cores 0 and 1 the same
+way, ended with status 0 after 3387 s in ``make check``, 92 s over the
+55 minutes asked. The phases are listed in the following table.
+
+==============================  ========
+Phase                           Time (s)
+==============================  ========
+Unit tests (543)                41
+Device check                    0
+Sign-off, layout checks         19
+Sign-off, specification rows    2665
+Sign-off, fault run             96
+Stand-in, link decks            141
+Stand-in, fault decks           56
+Long-run bench                  381
+Whole ``make check``            3387
+==============================  ========
+
+The deck of sample 31 took 2456 s, every other deck 76 s or less. The same
+deck run alone on one core took 2441 s to its held level of 0.5648 V. To
+cut it, the length of the transient operating point (ngspice's ``optran``,
+10 us by default) was tried on a copy of that deck with the sign-off's
+``.spiceinit``: with 2 us, 3 us and 5 us the deck took 159 s, 156 s and
+163 s, and the held level came out at 0.5808 V, 0.5451 V and 0.5660 V.
+The level on those cards does not settle with the length, so the bench
+keeps the default, and ``make check`` on 2 cores stays over the 55 minutes
+for this commit. In the logs of the 49 stand-in runs of the same
+clean-clone run no operating point needed the transient fallback, so the
+setting does not reach the levels that the stand-in judges.
 
 10 Level-down layout by the layout practice
 ===========================================
@@ -1746,6 +1776,14 @@ instead of 1.2507 V, while the deck of sample 2 was still in its operating
 point after 14 minutes and was stopped. The shunt cures neither the run time
 nor the spread of the held level on those cards, so the bench was not
 changed.
+
+The clean-clone run of commit f586cf6 (section 9), whose layout is that of
+commit 0d38459, gave on the sign-off's cards a least level of 0.5406 V at
+sf_hot and a greatest of 0.6668 V at ff_hot at the corners, and 0.5648 V to
+0.6558 V in the 40 samples, so no sample landed above the band there. Its
+stand-in gave the levels of commit 8b48bb2 within 0.1 mV (0.5660 V and
+0.6685 V at the corners, 0.5983 V and 0.6532 V in the samples). The row
+``swing_max_mismatch`` therefore left the pending list.
 The specification rows took 1363 s of the sign-off run, against 150 s on
 commit a436dbf.
 
