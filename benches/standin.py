@@ -24,7 +24,8 @@ CARDS = {
     "sky130_fd_pr__diode_pw2nd_05v5": 981,
 }
 DIODE_FILE = "models_diodes.spice"
-FIGURES    = ("held_v", "swing_min_v", "swing_max_v", "droop_mv", "levels_low_max_v")
+FIGURES    = ("held_v", "swing_min_v", "swing_max_v", "droop_mv", "levels_low_max_v",
+              "swing_edge_min_v")
 
 # Low level guide at the end of a low bit, a tenth of the swing
 LOW_GUIDE  = 0.060
@@ -53,16 +54,19 @@ def read_limits(path):
     try:
         low = float(rows["swing_min"]["min"])
         high = float(rows["swing_max"]["max"])
+        edge = float(rows["swing_edge_min"]["min"])
         samples = int(rows["swing_min_mismatch"]["samples"])
-        if int(rows["swing_max_mismatch"]["samples"]) != samples:
-            raise StandinError(f"{path}: the two mismatch rows differ in samples")
+        for name in ("swing_max_mismatch", "swing_edge_min_mismatch"):
+            if int(rows[name]["samples"]) != samples:
+                raise StandinError(f"{path}: the mismatch rows differ in samples")
     except (KeyError, TypeError, ValueError) as error:
         raise StandinError(f"{path}: no swing rows with limits and samples ({error})") from error
     if not corners or not all(isinstance(name, str) for name in corners):
         raise StandinError(f"{path}: no named corners")
-    if not low < high or samples < 1:
-        raise StandinError(f"{path}: swing limits {low} to {high}, {samples} samples")
-    return {"low": low, "high": high, "corners": corners, "samples": samples}
+    if not low < high or not 0 < edge < high or samples < 1:
+        raise StandinError(f"{path}: swing limits {low} to {high}, edge {edge}, "
+                           f"{samples} samples")
+    return {"low": low, "high": high, "edge": edge, "corners": corners, "samples": samples}
 
 
 def expected_runs(limits):
@@ -201,13 +205,25 @@ def greatest_low(results, kind):
     return name, figures["levels_low_max_v"]
 
 
+def least_edge(results, kind):
+    """Least swing of an edge over the runs of one kind."""
+    chosen = [(name, figures) for name, run_kind, figures in results if run_kind == kind]
+    if not chosen:
+        raise StandinError(f"no {kind} runs")
+    name, figures = min(chosen, key=lambda item: item[1]["swing_edge_min_v"])
+    return name, figures["swing_edge_min_v"]
+
+
 def margins(least, greatest, limits):
     band = limits["high"] - limits["low"]
     return (least - limits["low"]) / band, (limits["high"] - greatest) / band
 
 
-def verdict(least, greatest, limits):
-    return "met" if limits["low"] <= least and greatest <= limits["high"] else "MISS"
+def verdict(least, greatest, limits, edge=None):
+    inside = limits["low"] <= least and greatest <= limits["high"]
+    if edge is not None:
+        inside = inside and edge >= limits["edge"]
+    return "met" if inside else "MISS"
 
 
 # ---------------------------------------------------------------------------
@@ -223,17 +239,20 @@ def fault_caught(results, limits):
 def report(results, limits, kinds=("corner", "sample")):
     lines = []
     head = (f"{'run':<14} {'held V':>10} {'least V':>9} {'greatest V':>10} {'droop mV':>9} "
-            f"{'low V':>7}  verdict")
+            f"{'low V':>7} {'edge V':>7}  verdict")
     lines += [head, "-" * len(head)]
     for name, _, figures in results:
+        word = verdict(figures["swing_min_v"], figures["swing_max_v"], limits,
+                       figures["swing_edge_min_v"])
         lines.append(f"{name:<14} {figures['held_v']:>10.4f} {figures['swing_min_v']:>9.4f} "
                      f"{figures['swing_max_v']:>10.4f} {figures['droop_mv']:>9.2f} "
-                     f"{figures['levels_low_max_v']:>7.4f}  "
-                     f"{verdict(figures['swing_min_v'], figures['swing_max_v'], limits)}")
+                     f"{figures['levels_low_max_v']:>7.4f} {figures['swing_edge_min_v']:>7.4f}  "
+                     f"{word}")
     lines.append("")
     limit_text = f"{limits['low']:.3f} V to {limits['high']:.3f} V"
-    for kind, rows in (("corner", "swing_min, swing_max"),
-                       ("sample", "swing_min_mismatch, swing_max_mismatch")):
+    for kind, rows in (("corner", "swing_min, swing_max, swing_edge_min"),
+                       ("sample", "swing_min_mismatch, swing_max_mismatch, "
+                                  "swing_edge_min_mismatch")):
         if kind not in kinds:
             continue
         (low_name, least), (high_name, greatest) = worst(results, kind)
@@ -243,6 +262,9 @@ def report(results, limits, kinds=("corner", "sample")):
                      f"of the band  {'met' if least >= limits['low'] else 'MISS'}")
         lines.append(f"  greatest {greatest:.4f} V at {high_name:<12} margin {high_margin * 100:+6.1f} % "
                      f"of the band  {'met' if greatest <= limits['high'] else 'MISS'}")
+        edge_name, edge = least_edge(results, kind)
+        lines.append(f"  edge     {edge:.4f} V at {edge_name:<12} limit {limits['edge']:.3f} V, "
+                     f"least swing of an edge  {'met' if edge >= limits['edge'] else 'MISS'}")
         low_name, low = greatest_low(results, kind)
         lines.append(f"  low      {low:.4f} V at {low_name:<12} guide {LOW_GUIDE:.3f} V at the end "
                      f"of a low bit  {'met' if low <= LOW_GUIDE else 'MISS'}")

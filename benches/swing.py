@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 # ===========================================================================
-# swing.py  Settled pad levels and droop of the link bench
+# swing.py  Pad levels, edge swings and droop under PRBS7
 # ===========================================================================
 
 import math
@@ -154,7 +154,7 @@ def check_grid(edges):
 
 
 # ---------------------------------------------------------------------------
-# Settled levels and droop
+# Settled levels, edge swings and droop
 # ---------------------------------------------------------------------------
 
 def measure(times, pad, data, supply, held):
@@ -176,12 +176,14 @@ def measure(times, pad, data, supply, held):
     high_levels = []
     low_levels = []
     pattern = []
+    ends = []
     for k in range(BITS):
         middle = START + (k + 0.5) * UNIT
         sample = START + (k + 1) * UNIT - LEAD
         low = value_at(times, data, middle) < 0.5 * value_at(times, supply, middle)
         level = value_at(times, pad, sample)
         pattern.append(low)
+        ends.append(level)
         (high_levels if low else low_levels).append((k, level))
 
     if not high_levels or not low_levels:
@@ -204,13 +206,31 @@ def measure(times, pad, data, supply, held):
     levels = dict(high_levels)
     droop = levels[best_start + best_length - 1] - levels[best_start]
     settled = [held] + [level for _, level in high_levels]
+    lead = value_at(times, pad, START - LEAD)
     return {
         "held_v":           f"{held:.5f}",
         "swing_min_v":      f"{min(settled):.5f}",
         "swing_max_v":      f"{max(settled):.5f}",
+        "swing_edge_min_v": f"{min(edge_swings(pattern, ends, lead)):.5f}",
         "droop_mv":         f"{droop * 1e3:.3f}",
         "levels_low_max_v": f"{max(level for _, level in low_levels):.5f}",
     }
+
+
+def edge_swings(pattern, ends, lead):
+    """Swing of every edge, the level at the end of its bit less that at the
+    end of the bit before, taken positive in the sense of the edge.
+
+    The lead, with the input high, is the bit before the first one."""
+    swings = []
+    before, was_high = lead, False
+    for pad_high, level in zip(pattern, ends):
+        if pad_high != was_high:
+            swings.append(level - before if pad_high else before - level)
+        before, was_high = level, pad_high
+    if not swings:
+        raise MeasureError("no edge at the bond node within the data bits")
+    return swings
 
 
 def measure_folder(folder):

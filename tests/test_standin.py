@@ -25,7 +25,7 @@ spec = importlib.util.spec_from_file_location("swing_cases", ROOT / "tests" / "t
 swing_cases = importlib.util.module_from_spec(spec)
 spec.loader.exec_module(swing_cases)
 
-LIMIT_VALUES = {"low": 0.540, "high": 0.660}
+LIMIT_VALUES = {"low": 0.540, "high": 0.660, "edge": 0.540}
 
 
 # ---------------------------------------------------------------------------
@@ -37,10 +37,10 @@ def pwl(times, values):
     return f"pwl({points})"
 
 
-def deck(high=None, held=0.600, waves=True, include=True, extra=""):
+def deck(high=None, held=0.600, waves=True, include=True, extra="", low=None):
     """A run deck that writes its waves and, unless held is None, a held level
     from an operating point as the link bench does."""
-    rows = swing_cases.waves(high=high or {})
+    rows = swing_cases.waves(high=high or {}, low=low or {})
     times, pad, data = rows[:, 0], rows[:, 1], rows[:, 2]
     lines = ["* run at tt, 1.2 V, 27 C"]
     if include:
@@ -236,7 +236,7 @@ def test_two_diode_includes():
         standin.rewrite_deck(text, Path("/x/models_diodes.spice"))
 
 
-REST = "droop_mv = 1\nlevels_low_max_v = 0.01\n"
+REST = "droop_mv = 1\nlevels_low_max_v = 0.01\nswing_edge_min_v = 0.59\n"
 
 
 @pytest.mark.parametrize("text, message", [
@@ -287,10 +287,42 @@ def test_greatest_low_in_both_orders(first, second, expected):
 @pytest.mark.parametrize("low, word", [(0.0599, "met"), (0.0601, "MISS")])
 def test_low_guide_just_inside_and_past(low, word):
     figures = {"held_v": 0.6, "swing_min_v": 0.6, "swing_max_v": 0.6, "droop_mv": 0.0,
-               "levels_low_max_v": low}
+               "levels_low_max_v": low, "swing_edge_min_v": 0.598}
     text = standin.report([("a", "corner", figures)], LIMIT_VALUES, ("corner",))
     assert f"low      {low:.4f} V at a" in text
     assert text.rstrip().endswith(word)
+
+
+@pytest.mark.parametrize("first, second, expected",
+                         [(0.423, 0.512, ("a", 0.423)), (0.512, 0.423, ("b", 0.423))])
+def test_least_edge_in_both_orders(first, second, expected):
+    runs = [("a", "corner", {"swing_edge_min_v": first}),
+            ("b", "corner", {"swing_edge_min_v": second}),
+            ("s", "sample", {"swing_edge_min_v": 0.100})]
+    assert standin.least_edge(runs, "corner") == expected
+
+
+@pytest.mark.parametrize("edge, word", [(0.5401, "met"), (0.5399, "MISS")])
+def test_edge_just_inside_and_past(edge, word):
+    figures = {"held_v": 0.6, "swing_min_v": 0.6, "swing_max_v": 0.6, "droop_mv": 0.0,
+               "levels_low_max_v": 0.002, "swing_edge_min_v": edge}
+    text = standin.report([("a", "corner", figures)], LIMIT_VALUES, ("corner",))
+    assert text.splitlines()[2].endswith(f"{edge:.4f}  {word}")
+    assert re.search(rf"  edge     {edge:.4f} V at a .* {word}\n", text)
+
+
+def test_edge_miss_from_a_slow_discharge(tmp_path):
+    decks = normal_decks(hot=deck(low={4: 0.148}))
+    result, _ = run_main(tmp_path, folder(tmp_path, decks))
+    assert result.returncode == 0, result.stderr
+    assert re.search(r"  edge     0\.4520 V at hot .*MISS", result.stdout)
+    assert re.search(r"\nhot .* 0\.4520  MISS\n", result.stdout)
+
+
+def test_no_edge_figure_fails():
+    text = "held_v = 0.6\nswing_min_v = 0.6\nswing_max_v = 0.6\ndroop_mv = 1\nlevels_low_max_v = 0.01\n"
+    with pytest.raises(standin.StandinError, match="no figure swing_edge_min_v"):
+        standin.read_figures(text, "post.log")
 
 
 def test_no_low_figure_fails():
@@ -331,6 +363,7 @@ def test_margins_as_share_of_band():
 def test_limits_from_the_locked_file():
     limits = standin.read_limits(ROOT / "signoff" / "link.limits.toml")
     assert (limits["low"], limits["high"], limits["samples"]) == (0.540, 0.660, 40)
+    assert limits["edge"] == 0.540
     assert len(limits["corners"]) == 9
 
 
@@ -341,6 +374,19 @@ def test_garbled_limits(tmp_path):
         standin.read_limits(broken)
     with pytest.raises(standin.StandinError):
         standin.read_limits(tmp_path / "none.toml")
+
+
+@pytest.mark.parametrize("old, new", [
+    ('figure = "link.swing_edge_min_v"\nmin    = 0.540', 'figure = "link.swing_edge_min_v"'),
+    ("samples = 2\n", "samples = 3\n"),
+])
+def test_garbled_edge_limits(tmp_path, old, new):
+    text = LIMITS.read_text()
+    at = text.index("swing_edge_min")
+    broken = tmp_path / "limits.toml"
+    broken.write_text(text[:at] + text[at:].replace(old, new, 1))
+    with pytest.raises(standin.StandinError):
+        standin.read_limits(broken)
 
 
 # ---------------------------------------------------------------------------

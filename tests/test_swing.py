@@ -130,12 +130,13 @@ def garble(folder, row, column, text):
 def test_nominal_pattern(tmp_path):
     values = figures(tmp_path, waves())
     assert sorted(values) == ["droop_mv", "held_v", "levels_low_max_v",
-                              "swing_max_v", "swing_min_v"]
+                              "swing_edge_min_v", "swing_max_v", "swing_min_v"]
     assert close(values["held_v"], 0.600)
     assert close(values["swing_min_v"], 0.600)
     assert close(values["swing_max_v"], 0.600)
     assert abs(values["droop_mv"]) < 0.05
     assert close(values["levels_low_max_v"], 0.002)
+    assert close(values["swing_edge_min_v"], 0.598)
 
 
 def test_just_inside_band(tmp_path):
@@ -223,6 +224,46 @@ def test_droop_tie_takes_earliest_run(tmp_path):
 def test_low_levels_greatest_in_both_orders(tmp_path, first, second):
     values = figures(tmp_path, waves(low={2: first, 12: second}))
     assert close(values["levels_low_max_v"], 0.034)
+
+
+# Bit 4 is a lone pad-low bit between pad-high bits
+@pytest.mark.parametrize("low_level, inside", [(0.0595, True), (0.0605, False)])
+def test_edge_swing_just_past_the_limit(tmp_path, low_level, inside):
+    values = figures(tmp_path, waves(low={4: low_level}))
+    assert close(values["swing_edge_min_v"], 0.600 - low_level)
+    assert (values["swing_edge_min_v"] >= 0.540) == inside
+    assert close(values["swing_min_v"], 0.600)
+
+
+@pytest.mark.parametrize("first, second", [(0.150, 0.080), (0.080, 0.150)])
+def test_edge_swing_least_in_both_orders(tmp_path, first, second):
+    values = figures(tmp_path, waves(low={2: first, 14: second}))
+    assert close(values["swing_edge_min_v"], 0.600 - 0.150)
+
+
+def test_edge_swing_of_a_falling_edge(tmp_path):
+    # Pad high at 0.600 V, then low bits 2 to 4, the first at 0.200 V
+    pattern = "0011" + PATTERN[4:]
+    values = figures(tmp_path, waves(pattern=pattern, low={2: 0.200}))
+    assert close(values["swing_edge_min_v"], 0.400)
+
+
+def test_edge_swing_of_a_rising_edge(tmp_path):
+    # Low bits 2 to 4, the last at 0.200 V, then the pad high at 0.600 V
+    pattern = "0011" + PATTERN[4:]
+    values = figures(tmp_path, waves(pattern=pattern, low={4: 0.200}))
+    assert close(values["swing_edge_min_v"], 0.400)
+
+
+def test_edge_swing_of_a_slow_first_bit(tmp_path):
+    values = figures(tmp_path, waves(high={0: 0.585}, lead_level=0.050))
+    assert close(values["swing_edge_min_v"], 0.535)
+    assert close(values["swing_min_v"], 0.585)
+
+
+def test_edge_swing_of_a_wrong_way_edge(tmp_path):
+    values = figures(tmp_path, waves(high={3: 0.001}, low={2: 0.004}))
+    assert close(values["swing_edge_min_v"], -0.003)
 
 
 def test_edge_within_grid_tolerance(tmp_path):

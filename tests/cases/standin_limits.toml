@@ -38,3 +38,14 @@ name    = "swing_max_mismatch"
 figure  = "link.swing_max_v"
 max     = 0.660
 samples = 2
+
+[[spec]]
+name   = "swing_edge_min"
+figure = "link.swing_edge_min_v"
+min    = 0.540
+
+[[spec]]
+name    = "swing_edge_min_mismatch"
+figure  = "link.swing_edge_min_v"
+min     = 0.540
+samples = 2
