@@ -98,11 +98,11 @@ set amp_exits {
 # device and the fingers it is split into. A gate of both rows at the same
 # place is one poly line.
 set stages {
-    nor   {VDD in n1 g17 nor1}                 nor_wp  1   {nor1 in VSS g17 nor1}   nor_wn  1
-    buf   {VDD nor1 g16 nor1 VDD}              buf_wp  2   {VSS nor1 g16 nor1 VSS}  buf_wn  2
-    nand  {nand1 g16 VDD in nand1}             nand_wp 1   {VSS g16 na1 in nand1}   nand_wn 1
-    drv   {VDD nand1 g17}                      drv_wp  1   {VSS nand1 g17}          drv_wn  1
-    out   {VDD g16 hd g16 VDD}                 m16_w   2   {VSS g17 out g17 VSS}    m17_w   2
+    nor   {VDD in n1 g17 nor1}       nor_wp   1   {nor1 in VSS g17 nor1}                 nor_wn   1
+    buf   {VDD nor1 g16 nor1 VDD}    buf_wp   2   {VSS nor1 g16 nor1 VSS}                buf_wn   2
+    nand  {nand1 g16 VDD in nand1}   nand_wp  1   {VSS g16 na1 in nand1}                 nand_wn  1
+    drv   {VDD nand1 g17}            drv_wp   1   {VSS nand1 g17}                        drv_wn   1
+    out   {VDD g16 hd g16 VDD}       m16_w    2   {VSS g17 out g17 VSS g17 out g17 VSS}  m17_w    4
 }
 
 # Gate nets that run along the strip in metal1, tracks from the pad row down
@@ -1800,7 +1800,6 @@ r nwell [expr {$strip_x0 - 0.5}] [expr {$strip_pb - 0.3}] [expr {$strip_x1 + 0.5
 
 layout::tap p [bx [expr {$strip_x0 - 0.1}]] [by $tap_y] [bx [expr {max($follow_x1 + 0.2, $sink_x1)}]] [by [expr {$tap_y + 0.17}]]
 c mcon [expr {$strip_x0 - 0.1}] $tap_y [expr {$strip_x1 + 0.1}] [expr {$tap_y + 0.17}]
-r m1 [expr {$sink_x0 - 0.1}] [expr {$tap_y + 0.085 - 0.24}] [expr {$strip_x1 + 0.3}] [expr {$tap_y + 0.085 + 0.24}]
 
 # The strip rail reaches the sink rail through the first sink strip, and
 # the tap under the followers through a sink strip at the replica
@@ -1822,6 +1821,7 @@ foreach island $islands_s {
     }
 }
 set ties 0
+set tie_xs {}
 foreach strip $strips_s {
     lassign $strip net sx
     if {$net ne "VSS" || $sx == $first_vss} {
@@ -1837,6 +1837,7 @@ foreach strip $strips_s {
     if {$clear} {
         r m1 [expr {$sx - 0.115}] $sink_y1 [expr {$sx + 0.115}] [expr {$tap_y + 0.23}]
         mcon_block $sx [expr {$tap_y + 0.085}]
+        lappend tie_xs $sx
         incr ties
         continue
     }
@@ -1854,6 +1855,16 @@ foreach strip $strips_s {
 if {$ties == 0} {
     error "no sink strip can tie the follower tap"
 }
+
+# Strip rail on the tap, run on over a metal1 tie that would end under the
+# least metal1 space from it
+set rail_x1 [expr {$strip_x1 + 0.3}]
+foreach sx [lsort -real $tie_xs] {
+    if {$sx - 0.115 > $rail_x1 && $sx - 0.115 < $rail_x1 + 0.14} {
+        set rail_x1 [expr {$sx + 0.115}]
+    }
+}
+r m1 [expr {$sink_x0 - 0.1}] [expr {$tap_y + 0.085 - 0.24}] $rail_x1 [expr {$tap_y + 0.085 + 0.24}]
 
 # ---------------------------------------------------------------------------
 # Strip exits and ports of the block
