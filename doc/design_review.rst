@@ -712,3 +712,24 @@ following table.
      - The scratch deck of sample 13 in the swing study, section 5.3, and
        ``tests/test_standin.py`` (the held level of the bench against a DC
        solution of the divider, and two samples that differ and repeat).
+
+8 Findings from runs in traffic
+===============================
+
+Runs of the extracted link under sustained data raised the finding of the
+following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 24 8 34 28
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - T-1
+     - At ss_hot a lone 5 ns low bit left the bond node at 0.15 V.
+     - high
+     - M17 three times as wide, 8.4 um.
+     - The ``swing_edge_min`` rows and ``make standin``.

@@ -9,11 +9,17 @@ Level-down shifter swing
 native follower units. While the input is low, M16 connects the drains of
 the followers to VDD, and the bond node rises until the current density of
 the followers equals that of a replica unit. A symmetrical OTA sets the common
-follower gate ``vb`` so that the replica source sits at a ``res_high_po``
+follower gate ``vb`` so that the replica source sits at a ``res_xhigh_po``
 divider tap at 0.515 of VDD. Sixteen sink units hold the bond node at the
 same current density as the one sink unit of the replica, so the bond node
 stops at the tap with no comparator ending a pulse. On a rising
-input M16 turns off and M17 discharges the bond node fully.
+input M16 turns off first, and M17 then discharges the bond node. At ss_hot,
+the slowest corner for the discharge, the bond node is at 8.3 mV at the end
+of a lone low bit of 5 ns, and at the other corners it is under 5 mV. The
+least swing of an edge (``swing_edge_min_v``, the level at the end of a bit
+less that at the end of the bit before) is then 0.5616 V at ss_hot, where
+the least high level is 0.5647 V. These figures come from ``make standin``
+on commit 7b6236d, the extracted link with the stand-in cards.
 
 The blocks of the cell are listed in the following table. Sizes come from the
 ``[lsdown]`` table of the design sizes.
@@ -28,7 +34,8 @@ Non-overlapped drive    a NOR and a NAND of the input with the other gate, so
 M16                     ``pfet_01v8_lvt`` header, W = 14 um, L = 0.35 um
 Followers               16 units of ``nfet_03v3_nvt``, W = 4 um, L = 0.5 um,
                         drains on M16, sources on the bond node
-M17                     ``nfet_01v8_lvt``, W = 2.8 um, L = 0.35 um
+M17                     ``nfet_01v8_lvt``, W = 8.4 um in four fingers of
+                        2.1 um, L = 0.35 um
 Pad sink                16 units of ``nfet_01v8_lvt``, W = 1.45 um, L = 2 um,
                         on the bias ``vbn``
 Replica                 a header of a sixteenth of M16, always on, one follower
@@ -1598,8 +1605,9 @@ architecture, section 9.1, and finding DR-25 of the design review.
 
 ``layout/lsdown.tcl`` draws the cell of attempt 7 in three blocks. The drive
 logic is one strip in signal order (the NOR, the buffer of M16, the NAND,
-the inverter of M17, then M16 over M17), each stage's NMOS under its PMOS on
-one poly line, stages abutted on shared diffusion, outputs strapped in li1
+the inverter of M17, then M16 over M17, whose four fingers stand under the
+two of M16), each stage's NMOS under its PMOS on one poly line where both
+share a gate, stages abutted on shared diffusion, outputs strapped in li1
 and the rails in met1 at the strip's edges. The gate nets ``g16``, ``in``
 and ``g17`` run along the strip on met1 tracks. The follower and sink banks
 are islands of shared source and drain, eight units on each side of the
@@ -1621,7 +1629,8 @@ of 0.42 um stops the generator.
 The cell measures 308.99 um by 30.78 um (9511 um²), against 10504 um² on
 commit a436dbf, before the amplifier block was redrawn, and ``link`` covers
 42729 um². ``make signoff`` on commit 8b48bb2
-passed drc, lvs and pex.
+passed drc, lvs and pex, and so did the sign-off run of commit 7b6236d,
+whose wider M17 leaves the cell size unchanged.
 
 10.2 Wiring
 -----------
@@ -1729,6 +1738,31 @@ to look. The saving is 27.0 % at tt, which meets the specification's 25 %,
 and 21.8 % at ff_hot, which misses it. The power row stays open, because the
 power bench and the full-swing reference that it reads are not built.
 
+M17 was then made three times as wide (section 1). The same script on the
+extracted ``link`` and ``sigpad`` of commit 7b6236d, with the headers of the
+sign-off's corner decks, gives the figures of the following table in uW,
+beside those of commit b2c116a, whose layout is the one described above.
+
+==========  ===============  ===============  ===========  ===============  ===============
+Corner      Link, b2c116a    Link, 7b6236d    Reference    Saving, b2c116a  Saving, 7b6236d
+                                                           (%)              (%)
+==========  ===============  ===============  ===========  ===============  ===============
+tt          118.28           124.00           162.03       27.0             23.5
+ff_hot      139.76           146.55           178.69       21.8             18.0
+ss_cold     104.74           112.46           153.29       31.7             26.6
+==========  ===============  ===============  ===========  ===============  ===============
+
+Of the 5.72 uW added at tt, about 3.6 uW is the charge of the deeper swing.
+The bond node now ends each low bit near 0.1 mV instead of about 30 mV, so
+each period takes 30 fC more from VDD (1 pF x 30 mV, times 1.2 V and
+100 MHz, a hand estimate). Most of the rest is the gate of M17. The
+wiring report of ``make wiring`` on commit 7b6236d gives ``g17`` 40.58 fF of
+gate load on 12.4 um of gate width, and 3.60 fF of wiring (2.86 fF before),
+so the 5.6 um of added width are about 18 fF switched from 1.2 V, or about
+2.6 uW by C·V²·f. The two estimates sum to 6.2 uW against the 5.72 uW
+simulated. The saving now misses the specification's 25 % at tt and at
+ff_hot.
+
 10.4 Levels
 -----------
 
@@ -1795,6 +1829,39 @@ crossings and in the 40 samples, 67 runs, found the toggled levels between
 0.5616 V (sf_hot with high passives) and 0.6639 V, with four levels above
 the band at ss_cold and sf_cold with VDD at 1.26 V, both ramps.
 
+The phases of ``make check`` on commit 7b6236d, run one by one in a clean
+clone on this machine's 8 cores, gave these levels with M17 at 8.4 um. The
+stand-in holds the least level and the least swing of an edge in the band at
+every corner and sample (0.5647 V and 0.5616 V at ss_hot), and the long-run
+bench holds all 11 runs in the band (least 0.5545 V at ss_hot, greatest
+0.6520 V at ff_cold). The sign-off's cards give 0.5359 V at ss_hot for the
+least level and 0.5327 V for the edge, both below the band.
+
+The levels on those cards are not a property of the design. With only the
+width of M17 in the extracted link of commit b2c116a scaled to 1, 1.5, 2, 3
+and 4 times 2.8 um, the input-low operating point of ss_hot on the
+sign-off's cards lands at 0.5799 V, 0.5705 V, 0.5939 V, 0.5615 V and 0.5733
+V, while the stand-in cards give 0.58959 V within 1.2 uV at 1, 2, 3 and 4
+times. The rows ``swing_min`` and ``swing_edge_min`` therefore carry
+``tool:`` rows on the pending list again.
+
+The 40 samples of commit 7b6236d are new parts, because the two added M17
+fingers shift the mismatch draw of the devices after them (on the stand-in
+the held level of sample 4 is 0.6301 V on commit b2c116a and 0.6475 V on
+commit 7b6236d, also with M17 scaled back to 2.8 um). On the stand-in the
+greatest level of sample 4 is 0.6648 V, above the band. With M17 scaled back
+to 2.8 um in the same draw it is 0.6654 V, so the wider M17 is not the
+cause. The sign-off's cards meet ``swing_max_mismatch`` on that commit
+(greatest 0.6532 V, at sample 16), so the row cannot stand on the pending
+list, and the stand-in prints the miss.
+
+The swing of an edge that ``benches/swing.py`` prints was compared once with
+ngspice's own measure statements at the same two instants, in a deck of
+ss_hot built as the stand-in builds its decks (the sign-off's header with
+the stand-in cards, the extracted link and the link bench) on commit
+b2c116a. Both give 0.42656 V for the least edge (the rising edge of bit 22,
+from 0.1512 V to 0.5778 V), and 0.44804 V for the falling edge before it.
+
 10.5 Static current
 -------------------
 
@@ -1826,9 +1893,11 @@ NMOS is two fingers of 0.42 um. On the sign-off's cards the least level
 moved by under 1 mV (0.54176 V against 0.54103 V at sf_hot on commit
 a436dbf, 0.54081 V against 0.54090 V on commit 8b48bb2), and on the
 stand-in of commit 8b48bb2 by 5.3 mV (0.5607 V against 0.5660 V at ss_hot),
-with both levels inside the band. The fault is no longer caught and stays
-as a miss listed in the pending list, which ``make standin`` runs and
-prints with ``--listed-miss``. The design was not made weaker to catch it.
+with both levels inside the band. With M17 at 8.4 um (commit 7b6236d) the
+stand-in gives 0.5591 V against 0.5647 V at ss_hot. The fault is not caught
+and stays as a miss listed in the pending list, which ``make standin`` runs
+and prints with ``--listed-miss``. The design was not made weaker to catch
+it.
 
 A second planted fault, ``header_width``, draws M16 at a tenth of its width
 (1.4 um). It fails the least level at every corner: 0.1035 V at sf_cold on
@@ -1836,7 +1905,10 @@ the sign-off's cards and 0.1187 V at sf_cold on the stand-in, both on commit
 8b48bb2. Drawing it showed that a
 narrow header left its drain unconnected to the follower drains, because
 the drain's contacts did not reach the height of its bus. The generator now
-draws a met1 stub from each header contact to the bus.
+draws a met1 stub from each header contact to the bus. On commit 7b6236d the
+stand-in gives 0.1141 V at sf_cold. There the sign-off judges neither
+fault, because its own clamp cards fail ``swing_min`` at ss_hot without a
+fault (section 10.4), and both faults stand on the pending list.
 
 10.7 Study cell of attempt 8
 ----------------------------
