@@ -716,8 +716,8 @@ following table.
 8 Findings from runs in traffic
 ===============================
 
-Runs of the extracted link under sustained data raised the finding of the
-following table.
+Runs of the extracted link under sustained data and a reading of the
+documents raised the findings of the following table.
 
 .. list-table::
    :header-rows: 1
@@ -733,3 +733,9 @@ following table.
      - high
      - M17 three times as wide, 8.4 um.
      - The ``swing_edge_min`` rows and ``make standin``.
+   * - T-2
+     - Pending rows said "not measured" of rows that the receiver study
+       measured as missing, and the README claimed half the supply charge.
+     - low
+     - Rows and README now state the misses and the pad charge.
+     - The pending list printed by ``.ci/run``.

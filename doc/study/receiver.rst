@@ -348,6 +348,22 @@ same corners as ``lsup_v1``, except its rise at fs_cold, which prints
 leakage rows meet 300 nA at every corner where the bench prints a figure,
 and the worst is 274 nA (``v3_high``, fs_hot).
 
+The benches above hold each input state for 200 ns at most, and the cells
+fail in the traffic of the link. Behind the extracted link, on ``core``,
+``lsup_v2`` was seen failing at every corner, tt included, under sustained
+PRBS7 data at 5 ns per bit. Its ``vv`` is fed only by the long diode xm1,
+so it walks down over some hundreds of nanoseconds until ``x`` no longer
+reaches the restoring threshold, and the output then stays low. The 32-bit
+window of the link bench hides most of this. With ``lsup_v1`` or
+``lsup_v3`` there, the first bit after a long idle with the link input low
+was seen lost at tt, ss_cold, ss_hot, sf_cold and sf_hot. The idle holds the
+bond node and the receiver input high, so ``vv`` settles near the input
+level plus a PMOS threshold, and the first rising output is several
+nanoseconds slower than the edges that follow. No fixed sampling latency
+then reads all 32 bits. The receiver delay in the link was seen above
+1.5 ns at most corners with each of the built cells. These cases stand on
+the pending list with the rows they fail.
+
 6 Sign-off figures
 ==================
 

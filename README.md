@@ -1,6 +1,6 @@
 # dobbin-swing
 
-dobbin-swing is a single-supply low-swing link that carries one data bit off a SKY130 die through a 1 pF bond pad at VDD = 1.2 V. A level-down shifter charges the pad to a 0.6 V swing and a level-up shifter behind the pad restores full rail, so each transition draws about half the charge of a full-swing driver.
+dobbin-swing is a single-supply low-swing link that carries one data bit off a SKY130 die through a 1 pF bond pad at VDD = 1.2 V. A level-down shifter charges the pad to a 0.6 V swing and a level-up shifter behind the pad restores full rail, so the charge that each transition puts on the pad is about half that of a full-swing driver. The saving in supply power is smaller, and the power row stands on the pending list.
 
 ## 1 Building and checking
 
