@@ -196,22 +196,24 @@ def worst(results, kind):
     return (least[0], least[1]["swing_min_v"]), (greatest[0], greatest[1]["swing_max_v"])
 
 
-def greatest_low(results, kind):
-    """Greatest low level at the end of a low bit over the runs of one kind."""
+def extreme(results, kind, figure, choose):
+    """Run name and value of one figure, the least or greatest by choose,
+    over the runs of one kind."""
     chosen = [(name, figures) for name, run_kind, figures in results if run_kind == kind]
     if not chosen:
         raise StandinError(f"no {kind} runs")
-    name, figures = max(chosen, key=lambda item: item[1]["levels_low_max_v"])
-    return name, figures["levels_low_max_v"]
+    name, figures = choose(chosen, key=lambda item: item[1][figure])
+    return name, figures[figure]
+
+
+def greatest_low(results, kind):
+    """Greatest low level at the end of a low bit over the runs of one kind."""
+    return extreme(results, kind, "levels_low_max_v", max)
 
 
 def least_edge(results, kind):
     """Least swing of an edge over the runs of one kind."""
-    chosen = [(name, figures) for name, run_kind, figures in results if run_kind == kind]
-    if not chosen:
-        raise StandinError(f"no {kind} runs")
-    name, figures = min(chosen, key=lambda item: item[1]["swing_edge_min_v"])
-    return name, figures["swing_edge_min_v"]
+    return extreme(results, kind, "swing_edge_min_v", min)
 
 
 def margins(least, greatest, limits):

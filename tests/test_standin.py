@@ -302,6 +302,11 @@ def test_least_edge_in_both_orders(first, second, expected):
     assert standin.least_edge(runs, "corner") == expected
 
 
+def test_least_edge_without_runs_of_the_kind_fails():
+    with pytest.raises(standin.StandinError, match="no sample runs"):
+        standin.least_edge([("a", "corner", {"swing_edge_min_v": 0.5})], "sample")
+
+
 @pytest.mark.parametrize("edge, word", [(0.5401, "met"), (0.5399, "MISS")])
 def test_edge_just_inside_and_past(edge, word):
     figures = {"held_v": 0.6, "swing_min_v": 0.6, "swing_max_v": 0.6, "droop_mv": 0.0,
