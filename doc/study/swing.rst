@@ -1594,6 +1594,33 @@ for this commit. In the logs of the 49 stand-in runs of the same
 clean-clone run no operating point needed the transient fallback, so the
 setting does not reach the levels that the stand-in judges.
 
+A run of ``.ci/run`` on a clean clone of commit c321a4e (M17 at 8.4 um),
+limited to cores 0 and 1 the same way, with an empty HOME and a copy of the
+shared folder beside the clone, ended with status 0 after 1132 s in
+``make check``, within the 55 minutes asked. No other simulation used
+cores 0 and 1 during the run. The phases are listed in the following table.
+
+==============================  ========
+Phase                           Time (s)
+==============================  ========
+Unit tests (560)                76
+Device check                    0
+Sign-off, layout checks         28
+Sign-off, specification rows    276
+Sign-off, fault run             108
+Stand-in, link decks            154
+Stand-in, fault decks           57
+Long-run bench                  450
+Whole ``make check``            1132
+==============================  ========
+
+The specification rows fell from 2665 s to 276 s. In this run the sign-off
+noted no operating point of the link decks that converged only by
+ngspice's transient fallback, while in its run of commit b2c116a it noted
+one, and the deck of sample 31 again took about 50 minutes there. Which
+decks need the fallback changes with small changes of the netlist (see
+above), so the time can grow again with the next one.
+
 10 Level-down layout by the layout practice
 ===========================================
 
