@@ -348,7 +348,7 @@ same corners as ``lsup_v1``, except its rise at fs_cold, which prints
 leakage rows meet 300 nA at every corner where the bench prints a figure,
 and the worst is 274 nA (``v3_high``, fs_hot).
 
-The benches above hold each input state for 200 ns at most, and the cells
+The ``levelup`` bench holds each input state for 200 ns, and the cells
 fail in the traffic of the link. Behind the extracted link, on ``core``,
 ``lsup_v2`` was seen failing at every corner, tt included, under sustained
 PRBS7 data at 5 ns per bit. Its ``vv`` is fed only by the long diode xm1,
@@ -361,7 +361,7 @@ bond node and the receiver input high, so ``vv`` settles near the input
 level plus a PMOS threshold, and the first rising output is several
 nanoseconds slower than the edges that follow. No fixed sampling latency
 then reads all 32 bits. The receiver delay in the link was seen above
-1.5 ns at most corners with each of the built cells. These cases stand on
+1.5 ns at most corners. These cases stand on
 the pending list with the rows they fail.
 
 6 Sign-off figures

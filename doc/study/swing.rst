@@ -1617,7 +1617,8 @@ Whole ``make check``            1132
 The specification rows fell from 2665 s to 276 s. In this run the sign-off
 noted no operating point of the link decks that converged only by
 ngspice's transient fallback, while in its run of commit b2c116a it noted
-one, and the deck of sample 31 again took about 50 minutes there. Which
+one, and the deck of sample 31 again ran for more than 49 minutes there,
+beside other runs on the same cores. Which
 decks need the fallback changes with small changes of the netlist (see
 above), so the time can grow again with the next one.
 
