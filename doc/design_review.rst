@@ -739,3 +739,9 @@ documents raised the findings of the following table.
      - low
      - Rows and README now state the misses and the pad charge.
      - The pending list printed by ``.ci/run``.
+   * - T-3
+     - Power figures read as settled and for the whole link; the script
+       averages ten periods after a low hold, without the receiver.
+     - medium
+     - The pending row and swing study section 10.3 say so.
+     - The pending list printed by ``.ci/run``.

@@ -34,7 +34,10 @@ xr3n   rpad  r2   VSS   VSS   sky130_fd_pr__nfet_01v8_lvt  w=12  l=0.35
 xrpad  rpad  rcore  VDDR  VSS  sigpad
 
 * ---------------------------------------------------------------------------
-* Average power over ten periods after five, once the bias has settled
+* Average power over the ten periods from 1.85 us to 1.95 us. The input is
+* held low from time zero and first rises at 1.805 us, so the window does
+* not wait for the link to settle under toggling. The deck holds no
+* level-up shifter.
 * ---------------------------------------------------------------------------
 
 .tran 20p 1.95u 1.8u 20p

@@ -1728,6 +1728,13 @@ schematic ``link`` and ``lsdown`` with the extracted ``sigpad``, and the
 headers are those of the sign-off's corner decks of ``make check`` on that
 commit, whose run folder was copied to ``runs/signoff_check2``.
 
+Every simulated power figure of this section is taken by that script over ten
+periods just after a 1.8 us hold with the input low, before the link settles
+under toggling, and without the level-up shifter behind the pad. In sustained
+toggling the saving was seen below 25 % at every corner, ss_cold included.
+That observation comes from a run outside this study, which no bench of the
+project repeats, so it carries no figure here.
+
 ==========  =========  =========  ===============  ==================  ==================
 Corner      Extracted  Schematic  Reference        Saving, extracted   Saving, schematic
                                                    (%)                 (%)
@@ -1762,9 +1769,9 @@ among themselves couple to nets that switch with them. The logic wiring drew
 about 7.6 uW by the same rule before the layout. To come within 5 % the cell
 must shed 1.7 uW, about half its junction term, and the follower and sink
 banks, whose shared diffusions carry ``out`` and ``hd``, are the next place
-to look. The saving is 27.0 % at tt, which meets the specification's 25 %,
-and 21.8 % at ff_hot, which misses it. The power row stays open, because the
-power bench and the full-swing reference that it reads are not built.
+to look. In the script's window the saving is 27.0 % at tt and 21.8 % at
+ff_hot. The power row stays open, because the power bench and the full-swing
+reference that it reads are not built.
 
 M17 was then made three times as wide (section 1). The same script on the
 extracted ``link`` and ``sigpad`` of commit 7b6236d, with the headers of the
@@ -1788,8 +1795,8 @@ wiring report of ``make wiring`` on commit 7b6236d gives ``g17`` 40.58 fF of
 gate load on 12.4 um of gate width, and 3.60 fF of wiring (2.86 fF before),
 so the 5.6 um of added width are about 18 fF switched from 1.2 V, or about
 2.6 uW by C·V²·f. The two estimates sum to 6.2 uW against the 5.72 uW
-simulated. The saving now misses the specification's 25 % at tt and at
-ff_hot.
+simulated. In the script's window the saving is now below 25 % at tt as
+well as at ff_hot.
 
 10.4 Levels
 -----------
